@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* common_bench.spice    board parts shared by the benches
+* ----------------------------------------------------------------------------
+
+* gate inductor
+* off-chip, Q 30 at 1.575 GHz
+.subckt board_lg a b l=18.5n
+L1    a    mid    {l}
+R1    mid  b      {2*3.14159265*1.575e9*l/30}
+.ends board_lg
+
+* supply package
+* 1 nH and 0.5 ohm between the board pin and the die
+.subckt package pin die
+L1    pin  mid    1n
+R1    mid  die    0.5
+.ends package
+
+* mixer gate
+.subckt mixer_load in vss
+C1    in   vss    1p
+.ends mixer_load

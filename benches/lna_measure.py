@@ -1,0 +1,504 @@
+# ----------------------------------------------------------------------------
+# lna_measure.py
+# Raw-file reader and figure extraction for LNA benches
+# ----------------------------------------------------------------------------
+
+import math
+import re
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+# Band edges written by ngspice can miss a round frequency by one ulp, so the
+# band checks widen each edge by this relative amount.
+BAND_TOLERANCE = 1e-9
+
+_NUMBER = re.compile(
+    r"[+-]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|nan|inf)", re.IGNORECASE
+)
+_INDEX = re.compile(r"\d+")
+
+
+# ============================================================================
+# Raw files
+# ============================================================================
+
+def _parse_number(token, path):
+    if not _NUMBER.fullmatch(token):
+        raise ValueError(f"{path}: non-numeric value {token!r}")
+    return float(token)
+
+
+def _parse_header_count(value, key, path):
+    value = value.strip()
+    if not _INDEX.fullmatch(value):
+        raise ValueError(f"{path}: bad {key} line {value!r}")
+    return int(value)
+
+
+def read_raw(path):
+    """Read one plot from an ngspice ASCII raw file.
+
+    Returns a dict from lower-case vector name to a numpy array, the scale
+    vector (time, frequency, sweep) included. Complex plots give complex
+    arrays, except that the scale is returned real when its imaginary part
+    is zero throughout. Values written as nan or inf are kept, because the
+    Y and Z vectors of an S-parameter plot can be singular while the S
+    vectors are fine. Binary files, several plots in one file, unpadded or
+    multi-dimensional plots raise ValueError, as do a missing file, a
+    truncated file, a non-numeric value and an unknown header line.
+    """
+    try:
+        with open(path, "rb") as stream:
+            content = stream.read()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read raw file ({error})") from None
+    try:
+        text = content.decode("ascii")
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: not an ASCII raw file") from None
+
+    lines = text.splitlines()
+    header = {}
+    names = []
+    position = 0
+
+    # header
+    while True:
+        if position >= len(lines):
+            raise ValueError(f"{path}: no Values: section")
+        line = lines[position]
+        position += 1
+        if not line.strip():
+            continue
+        key, colon, value = line.partition(":")
+        key = key.strip().lower()
+        if not colon:
+            raise ValueError(f"{path}: unknown header line {line!r}")
+        if key in ("title", "date", "plotname", "flags",
+                   "no. variables", "no. points"):
+            if key in header:
+                raise ValueError(f"{path}: several plots in one file")
+            header[key] = value.strip()
+        elif key in ("command", "option"):
+            continue
+        elif key == "dimensions":
+            raise ValueError(f"{path}: multi-dimensional plots not supported")
+        elif key == "binary":
+            raise ValueError(f"{path}: binary raw file, use filetype=ascii")
+        elif key == "variables":
+            if "no. variables" not in header:
+                raise ValueError(f"{path}: Variables: before No. Variables:")
+            count = _parse_header_count(header["no. variables"],
+                                        "No. Variables", path)
+            if value.strip():
+                raise ValueError(f"{path}: unexpected text after Variables:")
+            for index in range(count):
+                if position >= len(lines):
+                    raise ValueError(f"{path}: variable list truncated")
+                fields = lines[position].split()
+                position += 1
+                if len(fields) < 3 or fields[0] != str(index):
+                    raise ValueError(
+                        f"{path}: bad variable line {lines[position - 1]!r}")
+                names.append(fields[1].lower())
+        elif key == "values":
+            if value.strip():
+                raise ValueError(f"{path}: unexpected text after Values:")
+            break
+        else:
+            raise ValueError(f"{path}: unknown header line {line!r}")
+
+    # header checks
+    for key in ("plotname", "flags", "no. variables", "no. points"):
+        if key not in header:
+            raise ValueError(f"{path}: header lacks {key!r}")
+    variable_count = _parse_header_count(header["no. variables"],
+                                         "No. Variables", path)
+    point_count = _parse_header_count(header["no. points"],
+                                      "No. Points", path)
+    if variable_count == 0 or len(names) != variable_count:
+        raise ValueError(f"{path}: variable list does not match header")
+    if point_count == 0:
+        raise ValueError(f"{path}: plot holds no points")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated vector name")
+    flags = header["flags"].lower().split()
+    complex_plot = None
+    for flag in flags:
+        if flag in ("real", "complex") and complex_plot is None:
+            complex_plot = flag == "complex"
+        elif flag == "padded":
+            continue
+        else:
+            raise ValueError(f"{path}: unsupported flag {flag!r}")
+    if complex_plot is None:
+        raise ValueError(f"{path}: flags name neither real nor complex")
+
+    # values
+    tokens = " ".join(lines[position:]).split()
+    stride = variable_count + 1
+    expected = point_count * stride
+    if len(tokens) < expected:
+        raise ValueError(
+            f"{path}: truncated, {len(tokens)} of {expected} value fields")
+    if len(tokens) > expected:
+        if tokens[expected].lower() == "title:":
+            raise ValueError(f"{path}: several plots in one file")
+        raise ValueError(f"{path}: data beyond No. Points")
+    dtype = complex if complex_plot else float
+    data = np.empty((point_count, variable_count), dtype=dtype)
+    for point in range(point_count):
+        row = tokens[point * stride:(point + 1) * stride]
+        if row[0] != str(point):
+            raise ValueError(
+                f"{path}: point {point} found index {row[0]!r}")
+        for column, token in enumerate(row[1:]):
+            if complex_plot:
+                real_text, comma, imaginary_text = token.partition(",")
+                if not comma:
+                    raise ValueError(
+                        f"{path}: complex value without comma {token!r}")
+                data[point, column] = complex(
+                    _parse_number(real_text, path),
+                    _parse_number(imaginary_text, path))
+            else:
+                data[point, column] = _parse_number(token, path)
+
+    vectors = {name: data[:, column].copy()
+               for column, name in enumerate(names)}
+    scale = vectors[names[0]]
+    if complex_plot and np.all(scale.imag == 0.0):
+        vectors[names[0]] = scale.real.copy()
+    return vectors
+
+
+# ============================================================================
+# Input checks
+# ============================================================================
+
+def _finite(values, label, dtype=float):
+    array = np.asarray(values, dtype=dtype)
+    if array.size == 0:
+        raise ValueError(f"{label} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{label} holds non-finite values")
+    return array
+
+
+def _same_shape(*arrays):
+    lengths = {np.shape(array) for array in arrays}
+    if len(lengths) != 1:
+        raise ValueError(f"arrays differ in shape: {sorted(lengths)}")
+
+
+def _band_mask(freq, f_low, f_high):
+    freq = _finite(freq, "frequency")
+    if not (math.isfinite(f_low) and math.isfinite(f_high)) or f_low > f_high:
+        raise ValueError(f"bad band {f_low} to {f_high}")
+    low = f_low - BAND_TOLERANCE * abs(f_low)
+    high = f_high + BAND_TOLERANCE * abs(f_high)
+    mask = (freq >= low) & (freq <= high)
+    if not np.any(mask):
+        raise ValueError(f"no frequency point in {f_low:g} to {f_high:g} Hz")
+    return mask
+
+
+# ============================================================================
+# Stability
+# ============================================================================
+
+def rollett(s11, s12, s21, s22):
+    """Rollett factor K and |Delta| of a two-port, elementwise."""
+    s11 = _finite(s11, "S11", complex)
+    s12 = _finite(s12, "S12", complex)
+    s21 = _finite(s21, "S21", complex)
+    s22 = _finite(s22, "S22", complex)
+    _same_shape(s11, s12, s21, s22)
+
+    delta = s11 * s22 - s12 * s21
+    coupling = np.abs(s12 * s21)
+    if np.any(coupling == 0.0):
+        raise ValueError("S12 S21 is zero, K is undefined")
+    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) \
+        / (2.0 * coupling)
+    return k, np.abs(delta)
+
+
+def worst_stability(freq, s11, s12, s21, s22, f_low, f_high):
+    """Lowest K and highest |Delta| over [f_low, f_high], edges included."""
+    mask = _band_mask(freq, f_low, f_high)
+    k, delta = rollett(s11, s12, s21, s22)
+    _same_shape(mask, k)
+    return float(np.min(k[mask])), float(np.max(delta[mask]))
+
+
+# ============================================================================
+# Noise
+# ============================================================================
+
+def noise_figure_db(onoise_v2_per_hz, gain_from_emf, rs=50.0, t0=290.0):
+    """Noise figure in dB from output noise power density and EMF gain.
+
+    onoise_v2_per_hz is in V^2/Hz and must leave out the source resistor.
+    Note that ngspice names its output onoise_spectrum in V/sqrt(Hz), so
+    that vector must be squared before it is passed here.
+    """
+    onoise = _finite(onoise_v2_per_hz, "output noise")
+    gain = _finite(gain_from_emf, "gain")
+    for label, value in (("rs", rs), ("t0", t0)):
+        if not (math.isfinite(value) and value > 0.0):
+            raise ValueError(f"{label} must be positive, got {value}")
+    if np.any(onoise < 0.0):
+        raise ValueError("output noise density is negative")
+    if np.any(gain <= 0.0):
+        raise ValueError("gain must be positive")
+
+    factor = 1.0 + onoise / (4.0 * BOLTZMANN * t0 * rs * gain ** 2)
+    figure = 10.0 * np.log10(factor)
+    return float(figure) if figure.ndim == 0 else figure
+
+
+# ============================================================================
+# Transient tones
+# ============================================================================
+
+def tone_amplitude(time, signal, freq, t_start, t_stop):
+    """Peak amplitude of the tone at freq within [t_start, t_stop].
+
+    The largest whole number of periods that ends at t_stop is resampled
+    onto a uniform grid by linear interpolation, the mean is removed and a
+    single DFT bin is taken. Linear interpolation loses about
+    (pi f h)^2 / 3 of the amplitude for a simulator step h, so the step must
+    stay below about 1/30 of the period to keep that loss under 0.4 %.
+    """
+    time = _finite(time, "time")
+    signal = _finite(signal, "signal")
+    _same_shape(time, signal)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time must be a vector of at least two points")
+    if np.any(np.diff(time) < 0.0):
+        raise ValueError("time is not monotonic")
+    if not (math.isfinite(freq) and freq > 0.0):
+        raise ValueError(f"bad tone frequency {freq}")
+    if not (math.isfinite(t_start) and math.isfinite(t_stop)):
+        raise ValueError("window limits must be finite")
+
+    period = 1.0 / freq
+    slack = 1e-6 * period
+    if time[0] > t_start + slack or time[-1] < t_stop - slack:
+        raise ValueError(
+            f"data {time[0]:g} to {time[-1]:g} s does not cover window "
+            f"{t_start:g} to {t_stop:g} s")
+    periods = math.floor((t_stop - t_start) / period + 1e-9)
+    if periods < 2:
+        raise ValueError("fewer than 2 periods fit in the window")
+
+    # uniform grid
+    inside = np.count_nonzero((time >= t_stop - periods * period)
+                              & (time <= t_stop))
+    per_period = max(64, math.ceil(4 * inside / periods))
+    count = per_period * periods
+    window = periods * period
+    grid = t_stop - window + np.arange(count) * (window / count)
+    samples = np.interp(grid, time, signal)
+
+    # single-bin DFT
+    samples = samples - np.mean(samples)
+    phase = 2.0 * np.pi * np.arange(count) * periods / count
+    bin_value = np.sum(samples * np.exp(-1j * phase))
+    return float(2.0 * np.abs(bin_value) / count)
+
+
+# ============================================================================
+# Digital timing
+# ============================================================================
+
+def _crossings(time, signal, threshold, rising):
+    time = _finite(time, "time")
+    signal = _finite(signal, "signal")
+    _same_shape(time, signal)
+    if time.ndim != 1:
+        raise ValueError("time must be a vector")
+    if np.any(np.diff(time) < 0.0):
+        raise ValueError("time is not monotonic")
+    if not math.isfinite(threshold):
+        raise ValueError("threshold must be finite")
+
+    before = signal[:-1]
+    after = signal[1:]
+    if rising:
+        hits = np.nonzero((before < threshold) & (after >= threshold))[0]
+    else:
+        hits = np.nonzero((before > threshold) & (after <= threshold))[0]
+    fraction = (threshold - before[hits]) / (after[hits] - before[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def first_crossing(time, signal, threshold, rising=True, after=0.0):
+    """Interpolated time of the first crossing later than after.
+
+    A crossing is a step from one side of threshold to the other, the
+    sample that lands exactly on threshold counting as the far side.
+    """
+    times = _crossings(time, signal, threshold, rising)
+    times = times[times > after]
+    if times.size == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(
+            f"no {direction} crossing of {threshold:g} after {after:g} s")
+    return float(times[0])
+
+
+def count_cycles(time, clk, start, done, threshold):
+    """Number of clock rising edges from start to done.
+
+    Let t_start be the first rising crossing of start and t_done the first
+    rising crossing of done later than t_start. The result is the number of
+    rising crossings of clk at times t with t_start < t <= t_done. Every
+    crossing is taken upward through threshold and linearly interpolated,
+    so a signal that is already high at the first sample has not risen.
+    ValueError is raised when start never rises or done does not rise
+    after it.
+    """
+    clk_edges = _crossings(time, clk, threshold, rising=True)
+    t_start = first_crossing(time, start, threshold, rising=True,
+                             after=-math.inf)
+    t_done = first_crossing(time, done, threshold, rising=True,
+                            after=t_start)
+    return int(np.count_nonzero((clk_edges > t_start)
+                                & (clk_edges <= t_done)))
+
+
+# ============================================================================
+# Threshold search
+# ============================================================================
+
+def _sorted_points(points):
+    cleaned = {}
+    for x, d in points:
+        x = float(x)
+        d = float(d)
+        if not (math.isfinite(x) and math.isfinite(d)):
+            raise ValueError(f"non-finite point ({x}, {d})")
+        if x in cleaned and cleaned[x] != d:
+            raise ValueError(f"two decisions at x = {x:g}")
+        cleaned[x] = d
+    return sorted(cleaned.items())
+
+
+def _secant_zero(x1, d1, x2, d2):
+    return x1 - d1 * (x2 - x1) / (d2 - d1)
+
+
+def find_flip(points):
+    """Zero crossing of d(x) from the tightest bracketing pair of points.
+
+    points holds (x, d) pairs in any order. Adjacent points (sorted by x)
+    whose d values differ in sign, or touch zero, form a bracket, and the
+    one with the smallest x gap is used. ValueError when none brackets.
+    """
+    ordered = _sorted_points(points)
+    best = None
+    for (x1, d1), (x2, d2) in zip(ordered, ordered[1:]):
+        if d1 * d2 > 0.0:
+            continue
+        if best is None or x2 - x1 < best[2] - best[0]:
+            best = (x1, d1, x2, d2)
+    if best is None:
+        raise ValueError("no pair of points brackets zero")
+
+    x1, d1, x2, d2 = best
+    if d1 == 0.0:
+        return x1
+    if d2 == 0.0:
+        return x2
+    return _secant_zero(x1, d1, x2, d2)
+
+
+def next_secant(points, lo, hi):
+    """Next control value of a regula-falsi search limited to [lo, hi].
+
+    With a bracket this is find_flip. Otherwise the secant through the two
+    points nearest zero is extended past the better one and clipped to the
+    limits. ValueError when that lands on a point already tried, because
+    the zero then lies outside the limits, or when the secant is flat.
+    """
+    if not (math.isfinite(lo) and math.isfinite(hi)) or lo >= hi:
+        raise ValueError(f"bad limits {lo} to {hi}")
+    ordered = _sorted_points(points)
+    if len(ordered) < 2:
+        raise ValueError("a secant needs two distinct points")
+
+    try:
+        return min(max(find_flip(ordered), lo), hi)
+    except ValueError:
+        pass
+
+    # extrapolate past the point nearest zero
+    nearest = sorted(ordered, key=lambda point: abs(point[1]))
+    (x1, d1), (x2, d2) = nearest[0], nearest[1]
+    if d1 == d2:
+        raise ValueError("flat secant, no direction to step")
+    step = min(max(_secant_zero(x1, d1, x2, d2), lo), hi)
+    if any(step == x for x, _ in ordered):
+        raise ValueError(f"no zero inside {lo:g} to {hi:g}")
+    return step
+
+
+# ============================================================================
+# Gain
+# ============================================================================
+
+def gain_db(vout_complex, vin_complex):
+    """Voltage gain 20 log10 |vout / vin| in dB, elementwise."""
+    vout = _finite(vout_complex, "vout", complex)
+    vin = _finite(vin_complex, "vin", complex)
+    _same_shape(vout, vin)
+    if np.any(vin == 0.0) or np.any(vout == 0.0):
+        raise ValueError("zero voltage, gain in dB is not finite")
+    gain = 20.0 * np.log10(np.abs(vout / vin))
+    return float(gain) if gain.ndim == 0 else gain
+
+
+def band_max_db(freq, values_db, f_low, f_high):
+    """Largest value over [f_low, f_high], edges included."""
+    mask = _band_mask(freq, f_low, f_high)
+    values = _finite(values_db, "values")
+    _same_shape(mask, values)
+    return float(np.max(values[mask]))
+
+
+def band_min_db(freq, values_db, f_low, f_high):
+    """Smallest value over [f_low, f_high], edges included."""
+    mask = _band_mask(freq, f_low, f_high)
+    values = _finite(values_db, "values")
+    _same_shape(mask, values)
+    return float(np.min(values[mask]))
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def print_figures(figures):
+    """Print one 'name = value' line per figure, all checked first."""
+    lines = []
+    for name, value in figures.items():
+        if not isinstance(name, str) or not name or any(
+                character.isspace() for character in name):
+            raise ValueError(f"bad figure name {name!r}")
+        if isinstance(value, (str, bytes, bool, np.bool_)) \
+                or np.ndim(value) != 0 or np.iscomplexobj(value):
+            raise ValueError(f"figure {name} is not a scalar number")
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"figure {name} is not a number: {value!r}") \
+                from None
+        if not math.isfinite(number):
+            raise ValueError(f"figure {name} is {number}")
+        lines.append(f"{name} = {number:.6g}")
+    for line in lines:
+        print(line)

@@ -1,0 +1,45 @@
+* noise.sp    noise figure of the LNA at 1.575 GHz
+* ----------------------------------------------------------------------------
+
+.include common_bench.spice
+.include ../ip/nyagnss_lna.spice
+.include ../rtl/lna_sequencer.spice
+
+.param vdd=1.2
+
+* ------------------------------------------------------------ board
+vsup  vpin   0      dc {vdd}
+xpkg  vpin   vdd    package
+ibias vpin   ibias  dc 50u
+
+* RF source
+* its resistor is noiseless, so onoise holds the circuit alone and the
+* noise figure is taken against 4kTR at 290 K in benches/post.py
+vrf   src    0      dc 0 ac 1
+rsrc  src    a      50 noisy=0
+xlg   a      rf_in  board_lg  l=18.5n
+
+* test pins idle, each through its source resistance
+rtrf  test_rf 0     50
+rclk  clk    0      50
+ren   test_en 0     50
+rst   test_start 0  50
+
+* ------------------------------------------------------------ macro
+xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0
++     nyagnss_lna
+xmix  rf_out 0      mixer_load
+
+.control
+set filetype=ascii
+
+* transfer from the source EMF
+ac lin 1 1.575e9 1.575e9
+write transfer.raw v(rf_out)
+
+* output noise of everything but the source
+noise v(rf_out) vrf lin 1 1.575e9 1.575e9
+setplot noise1
+write onoise.raw onoise_spectrum
+.endc
+.end

@@ -1,0 +1,57 @@
+* sp.sp    gain, input match, supply rejection and stability of the LNA
+* ----------------------------------------------------------------------------
+
+.include common_bench.spice
+.include ../ip/nyagnss_lna.spice
+.include ../rtl/lna_sequencer.spice
+
+.param vdd=1.2
+
+* ------------------------------------------------------------ board
+vsup  vpin   0      dc {vdd} ac 0
+xpkg  vpin   vdd    package
+ibias vpin   ibias  dc 50u
+
+* RF source and its gate inductor
+vrf   a      0      dc 0 ac 2 portnum 1 z0 50
+xlg   a      rf_in  board_lg  l=18.5n
+
+* test pins idle, each through its source resistance
+rtrf  test_rf 0     50
+rclk  clk    0      50
+ren   test_en 0     50
+rst   test_start 0  50
+
+* ------------------------------------------------------------ macro
+xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0
++     nyagnss_lna
+xmix  rf_out 0      mixer_load
+
+* output port for the two-port run only
+* the block is 1e-18 F (open) except while the S-parameters are taken
+cblk  rf_out p2     1e-18
+vp2   p2     0      dc 0 ac 0 portnum 2 z0 50
+
+.control
+set filetype=ascii
+set wr_singlescale
+
+* signal gain and match
+* port 1 has 50 ohm inside, so its 2 V drive makes 1 V available
+ac lin 41 1.555e9 1.595e9
+let s11 = v(a) - 1
+write band.raw v(rf_out) s11
+
+* gain from the package supply pin
+alter vrf acmag=0
+alter vsup acmag=1
+ac lin 41 1.555e9 1.595e9
+write supply.raw v(rf_out)
+
+* two-port with 50 ohm ports
+alter vsup acmag=0
+alter cblk c=100n
+sp dec 40 1e8 1e10
+write twoport.raw S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end

@@ -1,0 +1,131 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst    review findings of the architecture and their cover
+   ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Method
+---------
+
+The architecture was given, with the requirements alone, to reviewers who had
+no part in it. They worked concrete cases through the plan by hand (headroom,
+range, stability, the logic's sequences and the CPU time of the longest run)
+and reported only faults that they could show with a failing case. No circuit
+was simulated in the review. The plan was then fixed, and a second reading of
+the fixed plan added the cases C-1 to C-5.
+
+2. Findings
+-----------
+
+The table below lists each finding with its failing case, its severity, the
+fix taken and the run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - DR-1
+     - tt, test mode, Cinj of 50 fF or less. The test transfer lies 20 to
+       26 dB under the gain, so the flip lands at 19 to 25 dB and a healthy
+       part reads PASS = 0.
+     - serious
+     - Cinj of a few hundred fF through a series switch, floating in normal
+       mode, and a shunt switch closed only in the tone-off phase.
+     - threshold bench (flip_gain_db); testmode pass_healthy at every corner;
+       design/size_lna.py step 7
+   * - DR-2
+     - tt, normal mode, Q-10 load with 1 pF. The gain is 35 to 45 dB, so
+       the healthy test output exceeds the cascode headroom.
+     - serious
+     - rppd Rload across Ld sets about 21 dB at tt. Gain is taken from the
+       available source voltage to rf_out with the 1 pF and detector load.
+     - sp gain_db at every corner; testmode healthy_out_mv
+   * - DR-3
+     - ss_hot, sp bench. Ld and the load capacitance are series resonant
+       from vdd_lna, giving +18 to +20 dB from the supply before the filter.
+     - serious
+     - Rload lowers the tank Q to under 1. The rail filter is sized for
+       12 dB or more at bcs.
+     - sp supply_margin_db at every corner
+   * - DR-4
+     - tt, sp bench. A 50 ohm port at rf_out tunes another Miller term than
+       the 1 pF mixer load, so S11 reads -5.8 dB on a part matched in use.
+     - serious
+     - S11 is taken at the source port with rf_out loaded by the 1 pF and
+       the detector. The 50 ohm two-port serves K and Delta only.
+     - sp s11_max_db at every corner
+   * - DR-5
+     - tt, 16-sample threshold bench. The offset budget counted the pair
+       inputs only and reached 1.5 to 1.65 dB at 3 sigma.
+     - serious
+     - Every device is counted with its own A_VT, and the detector signal is
+       taken where the comparison is made. Design target 1.0 dB.
+     - threshold bench (3 sigma of flip_gain_db); design/size_lna.py step 8
+   * - DR-6
+     - CI run. One threshold sample of 96,000 points took 5.3 min and the
+       tally reached 133 CPU minutes.
+     - serious
+     - Settled start from an operating point and a secant search of at most
+       4 steps of 200 ns each. Circuit faults aim at the sp bench.
+     - threshold sample_seconds; CI wall time
+   * - DR-7
+     - ss_hot noise. A 10 kohm bias feed adds 0.25 to 0.42 dB.
+     - minor
+     - The feed is 60 kohm of rhigh. The injector floats in normal mode.
+     - noise nf_db at every corner
+   * - DR-8
+     - ss_cold with rppd at wcs. The rail filter drops 64 mV, and at bcs its
+       corner rises to 491 MHz.
+     - minor
+     - About 10 ohm and 60 pF.
+     - sp supply_margin_db at ff_cold; gain and current at ss_cold
+   * - DR-9
+     - ss_hot. A 100 um2 detector coupled straight to rf_out adds about
+       0.48 pF and costs 2.8 dB.
+     - minor
+     - The detector's coupling network is part of the Ld and Rload sizing.
+     - sp gain_db at ss_hot
+   * - C-1
+     - A drawn core with an N+ area 25 um from its nearest substrate tie, or
+       a wide Metal2 line 0.21 um from its neighbour, ships if the kit deck
+       misses it.
+     - serious
+     - The project measures LU.b and the wide-metal spacing in a klayout.db
+       script of its own, with a known-bad layout as its test.
+     - not built yet (no layout); listed in signoff/pending
+   * - C-2
+     - tt, Cin 500 fF, Cinj 300 fF. Cinj forms a divider with the gate node,
+       so T/G is 0.18 and the flip lands at 14.7 dB.
+     - serious
+     - T is computed with Cinj loading the gate node, and k_ref is set from
+       that transfer.
+     - design/size_lna.py step 7; threshold bench
+   * - C-3
+     - A repeated test with test_en held high returns the previous PASS while
+       done is still high from the first run.
+     - serious
+     - done and pass clear as soon as the new test_start edge is detected.
+       The tester procedure waits for done low before reading.
+     - rtl/lna_sequencer.sv; the restart case of the logic bench is not
+       built yet and is listed in signoff/pending
+   * - C-4
+     - Slow transistors at 85 C and 1.08 V with bcs resistors, or fast and
+       hot at low supply, are never run.
+     - serious
+     - Each block's shortest bench is run once at the crossings of the
+       specification's ranges.
+     - not built yet; listed in signoff/pending
+   * - C-5
+     - The model is fitted on AC gain alone, so a wrong compression point
+       or detector law passes every row.
+     - serious
+     - The model bench also fits noise, compression and detector law from
+       block runs at each corner, with both sweeps as make targets.
+     - not built yet; listed in signoff/pending

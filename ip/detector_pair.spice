@@ -1,0 +1,72 @@
+*==============================================================================
+* detector_pair.spice  matched square-law detectors for the gain test
+*==============================================================================
+
+.subckt detector_pair out_in ref_in det_p det_n bias_on vdd vss
+
+*------------------------------------------------------------------------------
+* Enable
+*------------------------------------------------------------------------------
+xen_n     en_b     bias_on  vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xen_p     en_b     bias_on  vdd      vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+*------------------------------------------------------------------------------
+* Bias, 2 uA
+*------------------------------------------------------------------------------
+* The bias resistor is rppd like the loads, so the detector output level
+* follows only the supply and the diode voltage, not the resistor corner.
+xbias_dio pbias    pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xbias_off pbias    bias_on  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xbias_res pbias    bias_low vss           rppd         w=0.5u l=625u
+xbias_sw  bias_low bias_on  vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* The falling en_b edge kicks pbias slightly past its operating point, so
+* the tails start with extra current and charge the source nodes quickly.
+xbias_kick en_b    pbias          cap_cmim     w=34u  l=34u
+
+*------------------------------------------------------------------------------
+* Tails, 4 uA each
+*------------------------------------------------------------------------------
+xtail_o1  tail_out pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xtail_o2  tail_out pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xtail_r1  tail_ref pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xtail_r2  tail_ref pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+*------------------------------------------------------------------------------
+* Output detector
+*------------------------------------------------------------------------------
+* Common-gate pair with grounded gates. The tone drives the source of
+* xout_rf, where weak inversion rectifies with exp(v/Ut) instead of the
+* gate's exp(v/(n Ut)), and the gate area no longer loads rf_out.
+xcc_out   out_in   src_out_rf     cap_cmim     w=36.5u l=36.5u
+xrs_out1  src_out_rf tail_out vss     rppd         w=2u   l=38u
+xrs_out2  src_out_q  tail_out vss     rppd         w=2u   l=38u
+xcq_out   src_out_q vss           cap_cmim     w=18u  l=18u
+xout_rf   det_p    vss      src_out_rf vdd sg13_lv_pmos w=300u l=2u ng=12 as=57p ad=64.5p ps=304.6u pd=355.2u rfmode=1
+xout_q    det_n    vss      src_out_q  vdd sg13_lv_pmos w=300u l=2u ng=12 as=57p ad=64.5p ps=304.6u pd=355.2u rfmode=1
+
+*------------------------------------------------------------------------------
+* Reference detector
+*------------------------------------------------------------------------------
+xcc_ref   ref_in   src_ref_rf     cap_cmim     w=36.5u l=36.5u
+xrs_ref1  src_ref_rf tail_ref vss     rppd         w=2u   l=38u
+xrs_ref2  src_ref_q  tail_ref vss     rppd         w=2u   l=38u
+xcq_ref   src_ref_q vss           cap_cmim     w=18u  l=18u
+xref_rf   det_n    vss      src_ref_rf vdd sg13_lv_pmos w=300u l=2u ng=12 as=57p ad=64.5p ps=304.6u pd=355.2u rfmode=1
+xref_q    det_p    vss      src_ref_q  vdd sg13_lv_pmos w=300u l=2u ng=12 as=57p ad=64.5p ps=304.6u pd=355.2u rfmode=1
+
+*------------------------------------------------------------------------------
+* Loads
+*------------------------------------------------------------------------------
+xload_p   det_p    vss      vss       rppd         w=2u   l=423u
+xload_n   det_n    vss      vss       rppd         w=2u   l=423u
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+cw_out    out_in   vss      10f
+cw_ref    ref_in   vss      10f
+cw_sout   src_out_rf vss    10f
+cw_sref   src_ref_rf vss    10f
+
+.ends detector_pair

@@ -1,0 +1,26 @@
+* ----------------------------------------------------------------------------
+* nyagnss_lna.spice    top level of the L1 LNA macro
+* ----------------------------------------------------------------------------
+
+.subckt nyagnss_lna rf_in rf_out test_rf ibias clk test_en test_start pass done
++ vdd vss
+
+* signal path
+xcdc  rf_in g1         cap_cmim      w=36.5u l=36.5u
+xcore g1 src rf_out vdd_lna vss  lna_core
+xls   src vss          inductor_q10  l=0.6n
+xld   vdd_lna rf_out   inductor_q10  l=7n
+xrld  vdd_lna rf_out vss  rppd       w=20u l=6u
+
+* bias and supply
+xbias ibias g1 vdd_lna vss   bias_replica
+xfilt vdd vdd_lna vss        rail_filter
+
+* built-in test
+xinj  test_rf g1 tone_on shunt_on vss            tone_injector
+xatt  test_rf ref vss                            ref_attenuator
+xdet  rf_out ref det_p det_n bias_on vdd vss     detector_pair
+xcmp  det_p det_n cmp bias_on vdd vss            comparator
+xseq  clk test_en test_start cmp tone_on shunt_on bias_on pass done vdd vss
++     lna_sequencer
+.ends nyagnss_lna

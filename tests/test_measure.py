@@ -1,0 +1,496 @@
+# ----------------------------------------------------------------------------
+# test_measure.py
+# Known-answer tests for the bench measurement helpers
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lna_measure as measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_L1 = 1.57542e9
+
+# cases/sine_rc.raw was written by ngspice 45 from this deck:
+#   sine into rc low-pass
+#   V1 in 0 dc 0 sin(0 10m 1.575g)
+#   R1 in out 50
+#   C1 out 0 1p
+#   .tran 20p 2n
+#   .control
+#   set filetype=ascii
+#   run
+#   write sine_rc.raw v(in) v(out)
+#   .endc
+#   .end
+#
+# cases/sp_tee.raw was written by ngspice 45 from this deck:
+#   two-port rc tee
+#   V1 in 0 dc 0 ac 1 portnum 1 z0 50
+#   V2 out 0 dc 0 ac 0 portnum 2 z0 50
+#   R1 in mid 20
+#   C1 mid 0 1p
+#   R2 mid out 30
+#   .sp lin 10 1e9 2e9
+#   .control
+#   set filetype=ascii
+#   run
+#   write sp_tee.raw
+#   .endc
+#   .end
+
+
+# ============================================================================
+# Helpers
+# ============================================================================
+
+def tee_s_matrix(freq, r1=20.0, c1=1e-12, r2=30.0, z0=50.0):
+    """S-parameters of the RC tee from its chain matrix."""
+    s11, s12, s21, s22 = [], [], [], []
+    for f in freq:
+        series1 = np.array([[1.0, r1], [0.0, 1.0]], dtype=complex)
+        shunt = np.array([[1.0, 0.0], [2j * np.pi * f * c1, 1.0]])
+        series2 = np.array([[1.0, r2], [0.0, 1.0]], dtype=complex)
+        (a, b), (c, d) = series1 @ shunt @ series2
+        denominator = a + b / z0 + c * z0 + d
+        s11.append((a + b / z0 - c * z0 - d) / denominator)
+        s12.append(2.0 * (a * d - b * c) / denominator)
+        s21.append(2.0 / denominator)
+        s22.append((-a + b / z0 - c * z0 + d) / denominator)
+    return [np.array(values) for values in (s11, s12, s21, s22)]
+
+
+def ramp_wave(time, edges, low=0.0, high=1.2, rise=0.2e-9):
+    """Piecewise-linear logic wave, edges given as (center, level)."""
+    points_t = [time[0]]
+    points_v = [low]
+    level = low
+    for center, target in edges:
+        points_t += [center - rise / 2, center + rise / 2]
+        points_v += [level, high if target else low]
+        level = points_v[-1]
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def uneven_grid(t_stop, step_low, step_high, seed=1):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(step_low, step_high, int(2 * t_stop / step_low))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < t_stop]
+    return np.append(time, t_stop)
+
+
+def garble(tmp_path, source, edit):
+    lines = (CASES / source).read_text().splitlines(keepends=True)
+    target = tmp_path / source
+    target.write_text("".join(edit(lines)))
+    return target
+
+
+# ============================================================================
+# read_raw
+# ============================================================================
+
+def test_read_raw_transient():
+    vectors = measure.read_raw(CASES / "sine_rc.raw")
+    assert sorted(vectors) == ["time", "v(in)", "v(out)"]
+    time = vectors["time"]
+    assert time.dtype == float and len(time) == 108
+    assert np.ptp(np.diff(time)) > 1e-11
+    assert time[-1] == pytest.approx(2e-9)
+    expected = 10e-3 * np.sin(2 * np.pi * 1.575e9 * time)
+    assert np.max(np.abs(vectors["v(in)"] - expected)) < 1e-9
+    assert np.max(np.abs(vectors["v(out)"])) < 10e-3
+
+
+def test_read_raw_s_parameters():
+    vectors = measure.read_raw(CASES / "sp_tee.raw")
+    for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2", "y_1_1", "z_2_2",
+                 "v(mid)", "i(v1)", "v(v2#res)"):
+        assert name in vectors
+    freq = vectors["frequency"]
+    assert freq.dtype == float
+    assert np.allclose(freq, np.linspace(1e9, 2e9, 10), rtol=1e-12)
+    assert vectors["s_2_1"].dtype == complex
+
+    expected = tee_s_matrix(freq)
+    for name, values in zip(("s_1_1", "s_1_2", "s_2_1", "s_2_2"), expected):
+        assert np.max(np.abs(vectors[name] - values)) < 1e-9, name
+
+
+def test_read_raw_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_read_raw_truncated(tmp_path):
+    path = garble(tmp_path, "sine_rc.raw", lambda lines: lines[:-6])
+    with pytest.raises(ValueError, match="truncated"):
+        measure.read_raw(path)
+
+
+def test_read_raw_cut_mid_value(tmp_path):
+    path = garble(tmp_path, "sp_tee.raw",
+                  lambda lines: lines[:-2] + [lines[-2].split(",")[0] + ","])
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+
+
+@pytest.mark.parametrize("token", ["abc", "1.0e-3x", "1_0", "1.0,0.0"])
+def test_read_raw_non_numeric(tmp_path, token):
+    def edit(lines):
+        index = next(i for i, line in enumerate(lines)
+                     if line.startswith(" 5\t"))
+        lines[index + 1] = f"\t{token}\n"
+        return lines
+
+    path = garble(tmp_path, "sine_rc.raw", edit)
+    with pytest.raises(ValueError, match="non-numeric"):
+        measure.read_raw(path)
+
+
+def test_read_raw_unknown_header(tmp_path):
+    path = garble(tmp_path, "sine_rc.raw",
+                  lambda lines: lines[:4] + ["Sweep: temp\n"] + lines[4:])
+    with pytest.raises(ValueError, match="unknown header"):
+        measure.read_raw(path)
+
+
+def test_read_raw_two_plots(tmp_path):
+    path = garble(tmp_path, "sine_rc.raw", lambda lines: lines + lines)
+    with pytest.raises(ValueError, match="several plots"):
+        measure.read_raw(path)
+
+
+def test_read_raw_binary(tmp_path):
+    def edit(lines):
+        index = lines.index("Values:\n")
+        return lines[:index] + ["Binary:\n"]
+
+    path = garble(tmp_path, "sine_rc.raw", edit)
+    with pytest.raises(ValueError, match="binary"):
+        measure.read_raw(path)
+
+
+@pytest.mark.parametrize("points, message", [
+    (109, "truncated"), (107, "beyond")])
+def test_read_raw_point_count_mismatch(tmp_path, points, message):
+    path = garble(tmp_path, "sine_rc.raw", lambda lines: [
+        f"No. Points: {points}\n" if line.startswith("No. Points") else line
+        for line in lines])
+    with pytest.raises(ValueError, match=message):
+        measure.read_raw(path)
+
+
+def test_read_raw_point_index_out_of_step(tmp_path):
+    path = garble(tmp_path, "sine_rc.raw", lambda lines: [
+        line.replace(" 7\t", " 8\t", 1) if line.startswith(" 7\t") else line
+        for line in lines])
+    with pytest.raises(ValueError, match="index"):
+        measure.read_raw(path)
+
+
+# ============================================================================
+# Stability
+# ============================================================================
+
+def test_rollett_hand_value():
+    k, delta = measure.rollett([0.5], [0.1], [2j], [0.3 + 0.4j])
+    assert k[0] == pytest.approx(1.30625, rel=1e-12)
+    assert delta[0] == pytest.approx(0.15, rel=1e-12)
+
+
+def test_rollett_of_tee_is_passive():
+    s11, s12, s21, s22 = tee_s_matrix([1.575e9])
+    k, delta = measure.rollett(s11, s12, s21, s22)
+    assert k[0] > 1.0 and delta[0] < 1.0
+
+
+def test_rollett_rejects_unilateral():
+    with pytest.raises(ValueError):
+        measure.rollett([0.5], [0.0], [2.0], [0.3])
+
+
+def stability_case():
+    freq = np.array([1.0e9, 1.5e9, 1.575e9, 1.6000000000000002e9, 2.0e9])
+    s11 = np.array([0.9, 0.2, 0.7, 0.3, 0.9])
+    s12 = np.array([0.5, 0.05, 0.02, 0.12, 0.5])
+    s21 = np.full(5, 3.0 + 0j)
+    s22 = np.array([0.3, 0.3, 0.6, 0.3, 0.3])
+    return freq, s11, s12, s21, s22
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stability_both_orders(order):
+    freq, s11, s12, s21, s22 = stability_case()
+    k, delta = measure.rollett(s11, s12, s21, s22)
+    assert np.argmin(k) in (0, 4) and np.argmax(delta) in (0, 4)
+
+    arrays = [array[::order] for array in (freq, s11, s12, s21, s22)]
+    k_min, delta_max = measure.worst_stability(*arrays, 1.5e9, 1.6e9)
+    assert k_min == pytest.approx(k[3])
+    assert delta_max == pytest.approx(delta[2])
+    assert k_min < min(k[1], k[2]) and delta_max > max(delta[1], delta[3])
+
+
+def test_worst_stability_empty_band():
+    freq, s11, s12, s21, s22 = stability_case()
+    with pytest.raises(ValueError):
+        measure.worst_stability(freq, s11, s12, s21, s22, 1.1e9, 1.4e9)
+
+
+def test_worst_stability_from_raw():
+    vectors = measure.read_raw(CASES / "sp_tee.raw")
+    k_min, delta_max = measure.worst_stability(
+        vectors["frequency"], vectors["s_1_1"], vectors["s_1_2"],
+        vectors["s_2_1"], vectors["s_2_2"], 1.5e9, 1.7e9)
+    s11, s12, s21, s22 = tee_s_matrix([1.555555555555556e9,
+                                       1.666666666666667e9])
+    k, delta = measure.rollett(s11, s12, s21, s22)
+    assert k_min == pytest.approx(min(k), rel=1e-6)
+    assert delta_max == pytest.approx(max(delta), rel=1e-6)
+
+
+# ============================================================================
+# Noise figure
+# ============================================================================
+
+def test_noise_figure_double_noise():
+    gain = 5.0
+    source = 4 * measure.BOLTZMANN * 290.0 * 50.0 * gain ** 2
+    assert measure.noise_figure_db(source, gain) == pytest.approx(
+        10 * math.log10(2.0), rel=1e-12)
+    assert measure.noise_figure_db(3 * source, gain) == pytest.approx(
+        10 * math.log10(4.0), rel=1e-12)
+
+
+def test_noise_figure_noiseless_and_other_source():
+    assert measure.noise_figure_db(0.0, 3.0) == 0.0
+    onoise = 4 * measure.BOLTZMANN * 300.0 * 75.0 * 4.0 * 9.0
+    assert measure.noise_figure_db(onoise, 2.0, rs=75.0, t0=300.0) == \
+        pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("onoise, gain", [
+    (-1e-18, 2.0), (1e-18, 0.0), (1e-18, -2.0), (math.nan, 2.0),
+    (1e-18, math.inf)])
+def test_noise_figure_rejects(onoise, gain):
+    with pytest.raises(ValueError):
+        measure.noise_figure_db(onoise, gain)
+
+
+# ============================================================================
+# Tone amplitude
+# ============================================================================
+
+def test_tone_amplitude_uneven_grid():
+    time = uneven_grid(6e-9, 2e-12, 15e-12)
+    signal = (0.3 + 10e-3 * np.sin(2 * np.pi * F_L1 * time + 0.7)
+              + 3e-3 * np.sin(2 * np.pi * 2 * F_L1 * time))
+    amplitude = measure.tone_amplitude(time, signal, F_L1, 1e-9, 6e-9)
+    assert amplitude == pytest.approx(10e-3, rel=0.01)
+
+
+def test_tone_amplitude_from_raw():
+    vectors = measure.read_raw(CASES / "sine_rc.raw")
+    time = vectors["time"]
+    v_in = measure.tone_amplitude(time, vectors["v(in)"], 1.575e9,
+                                  0.6e-9, 2e-9)
+    v_out = measure.tone_amplitude(time, vectors["v(out)"], 1.575e9,
+                                   0.6e-9, 2e-9)
+    low_pass = 1.0 / abs(1.0 + 2j * np.pi * 1.575e9 * 50.0 * 1e-12)
+    assert v_in == pytest.approx(10e-3, rel=0.01)
+    assert v_out == pytest.approx(10e-3 * low_pass, rel=0.01)
+
+
+def test_tone_amplitude_window_too_short():
+    time = np.linspace(0.0, 5e-9, 2001)
+    signal = np.sin(2 * np.pi * F_L1 * time)
+    with pytest.raises(ValueError, match="periods"):
+        measure.tone_amplitude(time, signal, F_L1, 1e-9, 1e-9 + 1.9 / F_L1)
+
+
+def test_tone_amplitude_window_not_covered():
+    time = np.linspace(0.0, 5e-9, 2001)
+    signal = np.sin(2 * np.pi * F_L1 * time)
+    with pytest.raises(ValueError, match="cover"):
+        measure.tone_amplitude(time, signal, F_L1, 2e-9, 6e-9)
+
+
+# ============================================================================
+# Crossings and cycle count
+# ============================================================================
+
+def test_first_crossing_interpolates():
+    time = np.arange(0.0, 6.05e-9, 0.3e-9)
+    signal = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9],
+                       [0, 1, 1, 0, 0, 1])
+    assert measure.first_crossing(time, signal, 0.25) == \
+        pytest.approx(0.25e-9, abs=1e-18)
+    assert measure.first_crossing(time, signal, 0.25, rising=False) == \
+        pytest.approx(2.75e-9, abs=1e-18)
+    assert measure.first_crossing(time, signal, 0.25, after=1e-9) == \
+        pytest.approx(4.25e-9, abs=1e-18)
+    with pytest.raises(ValueError):
+        measure.first_crossing(time, signal, 0.25, after=4.5e-9)
+    with pytest.raises(ValueError):
+        measure.first_crossing(time, signal, 1.5)
+
+
+def cycle_case():
+    time = uneven_grid(60e-9, 20e-12, 80e-12)
+    ns = 1e-9
+    clock_edges = [(0.0, True)]
+    for cycle in range(6):
+        clock_edges += [((10 * cycle + 5) * ns, True),
+                        ((10 * cycle + 10) * ns, False)]
+    clk = ramp_wave(time, clock_edges[1:])
+    clk[time < 0.1e-9] = 1.2
+    start = ramp_wave(time, [(12 * ns, True)])
+    done = ramp_wave(time, [(2 * ns, True), (4 * ns, False), (46 * ns, True)])
+    return time, clk, start, done
+
+
+def test_count_cycles_known_count():
+    time, clk, start, done = cycle_case()
+    assert measure.count_cycles(time, clk, start, done, 0.6) == 4
+
+    # falling edges or an open end give another number
+    assert measure.count_cycles(time, 1.2 - clk, start, done, 0.6) == 3
+    early_done = ramp_wave(time, [(44.9e-9, True)])
+    assert measure.count_cycles(time, clk, start, early_done, 0.6) == 3
+
+    # an edge that coincides with done is counted
+    aligned_done = ramp_wave(time, [(45 * 1e-9, True)])
+    assert measure.count_cycles(time, clk, start, aligned_done, 0.6) == 4
+
+
+def test_count_cycles_never_rises():
+    time, clk, start, done = cycle_case()
+    with pytest.raises(ValueError):
+        measure.count_cycles(time, clk, np.zeros_like(time), done, 0.6)
+    pulse_before_start = ramp_wave(time, [(2e-9, True), (4e-9, False)])
+    with pytest.raises(ValueError):
+        measure.count_cycles(time, clk, start, pulse_before_start, 0.6)
+    with pytest.raises(ValueError):
+        measure.count_cycles(time, clk, np.full_like(time, 1.2), done, 0.6)
+
+
+# ============================================================================
+# Threshold search
+# ============================================================================
+
+FLIP_POINTS = [(10.0, -2.0), (12.0, 1.0), (14.0, 3.0), (8.0, -5.0)]
+
+
+@pytest.mark.parametrize("points", [FLIP_POINTS, FLIP_POINTS[::-1]])
+def test_find_flip_both_orders(points):
+    assert measure.find_flip(points) == pytest.approx(10.0 + 4.0 / 3.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, -1.0), (4.0, 1.0), (5.0, 1.0), (5.5, -1.0)],
+    [(5.5, -1.0), (5.0, 1.0), (4.0, 1.0), (0.0, -1.0)]])
+def test_find_flip_tightest_bracket(points):
+    assert measure.find_flip(points) == pytest.approx(5.25)
+
+
+def test_find_flip_exact_zero_and_no_bracket():
+    assert measure.find_flip([(1.0, -1.0), (2.0, 0.0), (3.0, 2.0)]) == 2.0
+    with pytest.raises(ValueError, match="brackets"):
+        measure.find_flip([(1.0, 1.0), (2.0, 0.5), (3.0, 2.0)])
+    with pytest.raises(ValueError):
+        measure.find_flip([(1.0, -1.0)])
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(0.0, -4.0), (1.0, -2.0)], 2.0),
+    ([(1.0, -2.0), (0.0, -4.0)], 2.0),
+    ([(0.0, -2.0), (1.0, -4.0)], -1.0),
+    ([(0.0, 4.0), (1.0, 2.0), (-3.0, 9.0)], 2.0)])
+def test_next_secant_extrapolates(points, expected):
+    assert measure.next_secant(points, -10.0, 10.0) == pytest.approx(expected)
+
+
+def test_next_secant_clips_and_stops():
+    assert measure.next_secant([(0.0, -4.0), (1.0, -2.0)], -10.0, 1.5) == 1.5
+    with pytest.raises(ValueError, match="no zero"):
+        measure.next_secant([(0.0, -4.0), (1.5, -1.0)], -10.0, 1.5)
+    with pytest.raises(ValueError):
+        measure.next_secant([(0.0, -4.0)], -10.0, 10.0)
+    assert measure.next_secant(FLIP_POINTS, 0.0, 20.0) == \
+        pytest.approx(10.0 + 4.0 / 3.0)
+
+
+def test_secant_search_four_steps():
+    def decision(gain):
+        return 20.0 * math.log10(1.0 + gain / 10.0) - 6.0
+
+    points = [(0.0, decision(0.0)), (40.0, decision(40.0))]
+    for _ in range(4):
+        gain = measure.next_secant(points, 0.0, 40.0)
+        points.append((gain, decision(gain)))
+    exact = 10.0 * (10 ** 0.3 - 1.0)
+    assert measure.find_flip(points) == pytest.approx(exact, abs=0.05)
+
+
+# ============================================================================
+# Gain and band limits
+# ============================================================================
+
+def test_gain_db():
+    assert measure.gain_db(10.0 * np.exp(0.3j), 1.0) == pytest.approx(20.0)
+    assert measure.gain_db(0.5, 0.05j) == pytest.approx(20.0)
+    gains = measure.gain_db([1.0, 0.1j], [0.1, 1.0])
+    assert np.allclose(gains, [20.0, -20.0])
+    with pytest.raises(ValueError):
+        measure.gain_db(1.0, 0.0)
+
+
+BAND_FREQ = np.array([1.0e9, 1.559e9, 1.575e9, 1.591e9, 2.0e9])
+BAND_VALUES = np.array([30.0, 17.5, 18.2, 16.9, -5.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_limits_both_orders(order):
+    freq = BAND_FREQ[::order]
+    values = BAND_VALUES[::order]
+    assert measure.band_max_db(freq, values, 1.559e9, 1.591e9) == 18.2
+    assert measure.band_min_db(freq, values, 1.559e9, 1.591e9) == 16.9
+    assert measure.band_max_db(freq, values, 1.56e9, 1.59e9) == 18.2
+    assert measure.band_min_db(freq, values, 1.56e9, 1.59e9) == 18.2
+
+
+def test_band_limits_empty_band():
+    with pytest.raises(ValueError):
+        measure.band_max_db(BAND_FREQ, BAND_VALUES, 1.2e9, 1.3e9)
+    with pytest.raises(ValueError):
+        measure.band_min_db(BAND_FREQ, BAND_VALUES, 1.6e9, 1.5e9)
+
+
+# ============================================================================
+# Figure report
+# ============================================================================
+
+def test_print_figures(capsys):
+    measure.print_figures({"gain_db": 18.23456789, "nf_db": np.float64(1.5),
+                           "cycles": 12})
+    assert capsys.readouterr().out == \
+        "gain_db = 18.2346\nnf_db = 1.5\ncycles = 12\n"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, "1.0x",
+                                   "1.5", None, 1 + 2j, np.array([1.0])])
+def test_print_figures_refuses(capsys, value):
+    with pytest.raises(ValueError):
+        measure.print_figures({"gain_db": 18.0, "bad": value})
+    assert capsys.readouterr().out == ""

@@ -77,4 +77,4 @@ def run(setting, name, text, timeout_minutes=30):
 def values(log):
     """name = number lines of an ngspice log."""
     return {name.lower(): float(value) for name, value in
-            re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", log)}
+            re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)", log)}

@@ -9,6 +9,8 @@
 *------------------------------------------------------------------------------
 xen_n     en_b     bias_on  vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xen_p     en_b     bias_on  vdd      vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xen2_n    en_d     en_b     vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xen2_p    en_d     en_b     vdd      vdd  sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 *------------------------------------------------------------------------------
 * Bias, 3 uA
@@ -17,35 +19,54 @@ xbias_dio pbias    pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1
 xbias_off pbias    bias_on  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xbias_res pbias    bias_low vss           rhigh        w=0.5u l=73.5u
 xbias_sw  bias_low bias_on  vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xbias_kick en_b    pbias          cap_cmim     w=28u  l=28u
+xbias_kick en_b    pbias          cap_cmim     w=26.3u l=26.3u
 
 *------------------------------------------------------------------------------
 * Input stage
 *------------------------------------------------------------------------------
 xtail1    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
 xtail2    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xin_p     diode    inp      tail     vdd  sg13_lv_pmos w=60u  l=3.4u  ng=6  as=14.4p  ad=11.4p  ps=82.88u pd=62.28u
-xin_n     stage1   inn      tail     vdd  sg13_lv_pmos w=60u  l=3.4u  ng=6  as=14.4p  ad=11.4p  ps=82.88u pd=62.28u
+xtail3    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
+xtail4    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
+xin_p     diode    inp      tail     vdd  sg13_lv_pmos w=100u l=2u    ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
+xin_n     stage1   inn      tail     vdd  sg13_lv_pmos w=100u l=2u    ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
+
+* Each input also sees the other side's drain through 40 fF, like the
+* gate-drain overlap of the pair, so the stage1 and diode swings reach
+* both inputs alike instead of kicking inn alone.
+xneut_p   stage1   inp            cap_cmim     w=5.15u l=5.15u
+xneut_n   diode    inn            cap_cmim     w=5.15u l=5.15u
 
 * Long mirror devices keep their gm low against the input pair, which
 * shrinks their share of the input offset.
-xmir_d    diode    diode    vss      vss  sg13_lv_nmos w=8u   l=25u   ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xmir_o    stage1   diode    vss      vss  sg13_lv_nmos w=8u   l=25u   ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
+xmir_d    diode    diode    vss      vss  sg13_lv_nmos w=16u  l=12.5u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u
+xmir_o    stage1   diode    vss      vss  sg13_lv_nmos w=16u  l=12.5u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u
+
+* The 2.4 pF of mirror gates would need about 300 ns to charge from the
+* tail, so bias_on kicks the diode node up, as it does pbias.
+xkick_dio en_d     diode          cap_cmim     w=22.5u l=22.5u
+
+* The resistor sets a first-stage gain of about 12 and carries no current
+* at balance. stage1 then swings only tens of millivolts, so the decision
+* does not wait for stage1 to slew back from a rail and the Miller kick
+* into inn stays small.
+xres_gain stage1   diode    vss           rhigh        w=0.5u l=65.5u
 
 *------------------------------------------------------------------------------
 * Gain stage
 *------------------------------------------------------------------------------
 * One finger of a mirror device against one finger of a bias unit, so the
-* output crosses the middle exactly when stage1 equals diode, while stage1
-* stays lightly loaded.
-xgain     stage2   stage1   vss      vss  sg13_lv_nmos w=0.5u l=25u   ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xgain_ld  stage2   pbias    vdd      vdd  sg13_lv_pmos w=0.5u l=8u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* output crosses the middle when stage1 equals diode, while stage1 stays
+* lightly loaded. The load is 0.15 um short of the unit length to cancel
+* its larger drain voltage.
+xgain     stage2   stage1   vss      vss  sg13_lv_nmos w=0.5u l=12.5u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xgain_ld  stage2   pbias    vdd      vdd  sg13_lv_pmos w=0.5u l=7.7u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xgain_off stage2   bias_on  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 *------------------------------------------------------------------------------
 * Output inverter
 *------------------------------------------------------------------------------
-xout_n    cmp      stage2   vss      vss  sg13_lv_nmos w=0.5u l=0.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xout_p    cmp      stage2   vdd      vdd  sg13_lv_pmos w=1u   l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xout_n    cmp      stage2   vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1  as=0.1p   ad=0.1p   ps=1.28u  pd=1.28u
+xout_p    cmp      stage2   vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1  as=0.2p   ad=0.2p   ps=1.88u  pd=1.88u
 
 .ends comparator

@@ -30,7 +30,7 @@ test:
 check: build test signoff
 
 # ---------------------------------------------------------------- design
-sizing:
+sizing: rtl
 	$(PYTHON) design/size_lna.py
 
 clean:

@@ -34,7 +34,6 @@ vp2   p2     0      dc 0 ac 0 portnum 2 z0 50
 
 .control
 set filetype=ascii
-set wr_singlescale
 
 * signal gain and match
 * port 1 has 50 ohm inside, so its 2 V drive makes 1 V available

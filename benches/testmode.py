@@ -6,7 +6,6 @@
 runs the whole macro with its sequencer (d_cosim) through one test, healthy
 and cut, and prints done_cycles, pass_healthy, pass_cut and cut_gain_db."""
 
-import math
 import sys
 from pathlib import Path
 

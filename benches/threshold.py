@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lna_measure as measure  # noqa: E402
 import lna_runs as runs        # noqa: E402
-from testmode import CUT_WIDTH, F0, gain_table  # noqa: E402
+from testmode import CUT_WIDTH, gain_table  # noqa: E402
 
 CUT_LENGTHS = [0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0, 4.0, 6.0, 9.0, 14.0]   # um
 SEARCH_STEPS = 4

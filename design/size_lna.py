@@ -75,6 +75,53 @@ print cgg gm
     return out["id"], out["gm"], out["cgg"]
 
 
+def macro_transfers():
+    """Normal-mode gain G from the co-simulated sequencer in reset, then the
+    tone transfer T and the reference ratio with the tone-on state held."""
+    cosim = RUN / "lna_sequencer.spice"
+    cosim.write_text((ROOT / "rtl/lna_sequencer.spice").read_text().replace("$ROOT", str(ROOT)))
+    normal = macro_run(cosim)
+    tone = macro_run(ROOT / "benches/sequencer_tone_on.spice")
+    return {"g_db": normal["g_db"], "t_db": tone["t_db"], "k_ref": tone["k_ref"]}
+
+
+def macro_run(sequencer):
+    leaves = sorted((ROOT / "ip").glob("*.spice"))
+    stdcells = MODELS.parent.parent / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    includes = [*leaves, stdcells, ROOT / "benches/common_bench.spice", sequencer]
+    body = "\n".join(f".include {path}" for path in includes) + f"""
+.lib {MODELS}/models/cornerRES.lib res_typ
+.lib {MODELS}/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+vsup  vpin   0      dc 1.2
+xpkg  vpin   vdd    package
+ibias vpin   ibias  dc 50u
+vrf   src    0      dc 0 ac 0
+rsrc  src    a      50
+xlg   a      rf_in  board_lg
+vtone tsrc   0      dc 0 ac 0
+rtone tsrc   test_rf 50
+xmix  rf_out 0      mixer_load
+rclk  clk    0      50
+ren   test_en 0     50
+rst   test_start 0  50
+xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna
+.control
+op
+alter vrf acmag=2
+ac lin 1 {F0} {F0}
+let g_db = db(v(rf_out))
+print g_db
+alter vrf acmag=0
+alter vtone acmag=2
+ac lin 1 {F0} {F0}
+let t_db = db(v(rf_out)/v(test_rf))
+let k_ref = mag(v(xdut.ref)/v(test_rf))
+print t_db k_ref
+.endc"""
+    return spice("macro_" + sequencer.stem, body)
+
+
 def vgs_for(width, current):
     low, high = 0.3, 1.0
     for _ in range(40):
@@ -149,36 +196,34 @@ def main():
     # 7. injection transfer with Cinj loading the gate node
     x_in = 1 / (W0 * cgg)
     z_gate = (RS ** 2 + x_in ** 2) / (2 * RS)
-    c_inj = 400e-15
+    c_inj = 600e-15
     z_inj = 1 / (W0 * c_inj)
     divider = z_gate / abs(complex(z_gate + RS / 2, -z_inj))
     t_over_g = divider * RS / x_in
     gain_flip = 10 ** (FLIP_DB / 20)
     k_ref = t_over_g * gain_flip
+    whole = macro_transfers()
     row("7", "gate node impedance at resonance", f"{z_gate:.0f} ohm")
-    row("7", "Cinj", f"{c_inj * 1e15:.0f} fF")
-    row("7", "T/G, Cinj against the gate node", f"{t_over_g:.3f}")
-    row("7", f"k_ref for a flip at {FLIP_DB:.0f} dB (k_out = 1)", f"{k_ref:.2f}")
+    row("7", "Cinj (tone_injector)", f"{c_inj * 1e15:.0f} fF")
+    row("7", "T/G, Cinj against the gate node", f"{20 * math.log10(t_over_g):.1f} dB",
+        f"{whole['t_db'] - whole['g_db']:.1f} dB (macro, AC)")
+    row("7", f"k_ref for a flip at {FLIP_DB:.0f} dB", f"{k_ref:.2f}", f"{whole['k_ref']:.2f} (macro, AC)")
     amplitude = TONE_V * k_ref
     row("7", "detector amplitude at the flip", f"{amplitude * 1e3:.1f} mV")
 
-    # 8. offset budget of the test path
+    # 8. offset budget of the detectors
+    # The tone drives the sources of common-gate pairs, so a threshold
+    # offset appears divided by n at the source, where the signal is
+    # rectified with Ut rather than n Ut.
     u_t = BOLTZ * 300 / Q_E
-    slope = n_sub = 1.3
-    signal = amplitude ** 2 / (4 * n_sub * u_t)
-    db_per_volt = 20 / math.log(10) / (2 * signal) * 2
-    areas = {"detector pair devices (4, PMOS)": (4, 2.2e-3, 160e-12),
-             "comparator inputs (2, PMOS)": (2, 2.2e-3, 200e-12),
-             "comparator load (2, NMOS)": (2, 3.9e-3, 200e-12)}
-    total = 0.0
-    for name, (count, avt, area) in areas.items():
-        sigma = avt * 1e-6 / math.sqrt(area)
-        total += count * sigma ** 2
-        row("8", f"sigma Vt, {name}", f"{sigma * 1e3:.3f} mV")
-    sigma_v = math.sqrt(total)
-    row("8", "input-equivalent detector signal", f"{signal * 1e3:.2f} mV")
-    row("8", "3 sigma flip spread (offsets only)", f"{3 * sigma_v * db_per_volt / 2:.2f} dB")
-    del slope
+    n_sub = 1.3
+    signal = amplitude ** 2 / (4 * u_t)
+    sigma_device = 2.2e-3 * 1e-6 / math.sqrt(300e-6 * 2e-6) / n_sub
+    sigma_total = math.sqrt(4) * sigma_device
+    row("8", "sigma Vt / n, detector device (PMOS 300 x 2 um)", f"{sigma_device * 1e3:.3f} mV")
+    row("8", "input-equivalent detector signal A^2 / 4 Ut", f"{signal * 1e3:.2f} mV")
+    row("8", "3 sigma flip spread, four detector devices", f"{3 * 4.34 * sigma_total / signal:.2f} dB")
+    row("8", "comparator and loads", "divided by the detector gain", "threshold bench, 16 samples")
 
     write(rows)
 

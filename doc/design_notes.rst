@@ -36,3 +36,32 @@ The first current bench placed its .meas card beside a run command in the
 control block, so the measure ran before the analysis and ngspice reported
 an empty vector. The measure now runs inside the control block after the
 analysis.
+
+4. Detector loading against matching
+------------------------------------
+
+The planned detectors drive the gate of a weak-inversion PMOS pair. With the
+kit's RF model, a 200 um2 gate-driven device already loads rf_out with
+0.26 pF and 1.5 mS, and four such devices give about 0.31 mV of offset
+against a 1.8 mV signal, 2.2 dB at 3 sigma. The tone now drives the source
+of a common-gate PMOS whose gate is grounded. The source-driven device
+rectifies with Ut instead of n Ut and its gate no longer loads the output,
+so 600 um2 devices fit within 0.3 pF at tt.
+
+5. Detector recovery after a healthy tone
+-----------------------------------------
+
+With 4 uA tails the output detector did not recover from a 200 mV tone within
+the 400 ns of the tone-off phase. The tails were raised to 6 uA, which gives
+about 300 ns at every corner.
+
+6. Open block targets of the test path
+--------------------------------------
+
+These block targets are still missed in the detector bench. The test-mode
+load at rf_out is 0.34 pF at ff_cold, above the 0.3 pF aimed at. After
+bias_on rises, a pass 2 dB above the threshold takes 213 to 247 ns at the
+slow corners instead of 200 ns. The sequencer raises bias_on with test_en,
+and at least 7 cycles (350 ns) pass before the tone is switched on and 8 more
+before it is sampled, so the whole-circuit test is not affected at the four
+corners.

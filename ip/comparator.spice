@@ -7,66 +7,69 @@
 *------------------------------------------------------------------------------
 * Enable
 *------------------------------------------------------------------------------
-xen_n     en_b     bias_on  vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xen_p     en_b     bias_on  vdd      vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xen2_n    en_d     en_b     vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xen2_p    en_d     en_b     vdd      vdd  sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xen_n      en_b     bias_on  vss    vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xen_p      en_b     bias_on  vdd    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xen2_n     en_d     en_b     vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xen2_p     en_d     en_b     vdd    vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 *------------------------------------------------------------------------------
 * Bias, 3 uA
 *------------------------------------------------------------------------------
-xbias_dio pbias    pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xbias_off pbias    bias_on  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xbias_res pbias    bias_low vss           rhigh        w=0.5u l=73.5u
-xbias_sw  bias_low bias_on  vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xbias_kick en_b    pbias          cap_cmim     w=26.3u l=26.3u
+xbias_dio  pbias    pbias    vdd    vdd  sg13_lv_pmos w=8u    l=8u    ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+xbias_off  pbias    bias_on  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xbias_res  pbias    bias_low vss         rhigh        w=0.5u  l=73.5u
+xbias_sw   bias_low bias_on  vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+
+* Sized to pull pbias slightly past its operating point when bias_on
+* rises, because the diode recovers fast from that side and slowly from
+* the other.
+xbias_kick en_b     pbias         cap_cmim     w=31u   l=31u
 
 *------------------------------------------------------------------------------
-* Input stage
+* Input stage, 6 uA per side
 *------------------------------------------------------------------------------
-xtail1    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xtail2    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xtail3    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xtail4    tail     pbias    vdd      vdd  sg13_lv_pmos w=8u   l=8u    ng=16 as=1.67p  ad=1.52p  ps=15.68u pd=14.08u
-xin_p     diode    inp      tail     vdd  sg13_lv_pmos w=100u l=2u    ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
-xin_n     stage1   inn      tail     vdd  sg13_lv_pmos w=100u l=2u    ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
+xtail1     tail     pbias    vdd    vdd  sg13_lv_pmos w=8u    l=8u    ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+xtail2     tail     pbias    vdd    vdd  sg13_lv_pmos w=8u    l=8u    ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+xtail3     tail     pbias    vdd    vdd  sg13_lv_pmos w=8u    l=8u    ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+xtail4     tail     pbias    vdd    vdd  sg13_lv_pmos w=8u    l=8u    ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+xin_p      diode    inp      tail   vdd  sg13_lv_pmos w=200u  l=1u    ng=20 as=41p   ad=38p   ps=228.2u pd=207.6u
+xin_n      stage1   inn      tail   vdd  sg13_lv_pmos w=200u  l=1u    ng=20 as=41p   ad=38p   ps=228.2u pd=207.6u
 
-* Each input also sees the other side's drain through 40 fF, like the
-* gate-drain overlap of the pair, so the stage1 and diode swings reach
-* both inputs alike instead of kicking inn alone.
-xneut_p   stage1   inp            cap_cmim     w=5.15u l=5.15u
-xneut_n   diode    inn            cap_cmim     w=5.15u l=5.15u
+* Each input also sees the opposite drain through 80 fF, about the
+* gate-drain overlap of the pair. Swings of stage1 and diode then reach
+* both inputs alike, and the Miller capacitance on inn is cancelled.
+xneut_p    stage1   inp           cap_cmim     w=7.3u  l=7.3u
+xneut_n    diode    inn           cap_cmim     w=7.3u  l=7.3u
 
-* Long mirror devices keep their gm low against the input pair, which
-* shrinks their share of the input offset.
-xmir_d    diode    diode    vss      vss  sg13_lv_nmos w=16u  l=12.5u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u
-xmir_o    stage1   diode    vss      vss  sg13_lv_nmos w=16u  l=12.5u ng=32 as=3.19p  ad=3.04p  ps=29.76u pd=28.16u
+* The mirror runs at a higher overdrive than the weak-inversion input
+* pair, so its share of the input offset is about 0.37 of its own.
+xmir_d     diode    diode    vss    vss  sg13_lv_nmos w=16u   l=12.5u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
+xmir_o     stage1   diode    vss    vss  sg13_lv_nmos w=16u   l=12.5u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 
-* The 2.4 pF of mirror gates would need about 300 ns to charge from the
-* tail, so bias_on kicks the diode node up, as it does pbias.
-xkick_dio en_d     diode          cap_cmim     w=22.5u l=22.5u
+* The mirror gates would take about 300 ns to charge from the tail, so
+* bias_on kicks the diode node up as well.
+xkick_dio  en_d     diode         cap_cmim     w=22.5u l=22.5u
 
-* The resistor sets a first-stage gain of about 12 and carries no current
-* at balance. stage1 then swings only tens of millivolts, so the decision
-* does not wait for stage1 to slew back from a rail and the Miller kick
-* into inn stays small.
-xres_gain stage1   diode    vss           rhigh        w=0.5u l=65.5u
+* The resistor sets a first-stage gain of about 14 and carries no current
+* at balance. stage1 swings only tens of millivolts, so a decision never
+* waits for stage1 to slew back from a rail.
+xres_gain  stage1   diode    vss         rhigh        w=0.5u  l=65.5u
 
 *------------------------------------------------------------------------------
 * Gain stage
 *------------------------------------------------------------------------------
-* One finger of a mirror device against one finger of a bias unit, so the
-* output crosses the middle when stage1 equals diode, while stage1 stays
-* lightly loaded. The load is 0.15 um short of the unit length to cancel
-* its larger drain voltage.
-xgain     stage2   stage1   vss      vss  sg13_lv_nmos w=0.5u l=12.5u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xgain_ld  stage2   pbias    vdd      vdd  sg13_lv_pmos w=0.5u l=7.7u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xgain_off stage2   bias_on  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* One finger of a mirror device against one finger of a bias unit, so
+* stage2 crosses the middle when stage1 equals diode while stage1 stays
+* lightly loaded. The load is 0.3 um shorter than the unit to cancel its
+* larger drain voltage.
+xgain      stage2   stage1   vss    vss  sg13_lv_nmos w=0.5u  l=12.5u ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xgain_ld   stage2   pbias    vdd    vdd  sg13_lv_pmos w=0.5u  l=7.7u  ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xgain_off  stage2   bias_on  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 *------------------------------------------------------------------------------
 * Output inverter
 *------------------------------------------------------------------------------
-xout_n    cmp      stage2   vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1  as=0.1p   ad=0.1p   ps=1.28u  pd=1.28u
-xout_p    cmp      stage2   vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1  as=0.2p   ad=0.2p   ps=1.88u  pd=1.88u
+xout_n     cmp      stage2   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.1p  ad=0.1p  ps=1.28u  pd=1.28u
+xout_p     cmp      stage2   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.2p  ad=0.2p  ps=1.88u  pd=1.88u
 
 .ends comparator

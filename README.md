@@ -37,7 +37,34 @@ models outside the core, and Lg (Q 30) is on the board.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/nyagnss_lna.toml` on
+2026-12-24, simulated on the schematic (no layout is extracted yet). Worst is
+taken over the four corners tt, ss_hot, ss_cold and ff_cold unless the row
+names one corner.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| voltage gain at 1.575 GHz, Vs/2 to the 1 pF loaded output | >= 14 dB | 20.34 dB | ff_cold | schematic, AC |
+| noise figure at 1.575 GHz, from .noise | <= 4.0 dB | 1.17 dB | ss_hot | schematic, .noise |
+| largest S11, 1.565 to 1.585 GHz | <= -7 dB | -20.0 dB | ss_cold | schematic, AC |
+| signal gain less supply-pin gain | >= 20 dB | 33.6 dB | ff_cold | schematic, AC |
+| smallest Rollett K, 0.1 to 10 GHz | > 1 | 1.10 | ss_cold | schematic, S-parameters |
+| largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.94 | ss_cold | schematic, S-parameters |
+| supply current, normal mode | <= 9 mA | 5.39 mA | tt | schematic, transient |
+| whole macro gain, rippled supply, sequencer idle | >= 14 dB | 20.24 dB | ff_cold | schematic, transient |
+| clock cycles from test_start to DONE | <= 32 | 28 | every corner | schematic, transient with d_cosim |
+| PASS of the healthy amplifier | 1 | 1 | every corner | schematic, transient with d_cosim |
+| PASS with the gain cut to 8 dB | 0 | 0 | every corner | schematic, transient with d_cosim |
+| gain of the cut amplifier | 7.8 to 8.0 dB | 7.90 to 7.92 dB | every corner | schematic, AC |
+| flip gain, 16 mismatch samples | 9 to 13 dB | 10.33 to 11.29 dB | tt | schematic, transient and AC |
+| 3 sigma spread of the flip gain | <= 1.5 dB | 0.67 dB, listed in pending | tt | schematic, from the run's mean - 3 sigma and mean + 3 sigma |
+| model gain agreement | <= 1 dB | not built | | |
+| sequencer bench, reset test, flow slack and routing | | not built | | |
+| IIP3 (stretch) | >= -12 dBm | not built | | |
+| noise figure at typical (stretch) | <= 3.0 dB | 1.00 dB | tt | schematic, .noise |
+
+The last line of the run is `SIGNOFF OPEN`, because the rows that are not
+built and the spread row stand in `signoff/pending`.
 
 ## 3. Set-up
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES  := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/table.md)
 
 .PHONY: all build rtl signoff results check test sizing clean

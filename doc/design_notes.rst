@@ -6,8 +6,10 @@
 Design notes
 ============
 
-Each entry below is a failure met on the schematic at the typical corner,
-with its cause and the fix taken.
+Each entry below is a failure met while building, with its cause and the fix
+taken. Every figure comes from a schematic simulation. Entries 1 to 3 are from
+the current bench at tt, entries 4 to 6 from the detector bench
+(benches/detect_demo.sp) at the corners that they name.
 
 1. Gate bias at power-up
 ------------------------

@@ -3,8 +3,11 @@
 # Known-answer tests for the bench measurement helpers
 # ----------------------------------------------------------------------------
 
+import functools
 import math
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -18,33 +21,17 @@ import lna_measure as measure  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 F_L1 = 1.57542e9
 
-# cases/sine_rc.raw was written by ngspice 45 from this deck:
-#   sine into rc low-pass
-#   V1 in 0 dc 0 sin(0 10m 1.575g)
-#   R1 in out 50
-#   C1 out 0 1p
-#   .tran 20p 2n
-#   .control
-#   set filetype=ascii
-#   run
-#   write sine_rc.raw v(in) v(out)
-#   .endc
-#   .end
-#
-# cases/sp_tee.raw was written by ngspice 45 from this deck:
-#   two-port rc tee
-#   V1 in 0 dc 0 ac 1 portnum 1 z0 50
-#   V2 out 0 dc 0 ac 0 portnum 2 z0 50
-#   R1 in mid 20
-#   C1 mid 0 1p
-#   R2 mid out 30
-#   .sp lin 10 1e9 2e9
-#   .control
-#   set filetype=ascii
-#   run
-#   write sp_tee.raw
-#   .endc
-#   .end
+# The raw files are made by ngspice from the decks in cases/ once per session,
+# so no waveform is kept in the repository.
+@functools.lru_cache(maxsize=None)
+def case_raw(name):
+    folder = Path(tempfile.mkdtemp(prefix="raw_cases_"))
+    deck = CASES / name.replace(".raw", ".sp")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    path = folder / name
+    if done.returncode or not path.exists():
+        raise RuntimeError(f"ngspice did not write {name}: {done.stdout[-500:]}")
+    return path
 
 
 # ============================================================================
@@ -90,7 +77,7 @@ def uneven_grid(t_stop, step_low, step_high, seed=1):
 
 
 def garble(tmp_path, source, edit):
-    lines = (CASES / source).read_text().splitlines(keepends=True)
+    lines = case_raw(source).read_text().splitlines(keepends=True)
     target = tmp_path / source
     target.write_text("".join(edit(lines)))
     return target
@@ -101,7 +88,7 @@ def garble(tmp_path, source, edit):
 # ============================================================================
 
 def test_read_raw_transient():
-    vectors = measure.read_raw(CASES / "sine_rc.raw")
+    vectors = measure.read_raw(case_raw("sine_rc.raw"))
     assert sorted(vectors) == ["time", "v(in)", "v(out)"]
     time = vectors["time"]
     assert time.dtype == float and len(time) == 108
@@ -113,7 +100,7 @@ def test_read_raw_transient():
 
 
 def test_read_raw_s_parameters():
-    vectors = measure.read_raw(CASES / "sp_tee.raw")
+    vectors = measure.read_raw(case_raw("sp_tee.raw"))
     for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2", "y_1_1", "z_2_2",
                  "v(mid)", "i(v1)", "v(v2#res)"):
         assert name in vectors
@@ -249,7 +236,7 @@ def test_worst_stability_empty_band():
 
 
 def test_worst_stability_from_raw():
-    vectors = measure.read_raw(CASES / "sp_tee.raw")
+    vectors = measure.read_raw(case_raw("sp_tee.raw"))
     k_min, delta_max = measure.worst_stability(
         vectors["frequency"], vectors["s_1_1"], vectors["s_1_2"],
         vectors["s_2_1"], vectors["s_2_2"], 1.5e9, 1.7e9)
@@ -301,7 +288,7 @@ def test_tone_amplitude_uneven_grid():
 
 
 def test_tone_amplitude_from_raw():
-    vectors = measure.read_raw(CASES / "sine_rc.raw")
+    vectors = measure.read_raw(case_raw("sine_rc.raw"))
     time = vectors["time"]
     v_in = measure.tone_amplitude(time, vectors["v(in)"], 1.575e9,
                                   0.6e-9, 2e-9)

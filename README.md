@@ -77,8 +77,9 @@ make
 make check
 ```
 
-The build needs ngspice 45, Verilator, Icarus Verilog, Yosys, Python 3 with
-NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs
+The build needs ngspice 45 (with its Verilator code-model generator
+`ngspice vlnggen`), Verilator, Python 3 with NumPy and pytest, and the IHP
+SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs
 the system and Python packages and then calls `make check`.
 
 The sign-off is made by the command `signoff`, which the project needs and

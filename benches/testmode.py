@@ -49,7 +49,7 @@ xrcut xdut.vdd_lna rf_out 0 rppd w={CUT_WIDTH} l={{lcut*1e-6}}
 .control
 """
     for index, length in enumerate(lengths):
-        text += f"alterparam lcut={length}\nreset\nac lin 1 {F0} {F0}\nlet g = db(v(rf_out))\nprint g\necho cut{index} = $&g\n"
+        text += f"alterparam lcut={length}\nreset\nac lin 1 {F0} {F0}\nlet g = db(v(rf_out))\necho cut{index} = $&g\n"
     text += ".endc\n"
     log = runs.run(setting, "cut_gain", text)
     found = runs.values(log)

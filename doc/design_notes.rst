@@ -67,3 +67,7 @@ slow corners instead of 200 ns. The sequencer raises bias_on with test_en,
 and at least 7 cycles (350 ns) pass before the tone is switched on and 8 more
 before it is sampled, so the whole-circuit test is not affected at the four
 corners.
+
+The ideal signal A^2/(4 Ut) of step 8 of the sizing table is about 1.7 times
+the detector signal that the detector bench shows, so that step's spread is
+optimistic. The spread is taken from the threshold bench.

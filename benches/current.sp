@@ -17,7 +17,7 @@ ibias vpin   ibias  dc 0 pwl(0 0 100n 50u)
 
 * RF input terminated
 rsrc  a      0      50
-xlg   a      rf_in  board_lg  l=18.5n
+xlg   a      rf_in  board_lg
 
 * clock running, test pins low, all through 50 ohm with 1 ns edges
 vclk  clkp   0      pulse(0 {vdd} 10n 1n 1n 24n 50n)

@@ -447,6 +447,80 @@ def next_secant(points, lo, hi):
     return step
 
 
+def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0),
+                  resolution=0.05, budget=12):
+    """Gain in dB at which a sampled pass/fail decision flips.
+
+    evaluate(gain) returns (balance, decision). decision is the sampled
+    signal against its logic threshold, positive for a pass, and a pass
+    must lie above the flip. balance is a smooth signal whose zero lies
+    near the flip (the comparator's first stage); it only guides the
+    search. The start gains are taken first, then the limits where the
+    decision is not yet bracketed. One step goes to the zero of balance,
+    interpolated in power gain, where a square-law balance is nearly
+    linear. From there the search walks toward the other decision in
+    steps that double from resolution, then halves the bracket. The flip
+    is interpolated on the decision between the final bracket ends.
+
+    Returns (flip, evaluations). ValueError for a non-finite value, a
+    decision that is not monotonic in gain, no flip within the limits, or
+    a bracket still wider than resolution after budget evaluations.
+    """
+    points = {}
+
+    def run(gain):
+        if len(points) >= budget:
+            raise ValueError(f"no flip within {resolution:g} dB after {budget} evaluations")
+        balance, decision = (float(value) for value in evaluate(gain))
+        if not (math.isfinite(balance) and math.isfinite(decision)):
+            raise ValueError(f"non-finite balance or decision at {gain:g} dB")
+        points[gain] = (balance, decision)
+
+    def bracket():
+        fails = [gain for gain, (_, decision) in points.items() if decision < 0.0]
+        passes = [gain for gain, (_, decision) in points.items() if decision >= 0.0]
+        if fails and passes and max(fails) > min(passes):
+            raise ValueError("the decision is not monotonic in gain")
+        return (max(fails) if fails else None), (min(passes) if passes else None)
+
+    for gain in start:
+        run(float(gain))
+    low, high = bracket()
+    if low is None:
+        run(float(min(limits)))
+    if high is None:
+        run(float(max(limits)))
+    low, high = bracket()
+    if low is None or high is None:
+        raise ValueError(f"no flip between {min(limits):g} and {max(limits):g} dB")
+
+    # balance zero
+    anchor = None
+    balance_low, balance_high = points[low][0], points[high][0]
+    if high - low > resolution and balance_low < 0.0 < balance_high:
+        power_low, power_high = 10 ** (low / 10), 10 ** (high / 10)
+        power = power_low - balance_low * (power_high - power_low) / (balance_high - balance_low)
+        anchor = min(max(10 * math.log10(power), low + resolution / 2), high - resolution / 2)
+        run(anchor)
+
+    # walk out, then halve
+    step = resolution
+    while True:
+        low, high = bracket()
+        if high - low <= resolution * (1 + 1e-9):
+            break
+        if anchor in (low, high) and step < (high - low) / 2:
+            anchor = anchor + step if anchor == low else anchor - step
+            step *= 2
+            run(anchor)
+        else:
+            run((low + high) / 2)
+
+    decision_low, decision_high = points[low][1], points[high][1]
+    flip = low - decision_low * (high - low) / (decision_high - decision_low)
+    return flip, len(points)
+
+
 # ============================================================================
 # Gain
 # ============================================================================

@@ -46,18 +46,34 @@ def top_lines(setting, sequencer):
     return "\n".join(f'.include "{path}"' for path in files)
 
 
-def board(setting, tone_emf=63.2e-3):
-    """Supply, reference, terminated RF input and the tester's tone."""
-    return f"""
-vsup  vpin   0      dc {setting.vdd}
+MACRO = "xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna\n"
+
+# tester's tone: -20 dBm, 31.6 mV peak at the terminated 50 ohm pin
+TONE = "dc 0 sin(0 63.2m 1.575e9 0)"
+
+
+def board(vdd, rf="dc 0", tone="dc 0", pins=True):
+    """Supply through the package, the 50 uA reference, the RF source and
+    the tester's tone each through 50 ohm, and the mixer load. rf and tone
+    are ngspice values of the two source EMFs. pins adds the clock and test
+    pins, idle, each through 50 ohm."""
+    text = f"""
+vsup  vpin   0      dc {vdd}
 xpkg  vpin   vdd    package
 ibias vpin   ibias  dc 50u
-rsrc  a      0      50
+vrf   src    0      {rf}
+rsrc  src    a      50
 xlg   a      rf_in  board_lg
-vtone tsrc   0      dc 0 sin(0 {tone_emf} 1.575e9 0)
+vtone tsrc   0      {tone}
 rtone tsrc   test_rf 50
 xmix  rf_out 0      mixer_load
 """
+    if pins:
+        text += """rclk  clk    0      50
+ren   test_en 0     50
+rst   test_start 0  50
+"""
+    return text
 
 
 def run(setting, name, text, timeout_minutes=30):

@@ -17,7 +17,7 @@ ibias vpin   ibias  dc 50u
 * noise figure is taken against 4kTR at 290 K in benches/post.py
 vrf   src    0      dc 0 ac 1
 rsrc  src    a      50 noisy=0
-xlg   a      rf_in  board_lg  l=18.5n
+xlg   a      rf_in  board_lg
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50

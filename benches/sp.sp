@@ -14,7 +14,7 @@ ibias vpin   ibias  dc 50u
 
 * RF source and its gate inductor
 vrf   a      0      dc 0 ac 2 portnum 1 z0 50
-xlg   a      rf_in  board_lg  l=18.5n
+xlg   a      rf_in  board_lg
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50

@@ -31,19 +31,7 @@ def cut_resistor(length_um):
 
 
 def gain_table(setting, lengths):
-    text = runs.top_lines(setting, runs.COSIM) + f"""
-vsup  vpin   0      dc {setting.vdd}
-xpkg  vpin   vdd    package
-ibias vpin   ibias  dc 50u
-vrf   src    0      dc 0 ac 2
-rsrc  src    a      50
-xlg   a      rf_in  board_lg
-rtrf  test_rf 0     50
-rclk  clk    0      50
-ren   test_en 0     50
-rst   test_start 0  50
-xmix  rf_out 0      mixer_load
-xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna
+    text = runs.top_lines(setting, runs.COSIM) + runs.board(setting.vdd, rf="dc 0 ac 2") + runs.MACRO + f"""
 .param lcut=1
 xrcut xdut.vdd_lna rf_out 0 rppd w={CUT_WIDTH} l={{lcut*1e-6}}
 .control
@@ -73,15 +61,14 @@ def find_cut(setting):
 def whole_run(setting, name, cut_length):
     start_edge = T_START + 1e-9
     stop = T_START + CYCLES_RUN * PERIOD
-    text = runs.top_lines(setting, runs.COSIM) + runs.board(setting) + f"""
+    text = runs.top_lines(setting, runs.COSIM) + runs.board(setting.vdd, tone=runs.TONE, pins=False) + f"""
 vclk  clkp   0      pulse(0 {setting.vdd} 10n 1n 1n 24n 50n)
 rclk  clkp   clk    50
 ven   enp    0      pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 1e-9} {setting.vdd})
 ren   enp    test_en 50
 vst   stp    0      pwl(0 0 {T_START} 0 {start_edge} {setting.vdd})
 rst   stp    test_start 50
-xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna
-{cut_resistor(cut_length)}
+{runs.MACRO}{cut_resistor(cut_length)}
 .tran 25p {stop} 0 25p
 .control
 set filetype=ascii

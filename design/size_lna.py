@@ -17,6 +17,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lna_runs as runs  # noqa: E402
+
 RUN = ROOT / "build" / "design"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
@@ -93,19 +96,7 @@ def macro_run(sequencer):
 .lib {MODELS}/models/cornerRES.lib res_typ
 .lib {MODELS}/models/cornerCAP.lib cap_typ
 .param vdd=1.2
-vsup  vpin   0      dc 1.2
-xpkg  vpin   vdd    package
-ibias vpin   ibias  dc 50u
-vrf   src    0      dc 0 ac 0
-rsrc  src    a      50
-xlg   a      rf_in  board_lg
-vtone tsrc   0      dc 0 ac 0
-rtone tsrc   test_rf 50
-xmix  rf_out 0      mixer_load
-rclk  clk    0      50
-ren   test_en 0     50
-rst   test_start 0  50
-xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna
+""" + runs.board(1.2, rf="dc 0 ac 0", tone="dc 0 ac 0") + runs.MACRO + f"""
 .control
 op
 alter vrf acmag=2

@@ -8,7 +8,7 @@
 * signal path
 xcdc  rf_in g1         cap_cmim      w=36.5u l=36.5u
 xcore g1 src rf_out vdd_lna vss  lna_core
-xls   src vss          inductor_q10  l=0.6n
+xls   src vss          inductor_q10  l=0.7n
 xld   vdd_lna rf_out   inductor_q10  l=7n
 xrld  vdd_lna rf_out vss  rppd       w=20u l=6u
 

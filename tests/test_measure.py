@@ -481,3 +481,61 @@ def test_print_figures_refuses(capsys, value):
     with pytest.raises(ValueError):
         measure.print_figures({"gain_db": 18.0, "bad": value})
     assert capsys.readouterr().out == ""
+
+
+# ============================================================================
+# Decision flip
+# ============================================================================
+
+def square_law_bench(flip, balance_zero, calls=None):
+    """A first stage that balances at balance_zero and a decision that
+    saturates 0.01 dB either side of flip, as the comparator's does."""
+    def evaluate(gain):
+        if calls is not None:
+            calls.append(gain)
+        balance = 0.08 * (10 ** (gain / 10) - 10 ** (balance_zero / 10))
+        decision = 0.6 * math.tanh((gain - flip) / 0.01)
+        return balance, decision
+    return evaluate
+
+
+@pytest.mark.parametrize("flip, balance_zero", [(10.87, 10.80), (10.80, 10.87), (11.30, 11.30)])
+def test_decision_flip_both_sides_of_balance(flip, balance_zero):
+    calls = []
+    found, count = measure.decision_flip(square_law_bench(flip, balance_zero, calls))
+    assert found == pytest.approx(flip, abs=0.025)
+    assert count == len(calls) <= 12
+
+
+@pytest.mark.parametrize("start", [(9.0, 13.0), (13.0, 9.0)])
+def test_decision_flip_start_order(start):
+    found, _ = measure.decision_flip(square_law_bench(9.6, 9.3), start=start)
+    assert found == pytest.approx(9.6, abs=0.025)
+
+
+def test_decision_flip_reaches_the_limits():
+    found, _ = measure.decision_flip(square_law_bench(14.2, 14.0))
+    assert found == pytest.approx(14.2, abs=0.025)
+
+
+def test_decision_flip_outside_limits():
+    with pytest.raises(ValueError, match="no flip"):
+        measure.decision_flip(square_law_bench(16.0, 16.0))
+
+
+def test_decision_flip_swapped_sign():
+    def swapped(gain):
+        balance, decision = square_law_bench(10.9, 10.9)(gain)
+        return balance, -decision
+    with pytest.raises(ValueError):
+        measure.decision_flip(swapped)
+
+
+def test_decision_flip_garbled_value():
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.decision_flip(lambda gain: (float("nan"), 0.1))
+
+
+def test_decision_flip_budget_is_a_count():
+    with pytest.raises(ValueError, match="evaluations"):
+        measure.decision_flip(square_law_bench(10.9, 12.5), budget=5)

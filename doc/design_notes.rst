@@ -7,9 +7,10 @@ Design notes
 ============
 
 Each entry below is a failure met while building, with its cause and the fix
-taken. Every figure comes from a schematic simulation. Entries 1 to 3 are from
-the current bench at tt, entries 4 to 6 from the detector bench
-(benches/detect_demo.sp) at the corners that they name.
+taken. Entries 1 to 6 come from schematic simulations: 1 to 3 from the
+current bench at tt, 4 to 6 from the first detector bench (since replaced by
+benches/detector_pair.sp) at the corners that they name. Entries from 7 on
+name their own runs.
 
 1. Gate bias at power-up
 ------------------------
@@ -71,3 +72,55 @@ corners.
 The ideal signal A^2/(4 Ut) of step 8 of the sizing table is about 1.7 times
 the detector signal that the detector bench shows, so that step's spread is
 optimistic. The spread is taken from the threshold bench.
+
+7. Flip taken at the first stage
+--------------------------------
+
+The threshold bench searched on the balance of the comparator's first stage,
+but the sequencer samples cmp after the gain stage and the inverter. On the
+schematic at tt the decision flips where the first stage is 2 to 3 mV off
+balance, and the gain stage's own mismatch moved it by up to 10 mV (about
+0.15 dB) in one of 16 samples. The bench now searches on the sequencer's
+input cell against mid-supply and uses the first-stage balance only to aim
+the first step (benches/lna_measure.py, decision_flip). The first version of
+that search allowed 9 simulations and ran out in the 10 mV sample
+(`signoff sim signoff/nyagnss_lna.toml threshold --corner tt`), so it allows
+12. With the gain stage inside the figure the spread rose from 0.22 to
+0.36 dB (schematic, 16 samples, 10.07 to 11.41 dB).
+
+8. Coupling from g1 to rf_out
+-----------------------------
+
+Before lna_core was drawn, 5 fF from g1 to rf_out was added to the
+schematic and the sp bench was rerun at the four corners. The smallest K fell
+from 1.103 to 1.065 at ss_cold and stayed above 1.33 at the other corners,
+so the layout was given a budget of 5 fF. The drawn core brings g1 in on
+Metal3 at one side and rf_out out on Metal2 at the other, with the vcasc
+straps between them, and Magic finds no capacitance from g1 to out.
+
+9. Input match moved by the drawn core
+--------------------------------------
+
+With the extracted lna_core the largest S11 rose from -29.3 to -12.5 dB at
+tt, outside the 6 dB margin kept to the -7 dB limit, and the gain fell by
+0.9 dB. The gate wiring adds about 100 fF to g1 (34 fF to mid, 44 fF to src,
+28 fF to vss), which detunes the input and lowers its real part. The gate
+inductor was re-centred from 18.5 to 17 nH and the degeneration inductor
+raised from 0.6 to 0.7 nH on the extracted tt netlist (a sweep of both in
+the sp deck). The largest S11 is then -24.2 dB at tt and -19.2 dB at
+ss_cold, the gain 19.6 dB at tt, and the smallest K 1.059 at ss_cold.
+
+10. Layout first cuts
+---------------------
+
+The lna_core source bus and its stub were first drawn as two via stacks
+meeting edge to edge, so their cuts broke the via spacing rules; the stub is
+now plain metal fed through the bus's own vias. Full Metal3 gate planes over
+both devices added about 7 fF each from out to vcasc and from g1 to mid;
+they were cut back to the lower strips. The block bench's single-point AC
+sweep left `meas ... at=` nothing to interpolate, so it sweeps three
+points.
+
+Extraction through the models configuration failed, because signoff asks
+for the merged netlist that the extraction is meant to produce. Each block is
+extracted through its own analog configuration instead.

@@ -21,8 +21,4 @@ xc1   nf   vss    cap_cmim  w=46u l=46u
 * 30 kohm costs about 0.1 dB of noise figure and, with Cdc, sets the
 * 150 ns settling of the gate bias at power-up
 xr2   nf   g1     vss  rhigh  w=0.5u l=11u
-
-* estimated wire loads
-xw1   ibias vss   cparasitic  c=5f
-xw2   nf   vss    cparasitic  c=5f
 .ends bias_replica

@@ -19,7 +19,7 @@ xen2_p     en_d       en_b     vdd        vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 * the supply and the diode voltage but not the resistor corner.
 xbias_dio  pbias      pbias    vdd        vdd  sg13_lv_pmos w=8u    l=8u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbias_off  pbias      bias_on  vdd        vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xbias_res  pbias      bias_low vss             rppd         w=0.5u  l=413u
+xbias_res  pbias      bias_low vss             rppd         w=0.5u  l=33.18u b=11 ps=0.8u
 xbias_sw   bias_low   bias_on  vss        vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * When bias_on rises, kick capacitors move pbias and both tail nodes to
@@ -38,9 +38,9 @@ xtail_r2   tail_ref   pbias    vdd        vdd  sg13_lv_pmos w=8u    l=8u    ng=1
 * The series resistors stop the kick capacitors from grounding the tail
 * nodes at RF, which would load rf_out through the source resistors.
 xkick_out  en_d       kick_out        cap_cmim     w=35u   l=35u
-xrk_out    kick_out   tail_out vss             rppd         w=0.5u  l=19u
+xrk_out    kick_out   tail_out vss             rppd         w=0.5u  l=8.825u b=1 ps=0.8u
 xkick_ref  en_d       kick_ref        cap_cmim     w=35u   l=35u
-xrk_ref    kick_ref   tail_ref vss             rppd         w=0.5u  l=19u
+xrk_ref    kick_ref   tail_ref vss             rppd         w=0.5u  l=8.825u b=1 ps=0.8u
 
 *------------------------------------------------------------------------------
 * Output detector
@@ -74,15 +74,11 @@ xref_q     det_p      vss      src_ref_q  vdd  sg13_lv_pmos w=300u  l=2u    ng=1
 *------------------------------------------------------------------------------
 * Loads
 *------------------------------------------------------------------------------
-xload_p    det_p      vss      vss             rppd         w=2u    l=282u
-xload_n    det_n      vss      vss             rppd         w=2u    l=282u
-
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-cw_out     out_in     vss      10f
-cw_ref     ref_in     vss      10f
-cw_sout    src_out_rf vss      10f
-cw_sref    src_ref_rf vss      10f
+* Bent resistors carry the drawn segment length, bends and spacing. The
+* model's length (b+1)*l + (1.08*w + ps)*b then equals the straight
+* value (282u here, 413u for xbias_res, 19u for xrk_*), and LVS compares
+* like with like.
+xload_p    det_p      vss      vss             rppd         w=2u    l=32.65u b=7  ps=0.8u
+xload_n    det_n      vss      vss             rppd         w=2u    l=32.65u b=7  ps=0.8u
 
 .ends detector_pair

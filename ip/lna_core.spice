@@ -14,10 +14,4 @@ xm1   mid  g1     src  vss  sg13_lv_nmos  w=480u l=0.13u ng=120
 * equal width, source shares the M1 drain diffusion
 xm2   out  vcasc  mid  vss  sg13_lv_nmos  w=480u l=0.13u ng=120
 +     as=91.2p ad=91.2p ps=525.6u pd=525.6u
-
-* estimated wire loads
-xw1   g1   vss    cparasitic  c=15f
-xw2   mid  vss    cparasitic  c=10f
-xw3   out  vss    cparasitic  c=20f
-xw4   src  vss    cparasitic  c=15f
 .ends lna_core

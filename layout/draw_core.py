@@ -1,0 +1,487 @@
+# ----------------------------------------------------------------------------
+# draw_core.py    layout of the drawn LNA core blocks
+# ----------------------------------------------------------------------------
+"""Run with $PYTHON_EXE (KLayout's Python module). Writes build/gds/CELL.gds
+for each block, or only for the blocks named on the command line."""
+
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import pya                # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+# ---------------------------------------------------------------- layers
+LAYERS = {
+    "Activ":   (1, 0),   "GatPoly": (5, 0),   "Cont":    (6, 0),   "nSD":     (7, 0),
+    "Metal1":  (8, 0),   "Metal2":  (10, 0),  "pSD":     (14, 0),  "Via1":    (19, 0),
+    "Via2":    (29, 0),  "Metal3":  (30, 0),  "NWell":   (31, 0),  "Via3":    (49, 0),
+    "Metal4":  (50, 0),  "Via4":    (66, 0),  "Metal5":  (67, 0),  "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+TEXT = 25                # port labels: datatype 25 on the metal
+
+# cut size, cut space, and the larger metal enclosure at sides and at ends
+CUTS = {
+    "Cont":    (0.16, 0.18, 0.07, 0.07),
+    "Via1":    (0.19, 0.22, 0.01, 0.05),
+    "Via2":    (0.19, 0.22, 0.01, 0.05),
+    "Via3":    (0.19, 0.22, 0.01, 0.05),
+    "Via4":    (0.19, 0.22, 0.01, 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, 0.42),
+}
+
+# arrays of more than this many rows and columns need the wider row space
+CROWDED = {"Cont": (4, 0.20), "Via1": (3, 0.29), "Via2": (3, 0.29), "Via3": (3, 0.29), "Via4": (3, 0.29)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    """One layout holding every block cell, with drawing helpers in um."""
+
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+
+    def layer(self, name, datatype=None):
+        number, default = LAYERS[name]
+        return self.layout.layer(number, default if datatype is None else datatype)
+
+    def box(self, cell, name, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def cuts(self, cell, name, x1, y1, x2, y2):
+        """An array of cuts centred in the box, as many as fit with the kit's
+        size and space. Returns the count; the caller draws the enclosures."""
+        size, space = CUTS[name][:2]
+        row_space = space
+        columns = int((x2 - x1 + space) / (size + space) + 1e-6)
+        rows = int((y2 - y1 + space) / (size + space) + 1e-6)
+        limit, wide = CROWDED.get(name, (None, space))
+        if limit and columns > limit and rows > limit:
+            row_space = wide
+            rows = int((y2 - y1 + row_space) / (size + row_space) + 1e-6)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {name} fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+        left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
+        bottom = snap(y1 + (y2 - y1 - rows * size - (rows - 1) * row_space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + row_space)
+                self.box(cell, name, x, y, x + size, y + size)
+        return columns * rows
+
+    def via(self, cell, lower, upper, x1, y1, x2, y2):
+        """Vias from metal lower to metal upper over the box, with the metal
+        of each level in between covering the box."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last):
+            # the kit wants its end enclosure at two opposite sides of a via,
+            # so the ends are taken along the longer side of the box
+            side, end = CUTS[VIAS[level]][2:]
+            if x2 - x1 > y2 - y1:
+                side, end = end, side
+            self.cuts(cell, VIAS[level], x1 + side, y1 + end, x2 - side, y2 - end)
+        for level in range(first, last + 1):
+            self.box(cell, METALS[level], x1, y1, x2, y2)
+
+    def device(self, cell, name, params, x, y, rotation=0, mirror=False):
+        """Places a kit PCell with its origin at (x, y); returns the placed
+        instance's bounding box."""
+        pcell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if pcell is None:
+            raise ValueError(f"the kit has no PCell {name}")
+        trans = pya.DTrans(rotation, mirror, snap(x), snap(y))
+        instance = cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+        return instance.dbbox()
+
+    def tie(self, cell, kind, x1, y1, x2, y2):
+        """A substrate (ptap) or well (ntap) tie strip with contacts and Metal1.
+        An ntap strip brings its own NWell, 0.24 um beyond the active."""
+        self.box(cell, "Activ", x1, y1, x2, y2)
+        if kind == "ptap":
+            self.box(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        elif kind == "ntap":
+            self.box(cell, "NWell", x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
+        else:
+            raise ValueError(f"unknown tie {kind}")
+        self.cuts(cell, "Cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+        self.box(cell, "Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+    def label(self, cell, metal, x, y, text):
+        cell.shapes(self.layer(metal, TEXT)).insert(pya.DText(text, snap(x), snap(y)))
+
+    def write(self, cell, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{cell.name}.gds"
+        options = pya.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        self.layout.write(str(path), options)
+        return path
+
+
+# ---------------------------------------------------------------- blocks
+BLOCKS = {}
+
+
+def block(name):
+    def register(function):
+        BLOCKS[name] = function
+        return function
+    return register
+
+
+# ---------------------------------------------------------------- lna_core
+@block("lna_core")
+def draw_lna_core(sheet, cell):
+    fingers = 120
+    pitch   = 0.51
+    height  = 4.0                       # finger width
+    span    = fingers * pitch + 0.30    # active length of one device
+    cascode = 6.70                      # M2 origin, M1 at y 0
+
+    def strip(k):
+        return 0.15 + k * pitch
+
+    # gate bar at one finger end, strapped to Metal3 between the strips
+    # that cross it on Metal2 (sources below, drains above)
+    def gate_bar(y, downward):
+        crossing = 0 if downward else 1
+        poly = (y - 0.80, y - 0.18) if downward else (y + height + 0.18, y + height + 0.80)
+        metal = (y - 0.75, y - 0.22) if downward else (y + height + 0.22, y + height + 0.75)
+        sheet.box(cell, "GatPoly", 0.34, poly[0], span - 0.34, poly[1])
+        sheet.box(cell, "Metal1", 0.30, metal[0], span - 0.30, metal[1])
+        sheet.cuts(cell, "Cont", 0.41, metal[0] + 0.07, span - 0.41, metal[1] - 0.07)
+        for k in range(fingers + 1):
+            if k % 2 != crossing:
+                sheet.via(cell, "Metal1", "Metal3", strip(k) - 0.185, metal[0], strip(k) + 0.185, metal[1])
+
+    # source and drain strips out to the bus below or above on Metal2
+    def strips(y, parity, bus_y):
+        for k in range(parity, fingers + 1, 2):
+            if bus_y < y:
+                sheet.via(cell, "Metal1", "Metal2", strip(k) - 0.105, y, strip(k) + 0.105, y + 1.6)
+                sheet.box(cell, "Metal2", strip(k) - 0.105, bus_y, strip(k) + 0.105, y + 1.6)
+            else:
+                sheet.via(cell, "Metal1", "Metal2", strip(k) - 0.105, y + height - 1.6, strip(k) + 0.105, y + height)
+                sheet.box(cell, "Metal2", strip(k) - 0.105, y + height - 1.6, strip(k) + 0.105, bus_y)
+
+    # devices
+    for y in (0.0, cascode):
+        sheet.device(cell, "nmos", {"w": "480u", "l": "0.13u", "ng": fingers}, 0, y)
+        gate_bar(y, True)
+        gate_bar(y, False)
+
+    # src: sources of M1 down to a Metal2-Metal5 bus
+    strips(0.0, 0, -1.35)
+    sheet.via(cell, "Metal2", "Metal5", -0.5, -4.05, span + 0.5, -1.35)
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        sheet.box(cell, metal, span / 2 - 3.0, -6.0, span / 2 + 3.0, -4.05)
+    sheet.label(cell, "Metal2", span / 2, -5.5, "src")
+
+    # mid: M1 drains up, M2 sources down, to one Metal2 bar
+    strips(0.0, 1, 5.05)
+    strips(cascode, 0, 5.65)
+    sheet.box(cell, "Metal2", 0.0, 5.05, span, 5.65)
+
+    # out: M2 drains up to a Metal2 bus and out at the top edge
+    strips(cascode, 1, cascode + 5.05)
+    sheet.box(cell, "Metal2", 0.0, cascode + 5.05, span, cascode + 5.85)
+    sheet.box(cell, "Metal2", span / 2 - 1.0, cascode + 5.85, span / 2 + 1.0, cascode + 7.8)
+    sheet.label(cell, "Metal2", span / 2, cascode + 7.5, "out")
+
+    # gate straps on Metal3
+    # each plane covers only the lower strips (src under g1, mid under
+    # vcasc), which keeps it off mid and out, and the top bar is reached
+    # through the columns at both ends
+    for y in (0.0, cascode):
+        sheet.box(cell, "Metal3", -1.2, y - 0.75, span + 1.2, y + 2.0)
+        sheet.box(cell, "Metal3", -1.2, y + height + 0.22, span + 1.2, y + height + 0.75)
+        for x in (-1.2, span + 0.2):
+            sheet.box(cell, "Metal3", x, y - 0.75, x + 1.0, y + height + 0.75)
+
+    # g1 leaves at the left edge and vcasc at the right, so the vcasc
+    # straps lie between the input gate and the output bus
+    sheet.box(cell, "Metal3", -3.5, 0.5, -1.2, 3.5)
+    sheet.label(cell, "Metal3", -3.2, 2.0, "g1")
+    sheet.box(cell, "Metal3", span + 1.2, cascode + 0.5, span + 4.0, cascode + 3.5)
+    sheet.label(cell, "Metal3", span + 3.7, cascode + 2.0, "vcasc")
+
+    # substrate ring
+    left, right, bottom, top = -3.0, span + 3.5, -5.65, cascode + 7.45
+    sheet.tie(cell, "ptap", left, bottom, right, bottom + 1.0)
+    sheet.tie(cell, "ptap", left, top - 1.0, right, top)
+    for x in (left, right - 1.0):
+        sheet.box(cell, "Activ", x, bottom, x + 1.0, top)
+        sheet.box(cell, "pSD", x - 0.03, bottom - 0.03, x + 1.03, top + 0.03)
+        sheet.box(cell, "Metal1", x + 0.02, bottom + 0.02, x + 0.98, top - 0.02)
+        sheet.cuts(cell, "Cont", x + 0.07, bottom + 1.2, x + 0.93, top - 1.2)
+    sheet.label(cell, "Metal1", left + 0.5, 2.0, "vss")
+
+
+# ---------------------------------------------------------------- bias_replica
+@block("bias_replica")
+def draw_bias_replica(sheet, cell):
+    width = 4.36
+
+    # replica stack, fingers upright as in the core
+    sheet.device(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": 1}, 0.0, 0.0)
+    sheet.device(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": 1}, 1.6, 0.0)
+
+    # M3 gate down to the ibias bus, M4 gate up to vcasc
+    sheet.box(cell, "GatPoly", 0.34, -0.70, 0.47, -0.18)
+    sheet.box(cell, "GatPoly", 0.255, -0.70, 0.555, -0.40)
+    sheet.cuts(cell, "Cont", 0.255, -0.70, 0.555, -0.40)
+    sheet.box(cell, "GatPoly", 1.94, width + 0.18, 2.07, width + 1.00)
+    sheet.box(cell, "GatPoly", 1.855, width + 0.70, 2.155, width + 1.00)
+    sheet.cuts(cell, "Cont", 1.855, width + 0.70, 2.155, width + 1.00)
+    sheet.box(cell, "Metal1", 1.80, width + 0.66, 2.21, width + 1.04)
+    sheet.label(cell, "Metal1", 2.0, width + 0.85, "vcasc")
+
+    # ibias: M3 gate, M4 drain and the filter resistor
+    sheet.box(cell, "Metal1", 0.22, -0.75, 3.98, -0.39)
+    sheet.box(cell, "Metal1", 2.18, -0.75, 2.34, 0.0)
+    sheet.label(cell, "Metal1", 1.2, -0.57, "ibias")
+
+    # nd: M3 drain to M4 source
+    sheet.box(cell, "Metal1", 0.58, width + 0.19, 1.83, width + 0.45)
+    sheet.box(cell, "Metal1", 0.58, width, 0.74, width + 0.45)
+    sheet.box(cell, "Metal1", 1.67, width, 1.83, width + 0.45)
+
+    # filter resistor and gate feed, end to end at nf
+    r1_length, r2_length = 3.7, 11.0
+    sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{r1_length}u", "b": 0}, 3.5, 0.0)
+    r2_base = r1_length + 0.56
+    sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{r2_length}u", "b": 0}, 5.0, r2_base)
+    sheet.label(cell, "Metal1", 5.25, r2_base + r2_length + 0.28, "g1")
+
+    # nf up to the filter capacitor's top plate
+    sheet.box(cell, "Metal1", 3.52, r1_length + 0.15, 6.2, r1_length + 0.41)
+    sheet.via(cell, "Metal1", "TopMetal1", 6.2, 2.6, 7.9, 4.3)
+    sheet.device(cell, "cmim", {"w": "46u", "l": "46u"}, 9.6, 0.0)
+    sheet.box(cell, "TopMetal1", 6.2, 2.6, 10.0, 4.3)
+
+    # vss: substrate tie, M3 source and the bottom plate
+    sheet.tie(cell, "ptap", -1.6, -1.6, -0.6, 16.0)
+    sheet.box(cell, "Metal1", -0.7, 2.0, 0.23, 2.3)
+    sheet.box(cell, "Metal1", -1.6, -1.6, 10.6, -1.1)
+    sheet.via(cell, "Metal1", "Metal5", 9.0, -1.6, 10.6, 10.0)
+    sheet.label(cell, "Metal1", -1.1, 8.0, "vss")
+
+
+# ---------------------------------------------------------------- comparator
+@block("comparator")
+def draw_comparator(sheet, cell):
+    # Every device sits in one stack of rows that ends at x = -2, each row
+    # with its Metal2 buses below (strips, then the tap) and above (gates).
+    # The buses run right to one Metal3 trunk per net. The MIMs fill the
+    # corner left of the small rows and come in on Metal4.
+    BUS, SPACE, STUB = 0.6, 0.6, 0.28
+    TRUNK, TRUNK_PITCH = 0.8, 1.6
+    ROW_END = -2.0
+    NETS = ["vss", "vdd", "pbias", "tail", "diode", "stage1", "inp", "inn",
+            "en_b", "en_d", "bias_on", "bias_low", "stage2", "cmp"]
+    PORTS = ["inp", "inn", "cmp", "bias_on", "vdd", "vss"]
+    trunk_x = {net: 3.0 + TRUNK / 2 + i * TRUNK_PITCH for i, net in enumerate(NETS)}
+    crossings = []
+
+    def paired(pairs, source):
+        """Strips and gates of a row of finger pairs that share a drain, with
+        a dummy at each end whose gate, source and drain are all the source."""
+        strips, gates = [source, source], [None]
+        for gate, drain in pairs:
+            strips += [drain, source]
+            gates += [gate, gate]
+        return strips + [source], gates + [None]
+
+    def fingers(kind, finger, length, gates, strips):
+        """A kit MOS with one contacted gate pad per finger; pins for the
+        stubs are returned and the PCell is placed later by row()."""
+        def place(x, y):
+            sheet.device(cell, kind, {"w": f"{finger * len(gates):.2f}u", "l": f"{length}u",
+                                      "ng": len(gates)}, x, y)
+            pitch = length + 0.38
+            top = y + finger
+            below = [(x + 0.15 + i * pitch, y + 0.1, net) for i, net in enumerate(strips)]
+            above = []
+            for i, net in enumerate(gates):
+                gate_left, gate_right = x + 0.34 + i * pitch, x + 0.34 + i * pitch + length
+                centre = (gate_left + gate_right) / 2
+                if length < 0.3:
+                    gate_left, gate_right = centre - 0.15, centre + 0.15
+                sheet.box(cell, "GatPoly", gate_left, top + 0.18, gate_right, top + 0.48)
+                sheet.cuts(cell, "Cont", gate_left + 0.07, top + 0.25, gate_right - 0.07, top + 0.41)
+                sheet.box(cell, "Metal1", gate_left, top + 0.2, gate_right, top + 0.46)
+                if net is None:
+                    strip = x + 0.07 + (0 if i == 0 else i + 1) * pitch
+                    sheet.box(cell, "Metal1", strip, top - 0.1, strip + 0.16, top + 0.46)
+                    sheet.box(cell, "Metal1", min(strip, gate_left), top + 0.2,
+                              max(strip + 0.16, gate_right), top + 0.46)
+                else:
+                    above.append((centre, top + 0.33, net))
+            return below, above, top + 0.46
+        return place, len(gates) * (length + 0.38) + 0.3
+
+    def resistor(length, nets):
+        def place(x, y):
+            sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0},
+                         x + 0.41, y + 0.48, rotation=3)
+            ends = [x + 0.13, x + length + 0.69]
+            return [(end, y + 0.3, net) for end, net in zip(ends, nets)], [], y + 0.5
+        return place, length + 0.82
+
+    def row(y, parts, below_nets, above_nets, tap, bulk):
+        """Places the parts left of the trunks from y upwards, with the
+        buses in the order given; returns the top of the row."""
+        below_nets = below_nets + [bulk]
+        base = y + 0.8 + 1.0 + (len(below_nets) - 1) * (BUS + SPACE)
+        x = ROW_END - sum(width for _, width in parts) - 2.0 * (len(parts) - 1)
+        start = x
+        pins_below, pins_above, pad_top = [], [], base
+        for place, width in parts:
+            below, above, top = place(x, base)
+            pins_below += below
+            pins_above += above
+            pad_top = max(pad_top, top)
+            x += width + 2.0
+
+        # tap under the strip buses
+        tap_top = base - 0.8 - (len(below_nets) - 1) * (BUS + SPACE)
+        sheet.tie(cell, tap, start, tap_top - 1.0, x - 2.0, tap_top)
+        sheet.via(cell, "Metal1", "Metal2", start + 0.02, tap_top - 0.98, x - 2.02, tap_top - 0.02)
+        levels = {bulk: (tap_top - 0.98, tap_top - 0.02)}
+        for i, net in enumerate(below_nets[:-1]):
+            levels[net] = (base - 0.8 - BUS - i * (BUS + SPACE), base - 0.8 - i * (BUS + SPACE))
+        for centre, y_pin, net in pins_below:
+            low, high = levels[net]
+            sheet.box(cell, "Metal1", centre - STUB / 2, low, centre + STUB / 2, y_pin)
+            if net != bulk:
+                sheet.via(cell, "Metal1", "Metal2", centre - STUB / 2, low, centre + STUB / 2, high)
+        for net, (low, high) in levels.items():
+            west = min([centre for centre, _, name in pins_below if name == net] + [start])
+            sheet.box(cell, "Metal2", west - STUB / 2, low, trunk_x[net] + TRUNK / 2, high)
+            crossings.append((net, "Metal2", low, high))
+
+        # gate buses
+        top = pad_top
+        for i, net in enumerate(above_nets):
+            low, high = pad_top + 0.6 + i * (BUS + SPACE), pad_top + 0.6 + BUS + i * (BUS + SPACE)
+            west = min(centre for centre, _, name in pins_above if name == net)
+            sheet.box(cell, "Metal2", west - STUB / 2, low, trunk_x[net] + TRUNK / 2, high)
+            crossings.append((net, "Metal2", low, high))
+            for centre, y_pin, name in pins_above:
+                if name == net:
+                    sheet.box(cell, "Metal1", centre - STUB / 2, y_pin, centre + STUB / 2, high)
+                    sheet.via(cell, "Metal1", "Metal2", centre - STUB / 2, low, centre + STUB / 2, high)
+            top = high
+        if tap == "ntap":
+            sheet.box(cell, "NWell", start - 1.0, y, ROW_END + 1.0, top + 1.0)
+        return top
+
+    def capacitor(side, top_net, bottom_net, x, y):
+        """A MIM with both plates brought out at its right edge near the
+        bottom, on Metal4 buses that run right to the trunks; returns the
+        x where the next one may start."""
+        sheet.device(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+        east = x + side
+        sheet.via(cell, "Metal4", "Metal5", east - 1.4, y, east + 0.6, y + 1.0)
+        sheet.box(cell, "TopMetal1", east - 2.0, y + 2.0, east + 4.6, y + 4.0)
+        sheet.via(cell, "Metal4", "TopMetal1", east + 2.0, y + 2.0, east + 4.6, y + 4.0)
+        for net, low, west in [(bottom_net, y, east - 1.4), (top_net, y + 2.5, east + 2.0)]:
+            sheet.box(cell, "Metal4", west, low, trunk_x[net] + TRUNK / 2, low + 1.0)
+            crossings.append((net, "Metal4", low, low + 1.0))
+        return east + 6.1
+
+    # resistors and the NMOS at the bottom
+    y = 0.0
+    y = row(y, [resistor(65.5, ["stage1", "diode"])], ["stage1", "diode"], [], "ptap", "vss") + 2.0
+    y = row(y, [resistor(73.5, ["pbias", "bias_low"])], ["pbias", "bias_low"], [], "ptap", "vss") + 2.0
+
+    # mirror, ABBA in one row and BAAB in the next
+    mirror_d, mirror_o = ("diode", "diode"), ("diode", "stage1")
+    for index in range(8):
+        order = [mirror_d, mirror_o, mirror_o, mirror_d]
+        strips, gates = paired(order if index % 2 == 0 else order[::-1], "vss")
+        y = row(y, [fingers("nmos", 0.5, 12.5, gates, strips)],
+                ["diode", "stage1"], ["diode"], "ptap", "vss") + 1.0
+    y_mirror = y
+
+    # gain stage, enable and output inverter
+    y = row(y, [fingers("nmos", 0.5, 12.5, ["stage1"], ["vss", "stage2"]),
+                fingers("nmos", 0.3, 0.13, ["stage2"], ["vss", "cmp"]),
+                fingers("nmos", 1.0, 0.13, ["bias_on"], ["vss", "en_b"]),
+                fingers("nmos", 2.0, 0.13, ["en_b"], ["vss", "en_d"]),
+                fingers("nmos", 2.0, 0.13, ["bias_on"], ["vss", "bias_low"])],
+            ["stage2", "cmp", "en_b", "en_d", "bias_low"], ["stage1", "stage2", "bias_on", "en_b"],
+            "ptap", "vss") + 3.0
+    y = row(y, [fingers("pmos", 0.5, 7.7, ["pbias"], ["vdd", "stage2"]),
+                fingers("pmos", 1.0, 0.13, ["bias_on"], ["vdd", "stage2"]),
+                fingers("pmos", 0.6, 0.13, ["stage2"], ["vdd", "cmp"]),
+                fingers("pmos", 2.0, 0.13, ["bias_on"], ["vdd", "en_b"]),
+                fingers("pmos", 4.0, 0.13, ["en_b"], ["vdd", "en_d"]),
+                fingers("pmos", 1.0, 0.13, ["bias_on"], ["vdd", "pbias"])],
+            ["stage2", "cmp", "en_b", "en_d", "pbias"], ["pbias", "bias_on", "stage2", "en_b"],
+            "ntap", "vdd") + 1.0
+
+    # input pair, ABBA over twenty drain pairs
+    pair_p, pair_n = ("inp", "diode"), ("inn", "stage1")
+    strips, gates = paired([pair_p, pair_n, pair_n, pair_p] * 5, "tail")
+    y = row(y, [fingers("pmos", 10.0, 1.0, gates, strips)],
+            ["diode", "stage1", "tail"], ["inp", "inn"], "ntap", "vdd") + 3.0
+
+    # tail units with the bias diode in the middle of every row
+    unit, diode = ("pbias", "tail"), ("pbias", "pbias")
+    for index in range(8):
+        strips, gates = paired([unit, unit, diode, unit, unit], "vdd")
+        y = row(y, [fingers("pmos", 0.5, 8.0, gates, strips)],
+                ["tail", "pbias"], ["pbias"], "ntap", "vdd") + 1.0
+
+    # capacitors left of the small rows
+    # Each one sits 5.5 um higher than the one to its left, so the buses of
+    # every MIM pass under the next ones' plates and clear their vias.
+    x_cap, y_cap = -130.0, y_mirror + 0.6
+    for side, top_net, bottom_net in [(31.0, "en_b", "pbias"), (22.5, "en_d", "diode"),
+                                      (7.3, "stage1", "inp"), (7.3, "diode", "inn")]:
+        x_cap = capacitor(side, top_net, bottom_net, x_cap, y_cap)
+        y_cap += 5.5
+
+    # trunks and their vias
+    for net, x in trunk_x.items():
+        levels = [(low, high, metal) for name, metal, low, high in crossings if name == net]
+        bottom, top = min(level[0] for level in levels), max(level[1] for level in levels)
+        sheet.box(cell, "Metal3", x - TRUNK / 2, bottom, x + TRUNK / 2, top)
+        for low, high, metal in levels:
+            lower, upper = ("Metal2", "Metal3") if metal == "Metal2" else ("Metal3", "Metal4")
+            sheet.via(cell, lower, upper, x - TRUNK / 2, low, x + TRUNK / 2, high)
+        if net in PORTS:
+            sheet.label(cell, "Metal3", x, (bottom + top) / 2, net)
+
+
+def main(names):
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown:
+        raise SystemExit(f"no block named {', '.join(unknown)}; blocks: {', '.join(BLOCKS)}")
+    for name in names or BLOCKS:
+        sheet = Sheet()
+        cell = sheet.layout.create_cell(name)
+        BLOCKS[name](sheet, cell)
+        print(sheet.write(cell, ROOT / "build/gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

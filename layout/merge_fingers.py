@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# merge_fingers.py    extracted fingers merged into schematic devices
+# ----------------------------------------------------------------------------
+"""Usage: merge_fingers.py SCHEMATIC EXTRACTED OUTPUT
+
+Magic writes every finger of a MOS as a device of its own. This joins the
+fingers of each schematic device back into one device with the schematic's
+w, l and ng and its other parameters (rfmode), so that it takes one mismatch
+draw as in the schematic and simulates as fast. Drain and source areas and
+perimeters are summed by the node that each finger's terminal lands on.
+Schematic devices that share all their nodes (tail units) split the fingers
+in order. A finger whose drain and source are one net (a shorted dummy) is
+kept as extracted. Every other line of the extraction, capacitors included,
+is kept as it is. Anything that does not add up raises an error."""
+
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+AREAS = ("as", "ad", "ps", "pd")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+TOLERANCE = 0.01
+
+
+def number(text):
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text):
+    """Name, ports and body lines of the one .subckt in a netlist."""
+    lines = logical_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise ValueError("expected exactly one .subckt ... .ends")
+    head = lines[heads[0]].split()
+    return head[1], head[2:], lines[heads[0] + 1:ends[0]]
+
+
+def mos(line):
+    """(name, drain, gate, source, bulk, model, params) of a MOS instance, or None."""
+    fields = line.split()
+    if len(fields) < 6 or fields[5] not in MOS_MODELS or not fields[0].lower().startswith("x"):
+        return None
+    params = {}
+    for field in fields[6:]:
+        key, equals, value = field.partition("=")
+        if not equals:
+            raise ValueError(f"bad parameter {field!r} in {line!r}")
+        params[key.lower()] = value
+    return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
+
+
+def key(device):
+    _, drain, gate, source, bulk, model, params = device
+    return model, gate, bulk, frozenset((drain, source)), round(number(params["l"]) * 1e9)
+
+
+def merge(schematic_text, extracted_text):
+    name, ports, schematic_body = subcircuit(schematic_text)
+    extracted_name, extracted_ports, extracted_body = subcircuit(extracted_text)
+    if (name, ports) != (extracted_name, extracted_ports):
+        raise ValueError(f"extraction of {extracted_name} {extracted_ports} does not fit {name} {ports}")
+
+    wanted = {}
+    for line in schematic_body:
+        device = mos(line)
+        if device:
+            wanted.setdefault(key(device), []).append(device)
+
+    fingers, kept = {}, []
+    for line in extracted_body:
+        device = mos(line)
+        if device is None:
+            kept.append(line)
+        elif key(device) in wanted:
+            fingers.setdefault(key(device), []).append(device)
+        elif device[1] == device[3]:
+            kept.append(line)
+        else:
+            raise ValueError(f"extracted device has no schematic counterpart: {line}")
+
+    merged = []
+    for device_key, devices in wanted.items():
+        found = fingers.get(device_key, [])
+        for device in devices:
+            label, drain, gate, source, bulk, model, params = device
+            count = int(number(params.get("ng", "1")))
+            width = number(params["w"])
+            if len(found) < count:
+                raise ValueError(f"{label}: {count} fingers in the schematic, too few extracted")
+            taken, found = found[:count], found[count:]
+            taken_width = sum(number(finger[6]["w"]) for finger in taken)
+            if abs(taken_width - width) > TOLERANCE * width:
+                raise ValueError(f"{label}: extracted width {taken_width * 1e6:.3f} um against {width * 1e6:.3f} um")
+            totals = dict.fromkeys(AREAS, 0.0)
+            for finger in taken:
+                flipped = finger[1] != drain
+                for area in AREAS:
+                    target = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[area] if flipped else area
+                    totals[target] += number(finger[6].get(area, "0"))
+            extra = " ".join(f"{k}={v}" for k, v in params.items() if k not in ("w", "l", "ng", *AREAS))
+            merged.append(f"{label} {drain} {gate} {source} {bulk} {model} w={width:.6g} l={number(params['l']):.6g} "
+                          f"ng={count} " + " ".join(f"{area}={totals[area]:.6g}" for area in AREAS)
+                          + (f" {extra}" if extra else ""))
+        if found:
+            raise ValueError(f"{len(found)} extracted fingers left over for {devices[0][0]}")
+
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *merged, *kept, f".ends {name}"]) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        raise SystemExit(__doc__.splitlines()[0])
+    schematic, extracted, output = map(Path, arguments)
+    try:
+        text = merge(schematic.read_text(), extracted.read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"merge_fingers: {error}") from None
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(f"* {output.name}, generated by layout/merge_fingers.py from {extracted.name}; "
+                      "fingers merged into schematic devices\n" + text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

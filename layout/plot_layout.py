@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_layout.py    small PNG of each drawn block
+# ----------------------------------------------------------------------------
+"""Usage: plot_layout.py LAYOUT.gds [...]   (run with $PYTHON_EXE)
+
+Writes doc/plots/CELL.png from the built layout with the kit's layer colours."""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+PIXELS = 640
+
+
+def plot(path):
+    view = lay.LayoutView()
+    view.load_layout(str(path), False)
+    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    height = max(120, round(PIXELS * box.height() / box.width()))
+    out = ROOT / "doc/plots" / f"{Path(path).stem}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(out), PIXELS, min(height, 2 * PIXELS))
+    return out
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        raise SystemExit(__doc__.splitlines()[0])
+    for name in sys.argv[1:]:
+        print(plot(name))

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# test_merge_fingers.py    tests of the extracted finger merge
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import merge_fingers  # noqa: E402
+
+SCHEMATIC = """* pair
+.subckt pair d g s vss
+xm1   d  g  s  vss  sg13_lv_nmos  w=8u l=0.13u ng=2
++     as=1p ad=1p ps=1u pd=1u rfmode=1
+.ends pair
+"""
+
+EXTRACTED = """* pair, extracted by Magic
+.subckt pair d g s vss
+X0 d g s vss sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u pre_layout=0
+X1 s g d vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0
+X2 vss vss vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u pre_layout=0
+Cw0 d g 1.0481e-16
+Cw1 d vss 2.6383e-16
+.ends pair
+"""
+
+
+def devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.lower().startswith("x")}
+
+
+def parameters(line):
+    return dict(field.split("=") for field in line.split()[6:])
+
+
+def test_fingers_merge_with_areas_by_node():
+    merged = merge_fingers.merge(SCHEMATIC, EXTRACTED)
+    params = parameters(devices(merged)["xm1"])
+    assert devices(merged)["xm1"].split()[1:6] == ["d", "g", "s", "vss", "sg13_lv_nmos"]
+    assert float(params["w"]) == pytest.approx(8e-6)
+    assert params["ng"] == "2"
+    assert float(params["as"]) == pytest.approx(2.72e-12)
+    assert float(params["ad"]) == pytest.approx(1.52e-12)
+    assert float(params["ps"]) == pytest.approx(17.36e-6)
+    assert float(params["pd"]) == pytest.approx(8.76e-6)
+    assert params["rfmode"] == "1"
+
+
+def test_capacitors_and_shorted_dummy_kept():
+    merged = merge_fingers.merge(SCHEMATIC, EXTRACTED)
+    assert "Cw0 d g 1.0481e-16" in merged and "Cw1 d vss 2.6383e-16" in merged
+    assert "X2" in devices(merged)
+    assert "X0" not in devices(merged) and "X1" not in devices(merged)
+
+
+def test_parallel_schematic_devices_split_the_fingers():
+    schematic = """.subckt tails t b vdd
+xt1 t b vdd vdd sg13_lv_pmos w=1u l=8u ng=2
+xt2 t b vdd vdd sg13_lv_pmos w=1u l=8u ng=2
+.ends tails
+"""
+    extracted = ".subckt tails t b vdd\n" + "\n".join(
+        f"X{index} t b vdd vdd sg13_lv_pmos ad=0.1p as=0.2p pd=1u ps=2u w=0.5u l=8u" for index in range(4)) + "\n.ends tails\n"
+    merged = devices(merge_fingers.merge(schematic, extracted))
+    assert set(merged) == {"xt1", "xt2"}
+    for line in merged.values():
+        assert float(parameters(line)["w"]) == pytest.approx(1e-6)
+        assert float(parameters(line)["ad"]) == pytest.approx(0.2e-12)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("w=4u l=0.13u pre_layout=0\nX1", "w=3u l=0.13u pre_layout=0\nX1"), "width"),
+    (("X2 vss vss vss vss", "X2 d vss g vss"), "no schematic counterpart"),
+    (("ad=0.76p", "ad=0.76q"), "SPICE number"),
+    ((".subckt pair d g s vss", ".subckt pair d g s"), "does not fit"),
+])
+def test_garbled_extraction_fails(edit, message):
+    with pytest.raises(ValueError, match=message):
+        merge_fingers.merge(SCHEMATIC, EXTRACTED.replace(*edit))
+
+
+def test_missing_fingers_fail():
+    short = EXTRACTED.replace("X1 s g d vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0\n", "")
+    with pytest.raises(ValueError, match="too few"):
+        merge_fingers.merge(SCHEMATIC, short)
+
+
+def test_leftover_fingers_fail():
+    extra = EXTRACTED.replace("X2 vss", "X3 d g s vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=4u l=0.13u\nX2 vss")
+    with pytest.raises(ValueError, match="left over"):
+        merge_fingers.merge(SCHEMATIC, extra)

@@ -448,7 +448,7 @@ def next_secant(points, lo, hi):
 
 
 def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0),
-                  resolution=0.05, budget=12):
+                  resolution=0.05, budget=12, first_step=None):
     """Gain in dB at which a sampled pass/fail decision flips.
 
     evaluate(gain) returns (balance, decision). decision is the sampled
@@ -459,7 +459,8 @@ def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0),
     decision is not yet bracketed. One step goes to the zero of balance,
     interpolated in power gain, where a square-law balance is nearly
     linear. From there the search walks toward the other decision in
-    steps that double from resolution, then halves the bracket. The flip
+    steps that double from first_step (resolution if not given), then
+    halves the bracket. The flip
     is interpolated on the decision between the final bracket ends.
 
     Returns (flip, evaluations). ValueError for a non-finite value, a
@@ -504,7 +505,7 @@ def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0),
         run(anchor)
 
     # walk out, then halve
-    step = resolution
+    step = resolution if first_step is None else first_step
     while True:
         low, high = bracket()
         if high - low <= resolution * (1 + 1e-9):

@@ -18,15 +18,20 @@ import lna_runs as runs        # noqa: E402
 from testmode import CUT_WIDTH, gain_table  # noqa: E402
 
 CUT_LENGTHS = [0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0, 4.0, 6.0, 9.0, 14.0]   # um
-SETTLE = 200e-9
+# The sequencer's input flops take cmp 8 clock cycles (400 ns) after the
+# tone is switched on, and their result is the one that it keeps.
+SETTLE = 400e-9
 
 
 def tone_on_run(setting, length_um, index):
-    """First-stage balance and the sampled decision after 200 ns of tone,
+    """First-stage balance and the sampled decision after 400 ns of tone,
     from a settled start. The decision is the input cell's voltage against
-    mid-supply, where the sequencer's bridge samples it."""
+    mid-supply, where the sequencer's bridge samples it. The gain stage
+    starts at its fail side, where the sequencer's warm-up leaves it with
+    the reference tone alone."""
     text = runs.top_lines(setting, runs.TONE_ON) + runs.board(setting.vdd, tone=runs.TONE) + runs.MACRO + f"""
 xrcut xdut.vdd_lna rf_out 0 rppd w={CUT_WIDTH} l={length_um:.4f}u
+.ic v(xdut.xcmp.stage2)={setting.vdd}
 .tran 25p {SETTLE} 0 25p
 .meas tran balance avg par('v(xdut.xcmp.stage1)-v(xdut.xcmp.diode)') from={SETTLE - 20e-9} to={SETTLE}
 .meas tran sampled avg v(xdut.xseq.cmp_cell) from={SETTLE - 5e-9} to={SETTLE}
@@ -55,7 +60,10 @@ def main():
         runs_made.append(gain)
         return tone_on_run(setting, length_for(gain), len(runs_made))
 
-    flip, count = measure.decision_flip(evaluate)
+    # The decision turns within about 10 mV of first-stage balance, some
+    # 0.3 dB, so the walk starts at 0.2 dB; 0.1 dB resolves a spread
+    # limit of 0.5 dB.
+    flip, count = measure.decision_flip(evaluate, resolution=0.1, first_step=0.2)
 
     # the flip gain is read back by AC at the interpolated cut
     flip_gain = gain_table(setting, [length_for(flip)])[0]

@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Runs `signoff run design/crossings.toml` and writes doc/crossings.rst from
 its figures and signoff's verdict on each row, misses included. Exits with
-the status of the run."""
+the status of the run. With --from-build it only rewrites the table from
+the last run's report."""
 
 import csv
 import datetime
@@ -37,10 +38,19 @@ def table(header, rows):
     return "\n".join([*lines, rule])
 
 
+def extracted_cells(config):
+    """Cells that the included configurations simulate from an extracted netlist."""
+    cells, include = [], config.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        included = tomllib.loads((ROOT / name).read_text())
+        cells += [cell["name"] for cell in included.get("cell", []) if "extracted" in cell]
+    return cells
+
+
 def write(config, figures, verdicts, verdict, day):
     corners = [corner["name"] for corner in config["corner"]]
     found = {(row["row"], row["where"]): row for row in figures}
-    netlists = sorted({row["netlist"] for row in figures})
+    drawn = extracted_cells(config)
 
     corner_rows = [(c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", c.get("res", "typ"), c.get("cap", "typ"))
                    for c in config["corner"]]
@@ -64,9 +74,11 @@ def write(config, figures, verdicts, verdict, day):
 Crossed corners
 ===============
 
-The figures below come from `signoff run design/crossings.toml` on {day}.
-The drawn blocks were simulated from their {" and ".join("extracted netlists" if n == "layout" else n for n in netlists)},
-the rest from the schematic. The last line of the run was `{verdict}`.
+The figures below come from `signoff run design/crossings.toml` of {day}.
+The drawn blocks ({", ".join(drawn)})
+were simulated from their extracted netlists with the fingers merged, the
+other blocks from their schematics.
+The run's verdict was `{verdict}`.
 
 1. Corners
 ----------
@@ -101,22 +113,24 @@ thresholds are taken from this table.
     OUT.write_text(text)
 
 
-def main():
+def main(args):
     config = tomllib.loads(CONFIG.read_text())
-    done = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout[-4000:], done.stderr[-2000:])
-    lines = done.stdout.strip().splitlines()
-    verdict = lines[-1] if lines else "no verdict"
-    if not FIGURES.exists():
-        raise SystemExit(f"the run wrote no {FIGURES.relative_to(ROOT)}: {verdict}")
+    status = 0
+    if "--from-build" not in args:
+        done = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
+        print(done.stdout[-4000:], done.stderr[-2000:])
+        status = done.returncode
+    if not (FIGURES.exists() and REPORT.exists()):
+        raise SystemExit(f"no report of the run in {REPORT.parent.relative_to(ROOT)}")
     with FIGURES.open() as stream:
         figures = list(csv.DictReader(stream))
-    items = json.loads(REPORT.read_text())["checks"]["spec"]["items"]
-    verdicts = {item["name"]: (item["status"], item.get("text", "")) for item in items}
-    write(config, figures, verdicts, verdict.split(" (")[0], datetime.date.today().isoformat())
+    report = json.loads(REPORT.read_text())
+    verdicts = {item["name"]: (item["status"], item.get("text", "")) for item in report["checks"]["spec"]["items"]}
+    day = datetime.date.fromtimestamp(REPORT.stat().st_mtime).isoformat()
+    write(config, figures, verdicts, f"SIGNOFF {report['verdict']}", day)
     print(f"wrote {OUT.relative_to(ROOT)}")
-    return done.returncode
+    return status
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

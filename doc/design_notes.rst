@@ -124,3 +124,58 @@ points.
 Extraction through the models configuration failed, because signoff asks
 for the merged netlist that the extraction is meant to produce. Each block is
 extracted through its own analog configuration instead.
+
+11. Bent resistors of the detector pair
+---------------------------------------
+
+The detector loads, the bias resistor and the kick resistors were straight
+rppd of 282, 413 and 19 um on the schematic. Drawn bent, they extracted with
+the segment length and the bend count, and the kit's model then gives
+(b+1) l + (2 w / 1.85 + ps) b, which fell 5, 13 and 0.5 um short of the
+schematic with the first segment lengths (32.65 um was drawn as 31.05 um).
+The schematic now carries the drawn segments (l 32.65, 33.18 and 8.825 um
+with 7, 11 and 1 bends), whose modelled lengths equal the straight values,
+and LVS compares like with like.
+
+12. Slow decision on the drawn comparator
+-----------------------------------------
+
+The first 16-sample threshold run on the extracted macro
+(`signoff sim signoff/nyagnss_lna.toml threshold --corner tt --samples 16`)
+found flips from 10.4 to 14.0 dB in 11 samples and no flip between 7 and
+15 dB in the other 5. The decision read at 200 ns had not settled. The gain
+stage's output stage2 was drawn with about 31 fF of wiring, 8 fF of it to
+cmp on the neighbouring trunk and buses (a Miller capacitance across the
+inverter), and its load carried about 0.19 uA. In sample 1 at 7 dB, with
+stage1 66 mV under the diode, cmp turned 300 ns after the tone began, so
+the bench read the state that it started from. The routing now runs stage2
+and cmp each between nets that are static in the test (cmp to stage2
+0.3 fF), and the gain stage and its load have four fingers each instead of
+one: four times the current at the same trip point. In the same sample cmp
+then turns within 160 ns.
+
+The second 16-sample run still spread from 7.5 to 12.5 dB, because near the
+trip the gain stage moves slowly and the bench read it at 200 ns, while the
+sequencer's input flops take cmp 400 ns after the tone is switched on. Read
+at 400 ns, the flips lay from 9.93 to 11.50 dB with a sigma of 0.483 dB.
+Each sample still started from the operating point with no tone, where the
+comparator sits on the side that its random offset picks, so a sample that
+started on the pass side needed more drive to fail and one on the fail side
+more to pass. In the macro the warm-up phase leaves the gain stage on its
+fail side, with the tester's tone in the reference detector alone. The bench
+now starts the gain stage there (stage2 at the supply) and reads the
+decision at 400 ns. The flips then lie from 10.47 to 11.45 dB with a sigma of
+0.294 dB (extracted, tt, 16 samples), each found in 5 to 7 runs.
+
+13. Time of an extracted test transient
+---------------------------------------
+
+With the four drawn blocks extracted and their fingers merged
+(layout/merge_fingers.py), the healthy whole-circuit transient of the
+testmode bench at tt (`signoff sim signoff/nyagnss_lna.toml testmode
+--corner tt`, 1.94 us with the co-simulated sequencer) took 270 s on one
+thread, against about 4.8 CPU minutes for the same transient on the
+schematic. The whole testmode bench at tt, with its cut search and both
+transients, took 9.4 minutes. Merging the fingers keeps the extracted run
+as fast as the schematic one; the 240 separate fingers of lna_core alone
+had made a 300 ns transient four times slower.

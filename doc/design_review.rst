@@ -14,7 +14,11 @@ no part in it. They worked concrete cases through the plan by hand (headroom,
 range, stability, the logic's sequences and the CPU time of the longest run)
 and reported only faults that they could show with a failing case. No circuit
 was simulated in the review. The plan was then fixed, and a second reading of
-the fixed plan added the cases C-1 to C-5.
+the fixed plan added the cases C-1 to C-5. A third reading, of the plan for the
+drawn core, the crossings, the model and the logic flow, added RV3-1 to
+RV3-6, and rerunning the decks of the first landing added R-1 to R-3. Each
+of these was checked against the kit and the measured figures before the
+plan was fixed.
 
 2. Findings
 -----------
@@ -99,7 +103,9 @@ fix taken and the run of this project that covers it.
      - serious
      - The project measures LU.b and the wide-metal spacing in a klayout.db
        script of its own, with a known-bad layout as its test.
-     - not built yet (no layout); listed in signoff/pending
+     - layout/check_rules.py on every drawn block in `make check`, with the
+       known-bad layouts of tests/test_check_rules.py; the planted fault
+       dropped_substrate_tie of the bias_replica configuration
    * - C-2
      - tt, Cin 500 fF, Cinj 300 fF. Cinj forms a divider with the gate node,
        so T/G is 0.18 and the flip lands at 14.7 dB.
@@ -121,7 +127,7 @@ fix taken and the run of this project that covers it.
      - serious
      - Each block's shortest bench is run once at the crossings of the
        specification's ranges.
-     - not built yet; listed in signoff/pending
+     - make crossings; doc/crossings.rst
    * - C-5
      - The model is fitted on AC gain alone, so a wrong compression point
        or detector law passes every row.
@@ -129,3 +135,78 @@ fix taken and the run of this project that covers it.
      - The model bench also fits noise, compression and detector law from
        block runs at each corner, with both sweeps as make targets.
      - not built yet; listed in signoff/pending
+   * - RV3-1
+     - CI run, extracted core. Magic extracts every finger as a device of
+       its own: a two-finger nmos came back as two 1 um devices, and a
+       300 ns test transient with lna_core split into its 240 fingers took
+       140 s against 33 s, so 8 testmode runs and 16 threshold samples
+       would pass the CPU time of 30 minutes on 8 cores.
+     - serious
+     - The macro configuration simulates the project's own extracted
+       netlists: layout/merge_fingers.py merges each device's fingers back
+       into the schematic's w and ng and keeps every capacitor of the
+       extraction, and signoff checks them against the schematic.
+     - tests/test_merge_fingers.py; the timed extracted transient in
+       doc/design_notes.rst; CI times in the README
+   * - RV3-2
+     - ss_cold, sp bench, extracted. Drawn coupling from g1 to rf_out
+       raises S12: K falls by about 0.007 per fF from 1.10, so about 14 fF
+       uses the whole margin.
+     - serious
+     - K and Delta were rerun at every corner with 5 fF from g1 to rf_out
+       before drawing. The layout takes g1 in on one side and rf_out out on
+       the other, with the vdd_lna bus between them; the extraction shows
+       no capacitance between the two.
+     - sp stability_k and stability_delta at every corner, extracted
+   * - RV3-3
+     - Logic bench with no corners. The model's fitted parameters live in
+       the model bench's run folders, which no other bench reads.
+     - serious
+     - The logic bench runs the typical fit itself and sets its flip-edge
+       cases from the fitted threshold.
+     - not built yet; listed in signoff/pending (logic_bench)
+   * - RV3-4
+     - lna_core LVS. M1 and M2 drawn as one stacked array with an
+       uncontacted middle diffusion extract as 120 pairs with 120 separate
+       middle nets.
+     - serious
+     - M1 and M2 are two adjacent multi-finger devices with their common
+       net strapped.
+     - lna_core configuration, LVS
+   * - RV3-5
+     - tt, extracted. More gate capacitance moves the input resonance, so
+       S11 and the gain leave the margins kept on the schematic.
+     - minor
+     - Lg and Ls, outside the core, re-centred on the extracted typical
+       netlist: Lg 17 nH, Ls 0.7 nH (doc/design_notes.rst).
+     - sp input_match and gain at every corner, extracted
+   * - RV3-6
+     - A broken reference path reads 1 with the tone on and the sign of the
+       random offset with it off, so about half of such parts pass.
+     - minor
+     - The claim that a missing reference gives PASS = 0 is withdrawn. The
+       datasheet states which faults of the test circuit the test misses.
+     - not built yet; listed in signoff/pending (datasheet)
+   * - R-1
+     - Threshold bench. The flip was found where the comparator's first
+       stage balances, while the decision is made after the gain stage and
+       the inverter, whose own offset lay outside the figure.
+     - minor
+     - The search runs on the voltage that the sequencer samples, from the
+       same settled start, with a budget of 12 runs.
+     - threshold bench, 16 samples (test_threshold_spread);
+       tests/test_measure.py
+   * - R-2
+     - Two demonstration decks named the kit by an absolute path, drove the
+       detectors from a behavioural amplifier, and were run by nothing.
+     - minor
+     - Their useful parts became the detector_pair and comparator block
+       benches; the decks were deleted.
+     - detector_pair and comparator configurations; make crossings
+   * - R-3
+     - The flip gain was taken at typical only, yet the tester's thresholds
+       depend on it at every corner.
+     - minor
+     - The threshold bench runs without mismatch at every locked corner and
+       crossing.
+     - make crossings; doc/crossings.rst

@@ -58,12 +58,13 @@ xres_gain  stage1   diode    vss         rhigh        w=0.5u  l=65.5u
 *------------------------------------------------------------------------------
 * Gain stage
 *------------------------------------------------------------------------------
-* One finger of a mirror device against one finger of a bias unit, so
-* stage2 crosses the middle when stage1 equals diode while stage1 stays
-* lightly loaded. The load is 0.3 um shorter than the unit to cancel its
-* larger drain voltage.
-xgain      stage2   stage1   vss    vss  sg13_lv_nmos w=0.5u  l=12.5u ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
-xgain_ld   stage2   pbias    vdd    vdd  sg13_lv_pmos w=0.5u  l=7.7u  ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* Four fingers of the mirror devices against four fingers of the bias
+* units, so stage2 crosses the middle when stage1 equals diode while
+* stage1 stays lightly loaded. Four rather than one charge the drawn
+* wiring of stage2 (about 30 fF) within the tone phase. The load is 0.3 um
+* shorter than the unit to cancel its larger drain voltage.
+xgain      stage2   stage1   vss    vss  sg13_lv_nmos w=2u    l=12.5u ng=4  as=0.53p ad=0.38p ps=5.12u  pd=3.52u
+xgain_ld   stage2   pbias    vdd    vdd  sg13_lv_pmos w=2u    l=7.7u  ng=4  as=0.53p ad=0.38p ps=5.12u  pd=3.52u
 xgain_off  stage2   bias_on  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 *------------------------------------------------------------------------------

@@ -507,6 +507,16 @@ def test_decision_flip_both_sides_of_balance(flip, balance_zero):
     assert count == len(calls) <= 12
 
 
+@pytest.mark.parametrize("flip, balance_zero", [(10.60, 10.90), (10.90, 10.60), (11.30, 11.32)])
+def test_decision_flip_first_step(flip, balance_zero):
+    """The threshold bench's settings: walk from 0.2 dB, resolve 0.1 dB."""
+    calls = []
+    found, count = measure.decision_flip(square_law_bench(flip, balance_zero, calls),
+                                         resolution=0.1, first_step=0.2)
+    assert found == pytest.approx(flip, abs=0.05)
+    assert count == len(calls) <= 7
+
+
 @pytest.mark.parametrize("start", [(9.0, 13.0), (13.0, 9.0)])
 def test_decision_flip_start_order(start):
     found, _ = measure.decision_flip(square_law_bench(9.6, 9.3), start=start)

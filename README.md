@@ -94,8 +94,9 @@ The project is laid out as follows.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per leaf block, top level nyagnss_lna.spice |
 | rtl/ | sequencer in SystemVerilog and its ngspice co-simulation wrapper |
-| benches/ | ngspice decks, command benches and the measurement module |
-| design/ | sizing script of the signal path |
-| signoff/ | configuration, copy of the specification limits, pending list |
+| layout/ | draw_core.py (the four drawn blocks), merge_fingers.py (extracted fingers back into schematic devices), check_rules.py (LU.b and wide-metal spacing), plot_layout.py |
+| benches/ | ngspice decks, command benches, the measurement module and the macro's shared bench set (macro.toml) |
+| design/ | sizing script of the signal path; crossed-corner configuration and its table writer |
+| signoff/ | macro configuration, one configuration per drawn block, copy of the specification limits, pending list |
 | tests/ | pytest tests, project inputs in cases/, planted faults in faults/ |
-| doc/ | design review, design notes, sizing table |
+| doc/ | design review, design notes, sizing table, crossed corners, layout plots |

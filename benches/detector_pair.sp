@@ -1,5 +1,3 @@
-detector_pair  offset of the matched detectors at equal tones
-* ----------------------------------------------------------------------------
 * detector_pair.sp    detector offset at equal tones, and its slope
 * ----------------------------------------------------------------------------
 

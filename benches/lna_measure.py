@@ -447,35 +447,45 @@ def next_secant(points, lo, hi):
     return step
 
 
-def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0),
-                  resolution=0.05, budget=12, first_step=None):
+def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0), resolution=0.05,
+                  budget=12, first_step=None, aim=0.0, slope=None):
     """Gain in dB at which a sampled pass/fail decision flips.
 
     evaluate(gain) returns (balance, decision). decision is the sampled
     signal against its logic threshold, positive for a pass, and a pass
-    must lie above the flip. balance is a smooth signal whose zero lies
+    must lie above the flip. balance is a smooth signal that crosses aim
     near the flip (the comparator's first stage); it only guides the
-    search. The start gains are taken first, then the limits where the
-    decision is not yet bracketed. One step goes to the zero of balance,
-    interpolated in power gain, where a square-law balance is nearly
-    linear. From there the search walks toward the other decision in
-    steps that double from first_step (resolution if not given), then
-    halves the bracket. The flip
-    is interpolated on the decision between the final bracket ends.
+    search. A square-law balance is nearly linear in power gain p = 10^(g/10).
+
+    The start gains are taken first. The anchor is then the gain where
+    balance reaches aim: interpolated in power between two points whose
+    balances straddle aim, or else extrapolated from the two points nearest
+    to aim, or from one with slope (balance per unit of power gain).
+    Without a guide, a limit is taken first. While every decision is alike,
+    the search steps toward the other decision by the farther of the guide
+    and a step that doubles from first_step (resolution if not given), never
+    past the limits. The first bracket is aimed into once more; from there
+    the search walks toward the other end in doubling steps, then halves.
+    The flip is interpolated on the decision between the final bracket ends.
 
     Returns (flip, evaluations). ValueError for a non-finite value, a
     decision that is not monotonic in gain, no flip within the limits, or
     a bracket still wider than resolution after budget evaluations.
     """
     points = {}
+    bottom, top = min(limits), max(limits)
 
     def run(gain):
+        gain = min(max(float(gain), bottom), top)
+        if gain in points:
+            return gain
         if len(points) >= budget:
             raise ValueError(f"no flip within {resolution:g} dB after {budget} evaluations")
         balance, decision = (float(value) for value in evaluate(gain))
         if not (math.isfinite(balance) and math.isfinite(decision)):
             raise ValueError(f"non-finite balance or decision at {gain:g} dB")
         points[gain] = (balance, decision)
+        return gain
 
     def bracket():
         fails = [gain for gain, (_, decision) in points.items() if decision < 0.0]
@@ -484,36 +494,71 @@ def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0),
             raise ValueError("the decision is not monotonic in gain")
         return (max(fails) if fails else None), (min(passes) if passes else None)
 
+    def power(gain):
+        return 10 ** (gain / 10)
+
+    def guided():
+        """Gain where balance reaches aim, or None without a guide."""
+        below = [g for g, (b, _) in points.items() if b < aim]
+        above = [g for g, (b, _) in points.items() if b >= aim]
+        if below and above:
+            g0 = max(below, key=lambda g: points[g][0])
+            g1 = min(above, key=lambda g: points[g][0])
+            b0, b1 = points[g0][0], points[g1][0]
+            if b1 == b0:
+                return None
+            target = power(g0) + (aim - b0) * (power(g1) - power(g0)) / (b1 - b0)
+        elif len(points) >= 2:
+            g0, g1 = sorted(points, key=lambda g: abs(points[g][0] - aim))[:2]
+            b0, b1 = points[g0][0], points[g1][0]
+            if b1 == b0:
+                return None
+            target = power(g0) + (aim - b0) * (power(g1) - power(g0)) / (b1 - b0)
+        elif slope:
+            g0 = min(points, key=lambda g: abs(points[g][0] - aim))
+            target = power(g0) + (aim - points[g0][0]) / slope
+        else:
+            return None
+        return 10 * math.log10(min(max(target, power(bottom)), power(top)))
+
     for gain in start:
-        run(float(gain))
-    low, high = bracket()
-    if low is None:
-        run(float(min(limits)))
-    if high is None:
-        run(float(max(limits)))
-    low, high = bracket()
-    if low is None or high is None:
-        raise ValueError(f"no flip between {min(limits):g} and {max(limits):g} dB")
+        run(gain)
+    if guided() is None:
+        low, high = bracket()
+        run(bottom if low is None else top)
+    anchor = guided()
+    if anchor is not None:
+        anchor = run(anchor)
 
-    # balance zero
-    anchor = None
-    balance_low, balance_high = points[low][0], points[high][0]
-    if high - low > resolution and balance_low < 0.0 < balance_high:
-        power_low, power_high = 10 ** (low / 10), 10 ** (high / 10)
-        power = power_low - balance_low * (power_high - power_low) / (balance_high - balance_low)
-        anchor = min(max(10 * math.log10(power), low + resolution / 2), high - resolution / 2)
-        run(anchor)
-
-    # walk out, then halve
     step = resolution if first_step is None else first_step
+    interpolated = False
     while True:
         low, high = bracket()
-        if high - low <= resolution * (1 + 1e-9):
+        if low is not None and high is not None and high - low <= resolution * (1 + 1e-9):
             break
-        if anchor in (low, high) and step < (high - low) / 2:
-            anchor = anchor + step if anchor == low else anchor - step
+        if low is not None and high is not None and not interpolated:
+            # first bracket: aim again, between its ends where they straddle aim
+            interpolated = True
+            if (points[low][0] - aim) * (points[high][0] - aim) < 0.0:
+                inside = min(max(guided(), low + resolution / 2), high - resolution / 2)
+                if inside not in points:
+                    anchor = run(inside)
+                    step = resolution if first_step is None else first_step
+                    continue
+        if low is None or high is None:
+            # one-sided: walk on from the outermost point toward the other decision
+            edge = max(points) if low is not None else min(points)
+            if edge in (bottom, top):
+                raise ValueError(f"no flip between {bottom:g} and {top:g} dB")
+            aimed = guided()
+            if low is not None:
+                anchor = run(max(edge + step, aimed if aimed is not None else bottom))
+            else:
+                anchor = run(min(edge - step, aimed if aimed is not None else top))
             step *= 2
-            run(anchor)
+        elif anchor in (low, high) and step < (high - low) / 2:
+            anchor = run(anchor + step if anchor == low else anchor - step)
+            step *= 2
         else:
             run((low + high) / 2)
 

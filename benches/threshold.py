@@ -60,10 +60,12 @@ def main():
         runs_made.append(gain)
         return tone_on_run(setting, length_for(gain), len(runs_made))
 
-    # The decision turns within about 10 mV of first-stage balance, some
-    # 0.3 dB, so the walk starts at 0.2 dB; 0.1 dB resolves a spread
-    # limit of 0.5 dB.
-    flip, count = measure.decision_flip(evaluate, resolution=0.1, first_step=0.2)
+    # Guide of the search, from the extracted tt samples: near the flip
+    # the first stage's balance rises 10.4 mV per unit of power gain, and
+    # the decision turns at 4 to 5 mV of it. 0.1 dB resolves a spread limit
+    # of 0.5 dB.
+    flip, count = measure.decision_flip(evaluate, start=(11.0,), resolution=0.1, first_step=0.1,
+                                        slope=0.0104, aim=0.0045)
 
     # the flip gain is read back by AC at the interpolated cut
     flip_gain = gain_table(setting, [length_for(flip)])[0]

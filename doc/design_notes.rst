@@ -167,6 +167,17 @@ now starts the gain stage there (stage2 at the supply) and reads the
 decision at 400 ns. The flips then lie from 10.47 to 11.45 dB with a sigma of
 0.294 dB (extracted, tt, 16 samples), each found in 5 to 7 runs.
 
+That run took 86 CPU minutes, and the whole CI run that followed 169, over
+the 150 allowed. The decisions of those samples all turned where the first
+stage's balance stood 4 to 5 mV above zero, and the balance rose 10.4 mV per
+unit of power gain. The search now starts from one run at 11 dB and aims
+the next at that balance with that slope, then steps 0.1 dB; the slope and
+the aim only guide it, and a wrong guide costs runs, not accuracy
+(tests/test_measure.py, a slope off by a factor of 2 either way). The
+16 samples then took 3 to 5 runs and 48 CPU minutes, with flips from 10.43
+to 11.52 dB and a sigma of 0.304 dB
+(`signoff sim signoff/nyagnss_lna.toml threshold --corner tt`, extracted).
+
 13. Time of an extracted test transient
 ---------------------------------------
 

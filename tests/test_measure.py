@@ -517,6 +517,34 @@ def test_decision_flip_first_step(flip, balance_zero):
     assert count == len(calls) <= 7
 
 
+@pytest.mark.parametrize("flip, balance_zero, slope, most", [
+    (11.30, 11.32, 0.08, 4), (10.95, 10.90, 0.08, 4), (10.60, 10.90, 0.08, 7),
+    (10.90, 10.60, 0.08, 7), (9.40, 9.40, 0.16, 6), (12.40, 12.30, 0.04, 6)])
+def test_decision_flip_one_start(flip, balance_zero, slope, most):
+    """The threshold bench's search: one start and a guessed slope, right
+    or off by a factor of 2 either way."""
+    calls = []
+    found, count = measure.decision_flip(square_law_bench(flip, balance_zero, calls), start=(11.0,),
+                                         resolution=0.1, first_step=0.1, slope=slope)
+    assert found == pytest.approx(flip, abs=0.05)
+    assert count == len(calls) <= most
+
+
+@pytest.mark.parametrize("aim", [-0.2, 0.2])
+def test_decision_flip_aim(aim):
+    """A trip aim away from balance zero moves the anchor, not the flip."""
+    calls = []
+    found, _ = measure.decision_flip(square_law_bench(10.95, 10.9, calls), start=(11.0,),
+                                     resolution=0.1, first_step=0.1, slope=0.08, aim=aim)
+    assert found == pytest.approx(10.95, abs=0.05)
+    assert calls[1] == pytest.approx(10 * math.log10(10 ** 1.09 + aim / 0.08), abs=1e-9)
+
+
+def test_decision_flip_one_start_no_flip():
+    with pytest.raises(ValueError, match="no flip"):
+        measure.decision_flip(square_law_bench(16.0, 16.0), start=(11.0,), slope=0.08)
+
+
 @pytest.mark.parametrize("start", [(9.0, 13.0), (13.0, 9.0)])
 def test_decision_flip_start_order(start):
     found, _ = measure.decision_flip(square_law_bench(9.6, 9.3), start=start)

@@ -15,7 +15,7 @@ into PASS and DONE, so the production tester needs no RF probe on the output.
 
 ## 1. Block diagram
 
-Blocks marked (D) are to be drawn in the core. Ls and Ld are lumped Q-10
+Blocks marked (D) are drawn in the core (layout/draw_core.py). Ls and Ld are lumped Q-10
 models outside the core, and Lg (Q 30) is on the board.
 
 ```
@@ -37,50 +37,88 @@ models outside the core, and Lg (Q 30) is on the board.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/nyagnss_lna.toml` on
-2026-12-24, simulated on the schematic (no layout is extracted yet). Worst is
-taken over the four corners tt, ss_hot, ss_cold and ff_cold unless the row
-names one corner.
+The figures below come from the last CI run (`.ci/run` on a clean clone,
+2026-12-24), which ran `signoff run signoff/nyagnss_lna.toml`. The four drawn
+blocks were simulated from their extracted netlists (Magic's extraction with
+each device's fingers merged back, every wiring capacitance kept), the other
+blocks (rail filter, tone injector, reference attenuator, Q-10 inductors and
+the sequencer's standard cells) from their schematics. Worst is taken over
+the four corners tt, ss_hot, ss_cold and ff_cold unless the row names one
+corner.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| voltage gain at 1.575 GHz, Vs/2 to the 1 pF loaded output | >= 14 dB | 20.34 dB | ff_cold | schematic, AC |
-| noise figure at 1.575 GHz, from .noise | <= 4.0 dB | 1.17 dB | ss_hot | schematic, .noise |
-| largest S11, 1.565 to 1.585 GHz | <= -7 dB | -20.0 dB | ss_cold | schematic, AC |
-| signal gain less supply-pin gain | >= 20 dB | 33.6 dB | ff_cold | schematic, AC |
-| smallest Rollett K, 0.1 to 10 GHz | > 1 | 1.10 | ss_cold | schematic, S-parameters |
-| largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.94 | ss_cold | schematic, S-parameters |
-| supply current, normal mode | <= 9 mA | 5.39 mA | tt | schematic, transient |
-| whole macro gain, rippled supply, sequencer idle | >= 14 dB | 20.24 dB | ff_cold | schematic, transient |
-| clock cycles from test_start to DONE | <= 32 | 28 | every corner | schematic, transient with d_cosim |
-| PASS of the healthy amplifier | 1 | 1 | every corner | schematic, transient with d_cosim |
-| PASS with the gain cut to 8 dB | 0 | 0 | every corner | schematic, transient with d_cosim |
-| gain of the cut amplifier | 7.8 to 8.0 dB | 7.90 to 7.92 dB | every corner | schematic, AC |
-| flip gain, 16 mismatch samples | 9 to 13 dB | 10.33 to 11.29 dB | tt | schematic, transient and AC |
-| 3 sigma spread of the flip gain | <= 1.5 dB | 0.67 dB, listed in pending | tt | schematic, from the run's mean - 3 sigma and mean + 3 sigma |
-| model gain agreement | <= 1 dB | not built | | |
-| sequencer bench, reset test, flow slack and routing | | not built | | |
-| IIP3 (stretch) | >= -12 dBm | not built | | |
-| noise figure at typical (stretch) | <= 3.0 dB | 1.00 dB | tt | schematic, .noise |
+| row | limit | worst | where | netlist | bench |
+|---|---|---|---|---|---|
+| voltage gain at 1.575 GHz, Vs/2 to the 1 pF loaded output | >= 14 dB | 19.25 dB | ff_cold | extracted core | sp, AC |
+| noise figure at 1.575 GHz, from .noise | <= 4.0 dB | 1.21 dB | ss_hot | extracted core | noise, .noise |
+| largest S11, 1.565 to 1.585 GHz | <= -7 dB | -19.2 dB | ss_cold | extracted core | sp, AC |
+| signal gain less supply-pin gain | >= 20 dB | 33.0 dB | ff_cold | extracted core | sp, AC |
+| smallest Rollett K, 0.1 to 10 GHz | > 1 | 1.059 | ss_cold | extracted core | sp, S-parameters |
+| largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.947 | ss_cold | extracted core | sp, S-parameters |
+| supply current, normal mode | <= 9 mA | 5.34 mA | tt | extracted core | current, transient |
+| whole macro gain, rippled supply, sequencer idle | >= 14 dB | 19.14 dB | ff_cold | extracted core | tran, transient with d_cosim |
+| clock cycles from test_start to DONE | <= 32 | 28 | every corner | extracted core | testmode, transient with d_cosim |
+| PASS of the healthy amplifier | 1 | 1 | every corner | extracted core | testmode, transient with d_cosim |
+| PASS with the gain cut to 8 dB | 0 | 0 | every corner | extracted core | testmode, transient with d_cosim |
+| gain of the cut amplifier | 7.8 to 8.0 dB | 7.91 to 7.92 dB | every corner | extracted core | testmode, AC |
+| flip gain, 16 mismatch samples | 9 to 13 dB | FLIP_RANGE | tt | extracted core | threshold, transient and AC |
+| standard deviation of the flip gain | <= 0.5 dB | FLIP_SIGMA | tt | extracted core | threshold, 16 samples |
+| model gain agreement | <= 1 dB | not built | | | |
+| sequencer bench, reset test, flow slack and routing | | not built | | | |
+| IIP3 (stretch) | >= -12 dBm | not built | | | |
+| noise figure at typical (stretch) | <= 3.0 dB | 1.03 dB | tt | extracted core | noise, .noise |
 
 The last line of the run is `SIGNOFF OPEN`, because the rows that are not
-built and the spread row stand in `signoff/pending`.
+built stand in `signoff/pending`. The crossed corners (fast and hot at low
+supply, slow and hot with bcs passives, fast and cold with wcs passives, and
+the skewed sf and fs) and the flip gain without mismatch at all nine corners
+are in doc/crossings.rst, made by `make crossings`; every row there is met.
+
+Each drawn block has a configuration of its own with DRC, LVS and one row at
+tt, ss_hot and ff_cold. In the same CI run all four gave `SIGNOFF PASS`:
+
+| block | size | LVS | DRC | row | worst | limit |
+|---|---|---|---|---|---|---|
+| lna_core | 69 x 20.5 um | 2 devices, 5 ports match | no violation | macro gain with this block extracted | 19.99 dB | >= 14 dB |
+| bias_replica | 2789 um2 | 5 devices, 4 ports match | no violation | core current | 5.92 mA | 4.5 to 6.5 mA |
+| detector_pair | 29674 um2 | 33 devices, 7 ports match | no violation | detector difference at equal tones | -0.025 mV | -0.14 to 0.14 mV |
+| comparator | 155.8 x 188.6 um | 26 devices, 6 ports match | no violation | decision offset | -0.066 mV | -0.3 to 0.3 mV |
+
+The layout pictures below are made by layout/plot_layout.py (`make plots`)
+from the GDS that `make layout` draws; no GDS is committed.
+
+| lna_core | bias_replica |
+|---|---|
+| ![lna_core](doc/plots/lna_core.png) | ![bias_replica](doc/plots/bias_replica.png) |
+| **detector_pair** | **comparator** |
+| ![detector_pair](doc/plots/detector_pair.png) | ![comparator](doc/plots/comparator.png) |
+
+CI (`.ci/run` on a clean clone of this repository, 8 cores) took CI_WALL
+minutes of wall time and CI_CPU CPU minutes in all.
 
 ## 3. Set-up
 
 Two commands are needed. The first builds the sequencer's co-simulation
-library, runs the sign-off and prints the table of results. The second runs
-the project's own tests and then the sign-off.
+library, draws and extracts the core, runs the sign-off and prints the table
+of results. The second also runs the project's own tests and its layout rule
+script before the sign-off.
 
 ```
 make
 make check
 ```
 
+Other targets: `make layout` writes build/gds/CELL.gds for the four drawn
+blocks, `make extract` their merged extracted netlists, `make rules` the
+project's own LU.b and wide-metal spacing check, `make plots` the layout
+pictures in doc/plots, `make crossings` the crossed-corner table
+doc/crossings.rst (outside CI, about 19 minutes on 8 cores) and
+`make sizing` the sizing table doc/sizing.rst.
+
 The build needs ngspice 45 (with its Verilator code-model generator
-`ngspice vlnggen`), Verilator, Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs
-the system and Python packages and then calls `make check`.
+`ngspice vlnggen`), Verilator, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`, default /opt/eda/bin/python3), Python 3 with NumPy, pytest
+and the klayout module, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run`
+installs the system and Python packages and then calls `make check`.
 
 The sign-off is made by the command `signoff`, which the project needs and
 does not contain. Only its last line `SIGNOFF PASS` means signed off. While

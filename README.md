@@ -60,8 +60,8 @@ corner.
 | PASS of the healthy amplifier | 1 | 1 | every corner | extracted core | testmode, transient with d_cosim |
 | PASS with the gain cut to 8 dB | 0 | 0 | every corner | extracted core | testmode, transient with d_cosim |
 | gain of the cut amplifier | 7.8 to 8.0 dB | 7.91 to 7.92 dB | every corner | extracted core | testmode, AC |
-| flip gain, 16 mismatch samples | 9 to 13 dB | FLIP_RANGE | tt | extracted core | threshold, transient and AC |
-| standard deviation of the flip gain | <= 0.5 dB | FLIP_SIGMA | tt | extracted core | threshold, 16 samples |
+| flip gain, 16 mismatch samples | 9 to 13 dB | 10.43 to 11.52 dB | tt | extracted core | threshold, transient and AC |
+| standard deviation of the flip gain | <= 0.5 dB | 0.304 dB | tt | extracted core | threshold, 16 samples |
 | model gain agreement | <= 1 dB | not built | | | |
 | sequencer bench, reset test, flow slack and routing | | not built | | | |
 | IIP3 (stretch) | >= -12 dBm | not built | | | |
@@ -71,7 +71,9 @@ The last line of the run is `SIGNOFF OPEN`, because the rows that are not
 built stand in `signoff/pending`. The crossed corners (fast and hot at low
 supply, slow and hot with bcs passives, fast and cold with wcs passives, and
 the skewed sf and fs) and the flip gain without mismatch at all nine corners
-are in doc/crossings.rst, made by `make crossings`; every row there is met.
+are in doc/crossings.rst, made by `make crossings`; every row there is met,
+the closest being K = 1.021 at ff_cold_wcs. Without mismatch the flip gain
+lies from 10.13 dB (ff_cold_wcs) to 11.99 dB (ss_hot_bcs).
 
 Each drawn block has a configuration of its own with DRC, LVS and one row at
 tt, ss_hot and ff_cold. In the same CI run all four gave `SIGNOFF PASS`:
@@ -92,8 +94,11 @@ from the GDS that `make layout` draws; no GDS is committed.
 | **detector_pair** | **comparator** |
 | ![detector_pair](doc/plots/detector_pair.png) | ![comparator](doc/plots/comparator.png) |
 
-CI (`.ci/run` on a clean clone of this repository, 8 cores) took CI_WALL
-minutes of wall time and CI_CPU CPU minutes in all.
+CI (`.ci/run` on a clean clone of this repository, 8 cores) took 18.0
+minutes of wall time and 117 CPU minutes in all (user and system time of
+the run). Of these the 16 threshold samples took about 54, the testmode
+bench at four corners about 43 and the whole-macro transient about 15. On 2 cores the run would take about an hour;
+that is an estimate from the CPU time, not a run.
 
 ## 3. Set-up
 

@@ -417,36 +417,6 @@ def find_flip(points):
     return _secant_zero(x1, d1, x2, d2)
 
 
-def next_secant(points, lo, hi):
-    """Next control value of a regula-falsi search limited to [lo, hi].
-
-    With a bracket this is find_flip. Otherwise the secant through the two
-    points nearest zero is extended past the better one and clipped to the
-    limits. ValueError when that lands on a point already tried, because
-    the zero then lies outside the limits, or when the secant is flat.
-    """
-    if not (math.isfinite(lo) and math.isfinite(hi)) or lo >= hi:
-        raise ValueError(f"bad limits {lo} to {hi}")
-    ordered = _sorted_points(points)
-    if len(ordered) < 2:
-        raise ValueError("a secant needs two distinct points")
-
-    try:
-        return min(max(find_flip(ordered), lo), hi)
-    except ValueError:
-        pass
-
-    # extrapolate past the point nearest zero
-    nearest = sorted(ordered, key=lambda point: abs(point[1]))
-    (x1, d1), (x2, d2) = nearest[0], nearest[1]
-    if d1 == d2:
-        raise ValueError("flat secant, no direction to step")
-    step = min(max(_secant_zero(x1, d1, x2, d2), lo), hi)
-    if any(step == x for x, _ in ordered):
-        raise ValueError(f"no zero inside {lo:g} to {hi:g}")
-    return step
-
-
 def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0), resolution=0.05,
                   budget=12, first_step=None, aim=0.0, slope=None):
     """Gain in dB at which a sampled pass/fail decision flips.
@@ -502,14 +472,13 @@ def decision_flip(evaluate, start=(9.0, 13.0), limits=(7.0, 15.0), resolution=0.
         below = [g for g, (b, _) in points.items() if b < aim]
         above = [g for g, (b, _) in points.items() if b >= aim]
         if below and above:
-            g0 = max(below, key=lambda g: points[g][0])
-            g1 = min(above, key=lambda g: points[g][0])
-            b0, b1 = points[g0][0], points[g1][0]
-            if b1 == b0:
-                return None
-            target = power(g0) + (aim - b0) * (power(g1) - power(g0)) / (b1 - b0)
+            pair = (max(below, key=lambda g: points[g][0]), min(above, key=lambda g: points[g][0]))
         elif len(points) >= 2:
-            g0, g1 = sorted(points, key=lambda g: abs(points[g][0] - aim))[:2]
+            pair = sorted(points, key=lambda g: abs(points[g][0] - aim))[:2]
+        else:
+            pair = None
+        if pair:
+            g0, g1 = pair
             b0, b1 = points[g0][0], points[g1][0]
             if b1 == b0:
                 return None

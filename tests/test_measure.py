@@ -399,37 +399,6 @@ def test_find_flip_exact_zero_and_no_bracket():
         measure.find_flip([(1.0, -1.0)])
 
 
-@pytest.mark.parametrize("points, expected", [
-    ([(0.0, -4.0), (1.0, -2.0)], 2.0),
-    ([(1.0, -2.0), (0.0, -4.0)], 2.0),
-    ([(0.0, -2.0), (1.0, -4.0)], -1.0),
-    ([(0.0, 4.0), (1.0, 2.0), (-3.0, 9.0)], 2.0)])
-def test_next_secant_extrapolates(points, expected):
-    assert measure.next_secant(points, -10.0, 10.0) == pytest.approx(expected)
-
-
-def test_next_secant_clips_and_stops():
-    assert measure.next_secant([(0.0, -4.0), (1.0, -2.0)], -10.0, 1.5) == 1.5
-    with pytest.raises(ValueError, match="no zero"):
-        measure.next_secant([(0.0, -4.0), (1.5, -1.0)], -10.0, 1.5)
-    with pytest.raises(ValueError):
-        measure.next_secant([(0.0, -4.0)], -10.0, 10.0)
-    assert measure.next_secant(FLIP_POINTS, 0.0, 20.0) == \
-        pytest.approx(10.0 + 4.0 / 3.0)
-
-
-def test_secant_search_four_steps():
-    def decision(gain):
-        return 20.0 * math.log10(1.0 + gain / 10.0) - 6.0
-
-    points = [(0.0, decision(0.0)), (40.0, decision(40.0))]
-    for _ in range(4):
-        gain = measure.next_secant(points, 0.0, 40.0)
-        points.append((gain, decision(gain)))
-    exact = 10.0 * (10 ** 0.3 - 1.0)
-    assert measure.find_flip(points) == pytest.approx(exact, abs=0.05)
-
-
 # ============================================================================
 # Gain and band limits
 # ============================================================================

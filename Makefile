@@ -11,22 +11,66 @@ DRAWN      := lna_core bias_replica detector_pair comparator
 GDS        := $(DRAWN:%=build/gds/%.gds)
 MERGED     := $(DRAWN:%=build/extracted/merged/%.spice)
 
-.PHONY: all build rtl layout extract rules signoff results check test sizing crossings plots clean
+.PHONY: all build rtl model layout extract rules signoff results check test sizing crossings plots clean flow iip3
+.PHONY: compression detector-transfer test-noise datasheet-plots
 
 # ---------------------------------------------------------------- main job
 all: build signoff results
 
-build: rtl layout extract
+build: rtl model layout extract
 
 include rtl/Makefile.inc
 
 rtl: build/rtl/lna_sequencer_cosim.so
+
+# ---------------------------------------------------------------- model
+model: build/model/nyagnss_lna.osdi
+
+build/model/nyagnss_lna.osdi: model/nyagnss_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 results:
 	@for table in $(TABLES); do echo "== $$table"; cat $$table; done
+
+# ---------------------------------------------------------------- flow
+flow:
+	signoff sim signoff/nyagnss_lna.toml flow --corner tt --out build/flow-sim
+
+# ---------------------------------------------------------------- model sweeps
+# Each sweep runs the compiled model with the parameters that the model
+# bench printed at its corner.
+build/sweeps/fit-%.done: build/model/nyagnss_lna.osdi build/rtl/lna_sequencer_cosim.so $(MERGED)
+	rm -rf build/sweeps/fit-$*
+	signoff sim signoff/nyagnss_lna.toml model --corner $* --out build/sweeps/fit-$*
+	touch $@
+
+compression: build/sweeps/fit-tt.done
+	$(PYTHON) model/sweeps.py compression tt
+
+detector-transfer: build/sweeps/fit-tt.done build/sweeps/fit-ss_hot.done build/sweeps/fit-ff_cold.done
+	$(PYTHON) model/sweeps.py detector tt ss_hot ff_cold
+
+# test path noise at the comparator input, for the datasheet
+test-noise: rtl extract
+	signoff sim signoff/nyagnss_lna.toml test_noise --corner tt --out build/test-noise
+
+# datasheet curves from the last sign-off run and the sweeps
+datasheet-plots:
+	$(PYTHON) design/datasheet_plots.py
+
+# ---------------------------------------------------------------- two-tone intercept
+iip3: rtl extract build/sweeps/fit-tt.done
+	signoff sim signoff/nyagnss_lna.toml iip3 --corner tt --out build/iip3
+	$(PYTHON) model/sweeps.py iip3 tt
+
+# ---------------------------------------------------------------- sequencer bench
+.PHONY: logic
+logic: rtl model extract
+	signoff sim signoff/nyagnss_lna.toml logic --corner tt --out build/logic-sim
 
 # ---------------------------------------------------------------- layout
 layout: build/gds/.drawn

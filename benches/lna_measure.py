@@ -371,6 +371,40 @@ def count_cycles(time, clk, start, done, threshold):
                                 & (clk_edges <= t_done)))
 
 
+def crossings(time, signal, threshold, rising=True, after=-math.inf,
+              before=math.inf):
+    """Interpolated times of the crossings in (after, before], in order.
+
+    A crossing is taken as first_crossing takes it. ValueError for a
+    window that is not a number or ends before it starts.
+    """
+    if math.isnan(after) or math.isnan(before) or after > before:
+        raise ValueError(f"bad window {after} to {before}")
+    times = _crossings(time, signal, threshold, rising)
+    return times[(times > after) & (times <= before)]
+
+
+def level_at(time, signal, threshold, at):
+    """Logic level, 1 or 0, of the interpolated signal at time at.
+
+    A value on threshold reads 1. ValueError when at lies outside the
+    waveform.
+    """
+    time = _finite(time, "time")
+    signal = _finite(signal, "signal")
+    _same_shape(time, signal)
+    if time.ndim != 1:
+        raise ValueError("time must be a vector")
+    if np.any(np.diff(time) < 0.0):
+        raise ValueError("time is not monotonic")
+    if not math.isfinite(threshold):
+        raise ValueError("threshold must be finite")
+    if not (math.isfinite(at) and time[0] <= at <= time[-1]):
+        raise ValueError(
+            f"{at:g} s lies outside the waveform, {time[0]:g} to {time[-1]:g} s")
+    return int(np.interp(at, time, signal) >= threshold)
+
+
 # ============================================================================
 # Threshold search
 # ============================================================================

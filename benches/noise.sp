@@ -34,11 +34,12 @@ xmix  rf_out 0      mixer_load
 set filetype=ascii
 
 * transfer from the source EMF
-ac lin 1 1.575e9 1.575e9
+* over the band for the datasheet; 1.575 GHz is the middle point
+ac lin 21 1.45e9 1.70e9
 write transfer.raw v(rf_out)
 
 * output noise of everything but the source
-noise v(rf_out) vrf lin 1 1.575e9 1.575e9
+noise v(rf_out) vrf lin 21 1.45e9 1.70e9
 setplot noise1
 write onoise.raw onoise_spectrum
 .endc

@@ -68,7 +68,112 @@ def tran(folder):
     return {"out_amplitude_mv": amplitude * 1e3, "gain_db": 20 * math.log10(amplitude / (RF_EMF / 2))}
 
 
-BENCHES = {"sp": sp, "noise": noise, "tran": tran}
+# two-tone intercept
+TONES = (1.570e9, 1.580e9)
+TWO_TONE_WINDOW = (50e-9, 150e-9)
+TWO_TONE_LEVELS = (("iip3_low.raw", -40.0), ("iip3_high.raw", -35.0))  # dBm available, each tone
+SOURCE_OHMS = 50.0
+FLOOR_SPACINGS = (4, 5, 6)
+FLOOR_MARGIN_DB = 20.0
+LEVEL_TOLERANCE_DB = 1.0
+
+
+def decibels(amplitude):
+    return 20 * math.log10(amplitude)
+
+
+def two_tone(time, signal, window=TWO_TONE_WINDOW, tones=TONES):
+    """Amplitudes of both tones and both third-order products.
+
+    Each must fit whole cycles into the window, so that the rectangular
+    window leaks nothing from one into another. The floor is the largest
+    bin 4 to 6 spacings outside the pair, where only products of ninth
+    order and higher fall. The larger product, the one the figures use,
+    must clear it by FLOOR_MARGIN_DB.
+    """
+    low, high = sorted(tones)
+    spacing = high - low
+    start, stop = window
+    length = stop - start
+    for label, cycles in (("beat", spacing * length), ("lower tone", low * length)):
+        if not (spacing > 0 and cycles >= 0.5 and abs(cycles - round(cycles)) < 1e-6):
+            raise ValueError(f"window {start:g} to {stop:g} s holds {cycles:.6g} cycles of the {label}")
+
+    def amplitude(frequency):
+        return measure.tone_amplitude(time, signal, frequency, start, stop)
+
+    found = {"tone_low": amplitude(low), "tone_high": amplitude(high),
+             "im3_low": amplitude(2 * low - high), "im3_high": amplitude(2 * high - low)}
+    floor = max(amplitude(frequency) for count in FLOOR_SPACINGS
+                for frequency in (low - count * spacing, high + count * spacing))
+
+    # checks
+    margin = 10 ** (FLOOR_MARGIN_DB / 20)
+    product = max(found["im3_low"], found["im3_high"])
+    if not product > margin * floor:
+        raise ValueError(f"third-order products not found above the floor of {floor:.3g} V")
+    for name in ("tone_low", "tone_high"):
+        if not found[name] > margin * product:
+            raise ValueError(f"{name} not found above the third-order products")
+    return found
+
+
+def tone_db(found):
+    return (decibels(found["tone_low"]) + decibels(found["tone_high"])) / 2
+
+
+# The larger product sets the figures, because either one can fall on a
+# wanted signal.
+def im3_db(found):
+    return max(decibels(found["im3_low"]), decibels(found["im3_high"]))
+
+
+def intercept_dbm(pin_dbm, found):
+    return pin_dbm + (tone_db(found) - im3_db(found)) / 2
+
+
+def iip3(folder):
+    levels = []
+    for name, pin_dbm in TWO_TONE_LEVELS:
+        wave = measure.read_raw(folder / name)
+        for vector in ("time", "v(rf_out)"):
+            if vector not in wave:
+                raise ValueError(f"{name} lacks {vector}")
+        levels.append((pin_dbm, two_tone(wave["time"], wave["v(rf_out)"])))
+    (pin_low, low), (pin_high, high) = levels
+
+    # The tones must rise with the level, or the deck and TWO_TONE_LEVELS disagree.
+    step = pin_high - pin_low
+    if abs(tone_db(high) - tone_db(low) - step) > LEVEL_TOLERANCE_DB:
+        raise ValueError(f"tones rose {tone_db(high) - tone_db(low):.2f} dB for a {step:g} dB step")
+
+    available = math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (pin_low / 10))
+    return {
+        "iip3_dbm": intercept_dbm(pin_low, low),
+        "im3_slope": (im3_db(high) - im3_db(low)) / step,
+        "gain_db": tone_db(low) - decibels(available),
+    }
+
+
+# test path noise
+def test_noise(folder):
+    """Noise at the comparator's first stage, referred to the detector
+    difference by the stage's low-frequency gain, integrated over the run's
+    band. The stage's own roll-off sets the bandwidth."""
+    noise = measure.read_raw(folder / "stage_noise.raw")
+    gain = measure.read_raw(folder / "stage_gain.raw")
+    freq = noise["frequency"].real
+    if not np.array_equal(freq, gain["frequency"].real):
+        raise ValueError("noise and gain runs have different frequencies")
+    stage_gain = abs(gain["v(xcmp.stage1)"][0] / (gain["v(det_p)"][0] - gain["v(det_n)"][0]))
+    if not stage_gain > 1:
+        raise ValueError(f"comparator first-stage gain {stage_gain:.3g} is not a gain")
+    density = noise["onoise_spectrum"].real ** 2
+    total = float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(freq)))
+    return {"stage_gain": stage_gain, "input_noise_uv": math.sqrt(total) / stage_gain * 1e6}
+
+
+BENCHES = {"sp": sp, "noise": noise, "tran": tran, "iip3": iip3, "test_noise": test_noise}
 
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:

@@ -190,3 +190,63 @@ schematic. The whole testmode bench at tt, with its cut search and both
 transients, took 9.4 minutes. Merging the fingers keeps the extracted run
 as fast as the schematic one; the 240 separate fingers of lna_core alone
 had made a 300 ns transient four times slower.
+
+14. Input of the model fitted as one series RLC
+-----------------------------------------------
+
+The first model fitted the whole input seen at rf_in as one series RLC
+(`signoff sim signoff/nyagnss_lna.toml model --corner tt`, extracted). Its
+inductance came out negative, because the input's reactance rises more
+slowly than a capacitor's over 1.45 to 1.70 GHz, and the tone injection
+could not be fitted at all. The model injects the tone at the node above
+c_in, while the macro injects it at g1, behind the 2 pF coupling capacitor,
+where the gate branch and the inductive board path meet near resonance.
+The ratio of tone drive to signal drive reached 0.32 in the model at any
+c_inj against 0.356 in the macro. The model now has the coupling capacitor
+c_dc and a series RLC gate branch with the gate node between them, both
+fitted from the current and the voltage at g1. A band whose reactance still
+rises too slowly gives l_in = 0.
+
+15. Model gain 2.2 dB high
+--------------------------
+
+With the input mended, the model's gain was 2.2 dB above the transistors'
+at tt and its noise figure 0.28 dB high, although both had been fitted.
+The model's tank returned to its vdd pin, which sits behind the 1 nH
+package, while the macro's load returns to the rail filter's 60 pF. The
+fitted noise density had also been scaled as if en were the model's only
+noise, but the board's gate inductor adds its own. The model now has a
+rail filter of the schematic's values (10 ohm, 60 pF), the tank is fitted
+with the rail and the package taken off, and en is fitted from two model
+runs (en = 0 and a trial value). The gain error is 0.07 dB and the noise
+figures agree at the four corners.
+
+16. Model flip gain 0.8 dB low
+------------------------------
+
+The model flipped at 10.02 dB at tt against 10.83 dB for the transistors'
+threshold bench. Two causes were found. The detector law had been fitted
+from four phases, one of them with no tones at all, but the pair's
+cross-coupled loads do not add the effects of the two tones; with both
+tones on, the difference was 2.2 mV below the sum of the single-tone
+phases. The law is now fitted on the three phases that the test meets
+(output tone, test tone, both), each settled for five time constants, with
+the output tone at its phase to the test tone in the macro. Then c_inj
+had been fitted so that tone gain over signal gain matched with the switch
+closed, but the closed switch loads the gate 0.4 dB more in the macro than
+in the model. What sets the flip is the tone gain over the normal-mode
+gain, and c_inj is now fitted to that. The model flips at 10.59, 10.88,
+10.38 and 10.53 dB at tt, ss_hot, ss_cold and ff_cold, within 0.6 dB of
+the transistors.
+
+17. Model transient stalled on its first step
+---------------------------------------------
+
+After the detector's load on rf_out was added to the model, every
+transient of the model stopped at 50 fs with "timestep too small" at a
+relative tolerance under 1e-3, and some ran for half an hour without
+progress. The load was written as the bias state times c_det times
+ddt(V), a time derivative multiplied by a varying factor, which OpenVAF
+turns into an implicit equation. Written as the derivative of a charge,
+ddt(bias state times c_det times V), the same runs finish in under a
+second.

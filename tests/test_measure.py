@@ -372,6 +372,75 @@ def test_count_cycles_never_rises():
         measure.count_cycles(time, clk, np.full_like(time, 1.2), done, 0.6)
 
 
+def test_crossings_window():
+    time, clk, _, _ = cycle_case()
+    ns = 1e-9
+    rising = measure.crossings(time, clk, 0.6, after=12 * ns, before=45 * ns)
+    assert rising == pytest.approx(np.array([15, 25, 35, 45]) * ns, abs=1e-15)
+    falling = measure.crossings(time, clk, 0.6, rising=False, after=12 * ns, before=45 * ns)
+    assert falling == pytest.approx(np.array([20, 30, 40]) * ns, abs=1e-15)
+
+    # after is open, before is closed
+    assert measure.crossings(time, clk, 0.6, after=15 * ns, before=25 * ns) == \
+        pytest.approx([25 * ns], abs=1e-15)
+    assert measure.crossings(time, clk, 0.6, after=46 * ns, before=54 * ns).size == 0
+    assert measure.crossings(time, clk, 0.6).size == 6
+
+
+@pytest.mark.parametrize("after, before", [(20e-9, 10e-9), (math.nan, 10e-9), (0.0, math.nan)])
+def test_crossings_bad_window(after, before):
+    time, clk, _, _ = cycle_case()
+    with pytest.raises(ValueError, match="window"):
+        measure.crossings(time, clk, 0.6, after=after, before=before)
+
+
+def test_crossings_garbled_input():
+    time, clk, _, _ = cycle_case()
+    clk[40] = math.nan
+    with pytest.raises(ValueError):
+        measure.crossings(time, clk, 0.6)
+    time, clk, _, _ = cycle_case()
+    with pytest.raises(ValueError):
+        measure.crossings(time[::-1], clk, 0.6)
+    with pytest.raises(ValueError):
+        measure.crossings(time, clk[:-1], 0.6)
+
+
+def test_level_at_known_levels():
+    # whole seconds keep the value on threshold exact
+    time = np.arange(31.0)
+    ramp = np.interp(time, [0, 10, 20, 30], [0, 0, 1.0, 1.0])
+    assert measure.level_at(time, ramp, 0.5, 14.9) == 0
+    assert measure.level_at(time, ramp, 0.5, 15.0) == 1
+    assert measure.level_at(time, ramp, 0.5, 15.1) == 1
+    assert measure.level_at(time, ramp, 0.25, 13.0) == 1
+    assert measure.level_at(time, ramp, 0.5, 7.6) == 0
+    assert measure.level_at(time, 1.0 - ramp, 0.5, 15.1) == 0
+    assert measure.level_at(time, ramp, 0.5, 0.0) == 0
+    assert measure.level_at(time, ramp, 0.5, 30.0) == 1
+
+
+@pytest.mark.parametrize("at", [-1e-12, 3.001e-9, math.nan, math.inf])
+def test_level_at_outside(at):
+    time = np.linspace(0.0, 3e-9, 31)
+    with pytest.raises(ValueError):
+        measure.level_at(time, np.zeros_like(time), 0.6, at)
+
+
+def test_level_at_garbled_input():
+    time = np.linspace(0.0, 3e-9, 31)
+    signal = np.full_like(time, 1.2)
+    signal[5] = math.nan
+    with pytest.raises(ValueError):
+        measure.level_at(time, signal, 0.6, 1e-9)
+    with pytest.raises(ValueError):
+        measure.level_at(time, signal[:-1], 0.6, 1e-9)
+    with pytest.raises(ValueError):
+        measure.level_at(time[::-1], np.full_like(time, 1.2), 0.6, 1e-9)
+    with pytest.raises(ValueError):
+        measure.level_at([], [], 0.6, 0.0)
+
+
 # ============================================================================
 # Threshold search
 # ============================================================================

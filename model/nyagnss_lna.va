@@ -1,0 +1,98 @@
+// ----------------------------------------------------------------------------
+// nyagnss_lna.va    pin-level model of the L1 LNA macro
+// ----------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, vdd, vss);
+  inout rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, vdd, vss;
+  electrical rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, vdd, vss;
+  electrical gate, mid, inner, rail, inj, env_out, env_ref;
+  branch (mid, inner)    input_coil;
+  branch (rail, rf_out)  load_coil;
+
+  // ------------------------------------------------------------ input match
+  parameter real c_dc       = 2e-12  from (0:inf);     // F, coupling to the gate
+  parameter real r_in       = 50     from (0:inf);     // ohm, gate branch real part
+  parameter real l_in       = 1e-9   from [0:inf);     // H
+  parameter real c_in       = 1e-12  from (0:inf);     // F, its voltage drives gm
+  parameter real r_feed     = 30e3   from (0:inf);     // ohm, bias feed, the gate's DC path
+
+  // ------------------------------------------------------------ gain
+  parameter real gm         = 0.05   from (0:inf);     // S
+  parameter real v_sat      = 0.1    from (0:inf);     // V, gate swing of the tanh
+  parameter real r_load     = 300    from (0:inf);     // ohm, loaded tank to vdd
+  parameter real l_load     = 7e-9   from (0:inf);     // H
+  parameter real c_load     = 0.5e-12 from [0:inf);    // F, without the mixer gate
+  parameter real g_det      = 0      from [0:inf);     // S, detector load on rf_out, biased
+  parameter real c_det      = 0;                       // F, its change of capacitance
+  parameter real r_rail     = 10     from (0:inf);     // ohm, load rail filter
+  parameter real c_rail     = 60e-12 from (0:inf);     // F
+
+  // ------------------------------------------------------------ noise
+  parameter real en         = 0.5e-9 from [0:inf);     // V/sqrt(Hz), at the gate
+
+  // ------------------------------------------------------------ tone path
+  parameter real r_term     = 50     from (0:inf);     // ohm, test pin termination
+  parameter real c_pin      = 0.3e-12 from [0:inf);    // F, test pin and reference divider
+  parameter real r_switch   = 10     from (0:inf);     // ohm, series switch on
+  parameter real r_shunt    = 20     from (0:inf);     // ohm, shunt switch on
+  parameter real r_return   = 200e3  from (0:inf);     // ohm, DC return of inj
+  parameter real c_inj      = 0.6e-12 from [0:inf);    // F
+
+  // ------------------------------------------------------------ detector law
+  parameter real k_det      = 10     from [0:inf);     // 1/V, difference per V^2
+  parameter real k_ref      = 0.8    from [0:inf);     // reference amplitude per pin amplitude
+  parameter real det_offset = 0;                       // V
+  parameter real tau_det    = 20e-9  from (0:inf);     // s
+
+  // ------------------------------------------------------------ comparator
+  parameter real v_cmp      = 1e-3   from (0:inf);     // V, input for 88 % of the swing
+  parameter real tau_cmp    = 2e-9   from (0:inf);     // s
+  parameter real v_logic    = 0.05   from (0:inf);     // V, width of a switch threshold
+
+  real supply, tone_state, shunt_state, bias_state, difference, decision;
+
+  analog begin
+    supply      = V(vdd, vss);
+    tone_state  = 0.5 * (1 + tanh((V(tone_on, vss)  - supply / 2) / v_logic));
+    shunt_state = 0.5 * (1 + tanh((V(shunt_on, vss) - supply / 2) / v_logic));
+    bias_state  = 0.5 * (1 + tanh((V(bias_on, vss)  - supply / 2) / v_logic));
+
+    // coupling capacitor and series RLC gate branch
+    I(rf_in, gate)  <+ c_dc * ddt(V(rf_in, gate));
+    I(gate, vss)    <+ V(gate, vss) / r_feed;
+    I(gate, mid)    <+ V(gate, mid) / r_in;
+    V(input_coil)   <+ l_in * ddt(I(input_coil));
+    I(inner, vss)   <+ c_in * ddt(V(inner, vss));
+
+    // transconductance with third-order compression, gm v - gm v^3 / (3 v_sat^2)
+    I(rf_out, vss)  <+ gm * v_sat * tanh(V(inner, vss) / v_sat);
+    I(rf_out, vss)  <+ white_noise(gm * gm * en * en, "input");
+
+    // loaded tank on its filtered rail
+    I(vdd, rail)    <+ V(vdd, rail) / r_rail;
+    I(rail, vss)    <+ c_rail * ddt(V(rail, vss));
+    I(rail, rf_out) <+ V(rail, rf_out) / r_load;
+    I(rf_out, rail) <+ bias_state * g_det * V(rf_out, rail) + ddt(bias_state * c_det * V(rf_out, rail));
+    V(load_coil)    <+ l_load * ddt(I(load_coil));
+    I(rf_out, vss)  <+ c_load * ddt(V(rf_out, vss));
+
+    // tone injection at the gate
+    I(test_rf, vss) <+ V(test_rf, vss) / r_term + c_pin * ddt(V(test_rf, vss));
+    I(test_rf, inj) <+ tone_state * V(test_rf, inj) / r_switch;
+    I(inj, vss)     <+ V(inj, vss) * (shunt_state / r_shunt + 1 / r_return);
+    I(inj, gate)    <+ c_inj * ddt(V(inj, gate));
+
+    // square-law detectors, mean square times 2 (the amplitude squared)
+    I(env_out, vss) <+ V(env_out, vss) + tau_det * ddt(V(env_out, vss)) - 2 * pow(V(rf_out, rail), 2);
+    I(env_ref, vss) <+ V(env_ref, vss) + tau_det * ddt(V(env_ref, vss)) - 2 * pow(V(test_rf, vss), 2);
+    difference = bias_state * (k_det * (V(env_out, vss) - k_ref * k_ref * V(env_ref, vss)) + det_offset);
+    V(det, vss)     <+ difference;
+
+    // comparator
+    decision = bias_state * supply * 0.5 * (1 + tanh(difference / v_cmp));
+    I(cmp, vss)     <+ (V(cmp, vss) - decision) / 1e3 + tau_cmp / 1e3 * ddt(V(cmp, vss));
+  end
+endmodule

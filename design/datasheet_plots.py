@@ -63,7 +63,7 @@ def gain_and_match(spec):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain (dB), solid")
     right.set_ylabel("S11 (dB), dashed")
-    axes.legend(fontsize=7, loc="center left")
+    axes.legend(fontsize=7, loc="upper center", ncol=4)
     save(plot, "gain_s11.png")
 
 
@@ -113,7 +113,8 @@ def detector_transfer():
 # ---------------------------------------------------------------- test threshold
 def flip_samples(spec):
     flips = []
-    for log in sorted((spec / "threshold").glob("tt*/**/command.log")):
+    logs = (spec / "threshold").glob("tt_sample_*/command.log")
+    for log in sorted(logs, key=lambda path: int(path.parent.name.rsplit("_", 1)[1])):
         found = runs.values(log.read_text())
         if "flip_gain_db" not in found:
             raise ValueError(f"{log} holds no flip_gain_db")

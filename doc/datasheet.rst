@@ -94,15 +94,126 @@ corners signed off                 tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, 
 
 The table below gives each figure of the specification with its worst
 value over the four corners. All of them come from one sign-off run,
-`signoff run signoff/nyagnss_lna.toml` in the CI run of RUN_DATE on a
-clean clone, in which the four drawn blocks (lna_core, bias_replica,
+`signoff run signoff/nyagnss_lna.toml` in the CI run of 2026-12-24 (`.ci/run` on a
+clean clone of the landing), in which the four drawn blocks (lna_core, bias_replica,
 detector_pair, comparator) were simulated from their extracted netlists and
 the rail filter, tone injector, reference attenuator, inductors and the
 sequencer's standard cells from their schematics. The noise figure comes
 from ngspice's .noise analysis with a noiseless 50 ohm source, taken
 against 4kTR at 290 K, and includes the losses of Lg, Ls and Ld.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - figure
+     - limit
+     - worst
+     - where
+     - netlist
+     - bench
+   * - voltage gain at 1.575 GHz, Vs/2 to the loaded output
+     - >= 14 dB
+     - 19.25 dB
+     - ff_cold
+     - extracted core
+     - sp, AC
+   * - noise figure at 1.575 GHz, from .noise
+     - <= 4.0 dB
+     - 1.21 dB
+     - ss_hot
+     - extracted core
+     - noise, .noise
+   * - noise figure at tt (stretch)
+     - <= 3.0 dB
+     - 1.03 dB
+     - tt
+     - extracted core
+     - noise, .noise
+   * - largest S11, 1.565 to 1.585 GHz
+     - <= -7 dB
+     - -19.2 dB
+     - ss_cold
+     - extracted core
+     - sp, AC
+   * - signal gain less supply-pin gain
+     - >= 20 dB
+     - 33.0 dB
+     - ff_cold
+     - extracted core
+     - sp, AC
+   * - smallest Rollett K, 0.1 to 10 GHz
+     - > 1
+     - 1.059
+     - ss_cold
+     - extracted core
+     - sp, S-parameters
+   * - largest abs(Delta), 0.1 to 10 GHz
+     - < 1
+     - 0.947
+     - ss_cold
+     - extracted core
+     - sp, S-parameters
+   * - supply current, normal mode
+     - <= 9 mA
+     - 5.34 mA
+     - tt
+     - extracted core
+     - current, transient
+   * - whole macro gain, rippled supply, sequencer idle
+     - >= 14 dB
+     - 19.14 dB
+     - ff_cold
+     - extracted core
+     - tran, transient with d_cosim
+   * - clock cycles from test_start to done
+     - <= 32
+     - 28
+     - every corner
+     - extracted core
+     - testmode, transient with d_cosim
+   * - pass of the healthy amplifier
+     - 1
+     - 1
+     - every corner
+     - extracted core
+     - testmode
+   * - pass with the gain cut to 8 dB
+     - 0
+     - 0
+     - every corner
+     - extracted core
+     - testmode
+   * - gain of the cut amplifier
+     - 7.8 to 8.0 dB
+     - 7.91 to 7.92 dB
+     - every corner
+     - extracted core
+     - testmode, AC
+   * - flip gain, 16 mismatch samples
+     - 9 to 13 dB
+     - 10.43 to 11.52 dB
+     - tt
+     - extracted core
+     - threshold
+   * - standard deviation of the flip gain
+     - <= 0.5 dB
+     - 0.304 dB
+     - tt
+     - extracted core
+     - threshold
+   * - model gain against transistor gain at 1.575 GHz
+     - <= 1 dB
+     - 0.073 dB
+     - ss_hot
+     - model and extracted core
+     - model
+   * - input IIP3 (stretch)
+     - >= -12 dBm
+     - +7.5 dBm
+     - tt
+     - extracted core
+     - iip3, two-tone transient
 
 Figure 2 shows the gain and S11 over the band at the four corners
 (doc/plots/gain_s11.png), and Figure 3 the noise figure from 1.45 to
@@ -115,11 +226,11 @@ run.
 
 The two-tone intercept was taken on transistors at tt alone, as a stretch
 figure (`make iip3`). Two tones at 1.570 and 1.580 GHz of -40 and -35 dBm
-each gave an input intercept of IIP3_TT dBm with the third-order products
-rising IM3_SLOPE dB per dB. The products rise faster than 3:1 from
+each gave an input intercept of +7.5 dBm with the third-order products
+rising 3.04 dB per dB. The products rise faster than 3:1 from
 -35 dBm up, so an intercept taken at -20 dBm is lower (about -1.8 dBm
-in the bench's own trial run); both lie above the -12 dBm of the
-specification.
+in a trial of the bench at that level, which CI does not run). Both lie
+above the -12 dBm of the specification.
 
 5. Built-in test
 ----------------
@@ -193,14 +304,15 @@ sf           10.79
 fs           10.84
 ===========  ==============
 
-With mismatch, 16 fixed-seed samples at tt gave flips from FLIP_LOW to
-FLIP_HIGH dB with a standard deviation of FLIP_SIGMA dB (sign-off rows
+With mismatch, 16 fixed-seed samples at tt gave flips from 10.43 to
+11.52 dB with a standard deviation of 0.304 dB (sign-off rows
 test_threshold and test_threshold_spread, Figure 4, extracted core).
 Taking the corner spread and 3 sigma of mismatch together, a part reads
-pass = 1 only if its gain is above THRESHOLD_LOW dB, and every part with a
-gain above THRESHOLD_HIGH dB reads pass = 1. A healthy part (at least 14 dB
-at every corner) therefore always passes, and a part that has lost 6 dB or
-more of gain (8 dB, the sign-off row test_flags_cut) always fails.
+pass = 1 only if its gain is above 9.2 dB (10.13 dB less 3 sigma), and
+every part with a gain above 12.9 dB (11.99 dB plus 3 sigma) reads
+pass = 1. A part that meets the specification (at least 14 dB) therefore
+always passes, and a part under 9.2 dB, such as the part cut to 8 dB of
+the sign-off row test_flags_cut, always fails.
 
 .. image:: plots/flip_samples.png
 
@@ -212,7 +324,7 @@ transient, so the noise of the test path is an estimate from .noise. With
 the detectors and the comparator biased and the tones off, the noise at
 the comparator's first stage, referred back to the detector difference by
 that stage's gain (14.1) and integrated from 1 kHz to 10 GHz, is
-TEST_NOISE_UV uV rms (`make test-noise`, tt, detector pair and comparator
+133 uV rms (`make test-noise`, tt, detector pair and comparator
 extracted). Near the flip the detector difference moves 1.7 mV per dB of
 gain (the model's detector transfer at tt, section 6), so this noise
 moves the flip gain by about 0.08 dB rms, small against the 0.3 dB sigma of
@@ -267,9 +379,38 @@ rail filter is held at the schematic's values. The model is then run in
 the same board and its gain compared with the transistors' at 1.575 GHz
 (sign-off row model_gain_agreement). The table below gives the fitted
 parameters at each corner from `signoff sim signoff/nyagnss_lna.toml model
---corner C` of MODEL_RUN_DATE (extracted core).
+--corner C` in the sign-off run of section 4 (extracted core).
 
-MODEL_TABLE
+========================================  ========  ========  ========  ========
+parameter                                 tt        ss_hot    ss_cold   ff_cold 
+========================================  ========  ========  ========  ========
+transistor gain (dB)                      19.64     20.12     20.69     19.26   
+model gain (dB)                           19.58     20.05     20.62     19.19   
+gain error (dB)                           0.06907   0.07336   0.07093   0.06343 
+noise figure, both (dB)                   1.029     1.203     0.7712    0.8126  
+model flip gain, fitted law (dB)          10.59     10.88     10.38     10.53   
+c_dc (fF)                                 2004      2205      2204      1804    
+r_in (ohm)                                40.29     38.85     41.19     42.79   
+l_in (nH)                                 0         0         0         0       
+c_in (fF)                                 874.9     860       884.4     895.7   
+gm (mS)                                   63.67     59.79     66.66     69.75   
+v_sat (mV)                                246.8     201.1     178.8     278.7   
+r_load (ohm)                              66.1      72.21     72.85     60.46   
+l_load (nH)                               7.493     7.509     7.342     7.431   
+c_load (fF)                               546.9     555.4     544.3     533.8   
+g_det (mS)                                0.2024    0.04373   0.2064    0.4209  
+c_det (fF)                                45.16     14.1      67.95     100.6   
+en (nV/rtHz)                              0.4166    0.4975    0.2925    0.3054  
+r_term (ohm)                              49.07     53.38     53.23     44.97   
+c_pin (fF)                                214.3     219.6     217.5     210.8   
+c_inj (fF)                                513.4     511.1     537.1     488     
+k_det (1/V)                               16.29     12.07     23.16     21.38   
+k_ref                                     0.8375    0.8373    0.8199    0.825   
+det_offset (mV)                           1.335     0.5431    1.152     2.112   
+tau_det (ns)                              49.5      52.4      50.99     47.89   
+transistor compression at -10 dBm (dB)    -1.497    -2.223    -2.44     -1.281  
+transistor compression at -6 dBm (dB)     -3.722    -5.137    -5.572    -2.788  
+========================================  ========  ========  ========  ========
 
 The model's flip gain is taken where its tone-on detector difference
 crosses zero. From the fitted law it lies within 0.6 dB of the
@@ -283,7 +424,7 @@ lower than the fitted law's estimate.
 `make compression` sweeps a single tone from -40 to 0 dBm on the model
 fitted at tt. Figure 5 shows the model's gain with the two transistor
 levels of the fit. The model's input 1 dB compression point is
-P1DB_MODEL dBm, and the transistors' gain has fallen 1.50 dB at -10 dBm and
+-12.7 dBm (single tone, 2 dB steps, `make compression` of 2026-12-24), and the transistors' gain has fallen 1.50 dB at -10 dBm and
 3.72 dB at -6 dBm.
 
 .. image:: plots/compression.png
@@ -293,7 +434,7 @@ P1DB_MODEL dBm, and the transistors' gain has fallen 1.50 dB at -10 dBm and
 
 `make detector-transfer` runs the model with the tone injected and the
 output level set through gm, at the tt, ss_hot and ff_cold fits (Figure 6).
-The difference crosses zero at DETECTOR_FLIPS. The model's law is square
+The difference crosses zero at 10.40, 10.68 and 10.33 dB of normal-mode gain at tt, ss_hot and ff_cold (`make detector-transfer` of 2026-12-24), against 10.59, 10.88 and 10.53 dB from the fitted law. The model's law is square
 at every level, while the transistor detectors compress: at the healthy
 output the transistors give about +68 mV at tt, the model more. The
 decision only needs the sign near the flip, where the law was fitted.
@@ -304,8 +445,8 @@ decision only needs the sign near the flip, where the law was fitted.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make iip3` also runs two tones of -30 dBm on the model fitted at tt. It
-gives MODEL_IIP3 dBm, as the tanh law predicts from the fitted v_sat, against
-IIP3_TT dBm on transistors at -40 dBm. The model's single third-order term
+gives -3.7 dBm, as the tanh law predicts from the fitted v_sat (-3.8 dBm), against
++7.5 dBm on transistors at -40 dBm. The model's single third-order term
 is fitted at -10 and -6 dBm, where the transistors' products already rise
 faster than 3:1, so it does not reproduce the partial cancellation that
 lifts the transistors' intercept at low levels.
@@ -318,7 +459,39 @@ in ngspice through d_cosim with Verilator, with kit standard-cell buffers at
 its pins. The table below gives the checks of the logic, each from the
 sign-off run of section 4.
 
-LOGIC_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - check
+     - result
+     - run
+   * - self-checking bench around the model fitted at tt, 40 checks
+     - 0 failures
+     - logic bench (d_cosim with Verilator, compiled model)
+   * - outputs unknown after reset, from power-up with unknown inputs
+     - 0
+     - logic bench, Icarus reset test
+   * - worst setup slack, slow and fast corners, 5% derate
+     - 39.0 ns
+     - flow bench, stock OpenROAD flow (flow/run_flow.py)
+   * - worst hold slack, slow and fast corners, 5% derate
+     - 0.123 ns
+     - flow bench
+   * - violations after detailed routing
+     - 0
+     - flow bench
+
+The bench's cases are: the healthy part (done after 28 cycles, pass = 1),
+the gain cut to 8 dB, 1 dB on each side of the model's flip gain (10.59 dB),
+a dead tone, a comparator stuck high, a second test after a pass with the
+gain cut to 7.95 dB (done and pass clear at the detected edge and the
+second result is 0), test_en dropped in the tone phase, in the shunt phase
+and after a pass (switches open and outputs fall 0.5 ns after test_en), a
+test_start held high through reset release (no test starts) and a 27 ns
+start pulse over one clock edge (exactly one test). The flow places the
+sequencer in a 100 by 100 um core of a 140 by 140 um die; one flow run
+took 60 s.
 
 8. Layout
 ---------
@@ -327,7 +500,19 @@ Four blocks are drawn by layout/draw_core.py from the kit's PCells and
 checked by signoff with the kit's DRC deck, Magic and netgen. The table
 below gives their size and checks; no GDS is committed.
 
-LAYOUT_TABLE
+=============  =================  ==========================  ============
+block          size               LVS                         DRC
+=============  =================  ==========================  ============
+lna_core       69 x 20.5 um       2 devices, 5 ports match    no violation
+bias_replica   2789 um2           5 devices, 4 ports match    no violation
+detector_pair  29674 um2          33 devices, 7 ports match   no violation
+comparator     155.8 x 188.6 um   26 devices, 6 ports match   no violation
+=============  =================  ==========================  ============
+
+Each block also has a configuration of its own with one row at tt,
+ss_hot and ff_cold, and all four gave SIGNOFF PASS in the same CI run.
+The project's own rule script (layout/check_rules.py) measures the kit's
+LU.b and wide-metal spacing rules on every block and found no violation.
 
 .. image:: plots/lna_core.png
 .. image:: plots/detector_pair.png
@@ -335,4 +520,19 @@ LAYOUT_TABLE
 9. Open and waived items
 ------------------------
 
-OPEN_ITEMS
+Every row of the specification was met in the sign-off run of section 4,
+whose last line was SIGNOFF PASS for all five configurations. The items
+below were not run or are estimates, and are stated as such.
+
+* The noise of the test path (section 5.4) is an estimate from .noise with
+  the tones off and a hand figure for the folded amplifier noise, because
+  ngspice has no periodic noise analysis.
+* The rail filter, tone injector, reference attenuator and the sequencer's
+  standard cells are not drawn, and were simulated from their schematics
+  with estimated wire loads.
+* The flow's `make lvs` fails as installed and was not run; the
+  sequencer's layout is judged by the flow's routing and timing reports.
+* Antenna and density rules were not run on the drawn blocks.
+* The planted faults (coupling_cap_decade, load_resistor_decade,
+  dropped_substrate_tie and pass_without_tone_off) were each caught in the
+  same CI run.

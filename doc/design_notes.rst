@@ -250,3 +250,29 @@ ddt(V), a time derivative multiplied by a varying factor, which OpenVAF
 turns into an implicit equation. Written as the derivative of a charge,
 ddt(bias state times c_det times V), the same runs finish in under a
 second.
+
+18. Tone lost in the logic bench's transients
+---------------------------------------------
+
+The first logic bench ran the model with the project's gear integration
+at 25 ps steps. The output tone came out 0.5 dB under a 5 ps reference,
+half of the 1 dB margin of the cases on each side of the flip gain,
+because the second-order gear rule damps a 1.575 GHz tone at 16 points a
+period. The bench's decks now use the trapezoidal rule with a truncation
+factor of 7 (`set xtrtol=7`), which keeps the tone within 0.1 dB of the
+reference at 25 ps and runs three times faster than gear at the tolerance
+that the co-simulated sequencer imposes (`signoff sim
+signoff/nyagnss_lna.toml logic --corner tt`).
+
+19. Slack by corner from the stock flow
+---------------------------------------
+
+The stock flow's final reports (6_finish.rpt and the metrics of
+6_report.json) give only the worst slack over both corners, and
+`report_worst_slack -corner` is refused by this OpenROAD. The flow script
+adds a final-stage hook (flow/corner_slack.tcl) that writes each corner's
+worst setup and hold slack with `sta::worst_slack -corner`, and checks
+that the worst of the two agrees within 1 ps with the flow's own metric.
+The route violation count is taken from the router's report and must
+equal the count in the route stage's metrics, so that an empty report is
+never read as zero.

@@ -62,13 +62,20 @@ corner.
 | gain of the cut amplifier | 7.8 to 8.0 dB | 7.91 to 7.92 dB | every corner | extracted core | testmode, AC |
 | flip gain, 16 mismatch samples | 9 to 13 dB | 10.43 to 11.52 dB | tt | extracted core | threshold, transient and AC |
 | standard deviation of the flip gain | <= 0.5 dB | 0.304 dB | tt | extracted core | threshold, 16 samples |
-| model gain agreement | <= 1 dB | not built | | | |
-| sequencer bench, reset test, flow slack and routing | | not built | | | |
-| IIP3 (stretch) | >= -12 dBm | not built | | | |
+| model gain against transistors at 1.575 GHz | <= 1 dB | 0.073 dB | ss_hot | model and extracted core | model, AC |
+| failed checks of the sequencer bench around the model | 0 | 0 | tt fit | model, d_cosim | logic |
+| outputs unknown after reset | 0 | 0 | | RTL, Icarus | logic |
+| worst setup / hold slack, slow and fast, 5% derate | >= 0 ns | 39.0 / 0.123 ns | | routed sequencer | flow, stock OpenROAD flow |
+| violations after detailed routing | 0 | 0 | | routed sequencer | flow |
+| IIP3 (stretch) | >= -12 dBm | +7.5 dBm | tt | extracted core | iip3, two-tone transient |
 | noise figure at typical (stretch) | <= 3.0 dB | 1.03 dB | tt | extracted core | noise, .noise |
 
-The last line of the run is `SIGNOFF OPEN`, because the rows that are not
-built stand in `signoff/pending`. The crossed corners (fast and hot at low
+The last line of the run is `SIGNOFF PASS`. The four planted faults (a
+coupling capacitor and a load resistor a decade off, a dropped substrate tie
+and PASS formed from the tone-on decision alone) were each caught. The
+datasheet, doc/datasheet.rst, gives every figure with its run, the tester
+procedure and thresholds, the model's fitted parameters at each corner and
+its sweeps. The crossed corners (fast and hot at low
 supply, slow and hot with bcs passives, fast and cold with wcs passives, and
 the skewed sf and fs) and the flip gain without mismatch at all nine corners
 are in doc/crossings.rst, made by `make crossings`; every row there is met,
@@ -94,11 +101,19 @@ from the GDS that `make layout` draws; no GDS is committed.
 | **detector_pair** | **comparator** |
 | ![detector_pair](doc/plots/detector_pair.png) | ![comparator](doc/plots/comparator.png) |
 
-CI (`.ci/run` on a clean clone of this repository, 8 cores) took 18.0
-minutes of wall time and 117 CPU minutes in all (user and system time of
-the run). Of these the 16 threshold samples took about 54, the testmode
-bench at four corners about 43 and the whole-macro transient about 15. On 2 cores the run would take about an hour;
+CI (`.ci/run` on a clean clone of this repository, 8 cores) took 18.1
+minutes of wall time and 114 CPU minutes in all (user and system time of
+the run). The threshold samples, the testmode bench and the whole-macro
+transient take most of it; the model fits at four corners, the logic bench
+and the flow add about 15. On 2 cores the run would take about an hour;
 that is an estimate from the CPU time, not a run.
+
+The model (model/nyagnss_lna.va, compiled with OpenVAF) is fitted at each
+corner by benches/model.py from AC, .noise and short transients of the
+blocks, and carries the compression, detector-transfer and two-tone sweeps
+(`make compression`, `make detector-transfer`, `make iip3`). The sequencer
+goes through the kit's stock OpenROAD flow by flow/run_flow.py
+(`make flow`).
 
 ## 3. Set-up
 
@@ -112,22 +127,35 @@ make
 make check
 ```
 
-Other targets: `make layout` writes build/gds/CELL.gds for the four drawn
-blocks, `make extract` their merged extracted netlists, `make rules` the
-project's own LU.b and wide-metal spacing check, `make plots` the layout
-pictures in doc/plots, `make crossings` the crossed-corner table
-doc/crossings.rst (outside CI, about 19 minutes on 8 cores) and
-`make sizing` the sizing table doc/sizing.rst.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make model` | compiles model/nyagnss_lna.va with OpenVAF into build/model |
+| `make flow` | the sequencer through the stock OpenROAD flow, slow and fast corners with a 5% derate |
+| `make logic` | the sequencer's self-checking bench around the model, and its Icarus reset test |
+| `make iip3` | two-tone intercept on transistors at tt, and on the model fitted at tt |
+| `make compression` | gain against input level on the model fitted at tt |
+| `make detector-transfer` | detector difference against output level on the model at the tt, ss_hot and ff_cold fits |
+| `make test-noise` | noise of the test path at the comparator input, from .noise |
+| `make crossings` | the crossed-corner table doc/crossings.rst (outside CI, about 19 minutes on 8 cores) |
+| `make layout`, `make extract` | the four drawn blocks in build/gds, their merged extracted netlists |
+| `make rules` | the project's own LU.b and wide-metal spacing check |
+| `make plots`, `make datasheet-plots` | layout pictures, and the datasheet's curves from the last sign-off run and sweeps |
+| `make sizing` | the sizing table doc/sizing.rst |
 
 The build needs ngspice 45 (with its Verilator code-model generator
-`ngspice vlnggen`), Verilator, Magic, netgen, KLayout with its Python module
-(`$PYTHON_EXE`, default /opt/eda/bin/python3), Python 3 with NumPy, pytest
-and the klayout module, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run`
-installs the system and Python packages and then calls `make check`.
+`ngspice vlnggen`), Verilator, Icarus Verilog, OpenVAF, OpenROAD with Yosys
+and OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout with
+its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Python 3
+with NumPy, pytest and the klayout module, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The datasheet plots also need matplotlib, which CI does not
+use. `.ci/run` installs the system and Python packages and then calls
+`make check`.
 
 The sign-off is made by the command `signoff`, which the project needs and
 does not contain. Only its last line `SIGNOFF PASS` means signed off. While
-any row stands in `signoff/pending`, the last line is `SIGNOFF OPEN`.
+a failing row stands in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 ## 4. Files
 
@@ -137,9 +165,11 @@ The project is laid out as follows.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per leaf block, top level nyagnss_lna.spice |
 | rtl/ | sequencer in SystemVerilog and its ngspice co-simulation wrapper |
+| model/ | Verilog-A model (nyagnss_lna.va), its view with the macro's pins, the fit (lna_fit.py) and the model sweeps |
+| flow/ | the stock OpenROAD flow of the sequencer: configuration, constraints and run_flow.py |
 | layout/ | draw_core.py (the four drawn blocks), merge_fingers.py (extracted fingers back into schematic devices), check_rules.py (LU.b and wide-metal spacing), plot_layout.py |
 | benches/ | ngspice decks, command benches, the measurement module and the macro's shared bench set (macro.toml) |
-| design/ | sizing script of the signal path; crossed-corner configuration and its table writer |
+| design/ | sizing script of the signal path, crossed-corner configuration and its table writer, datasheet plots |
 | signoff/ | macro configuration, one configuration per drawn block, copy of the specification limits, pending list |
 | tests/ | pytest tests, project inputs in cases/, planted faults in faults/ |
-| doc/ | design review, design notes, sizing table, crossed corners, layout plots |
+| doc/ | datasheet, design review, design notes, sizing table, crossed corners, plots |

@@ -315,7 +315,8 @@ def tone_amplitude(time, signal, freq, t_start, t_stop):
 # Digital timing
 # ============================================================================
 
-def _crossings(time, signal, threshold, rising):
+def _logic_wave(time, signal, threshold):
+    """time and signal as checked vectors, for a finite threshold."""
     time = _finite(time, "time")
     signal = _finite(signal, "signal")
     _same_shape(time, signal)
@@ -325,6 +326,11 @@ def _crossings(time, signal, threshold, rising):
         raise ValueError("time is not monotonic")
     if not math.isfinite(threshold):
         raise ValueError("threshold must be finite")
+    return time, signal
+
+
+def _crossings(time, signal, threshold, rising):
+    time, signal = _logic_wave(time, signal, threshold)
 
     before = signal[:-1]
     after = signal[1:]
@@ -390,15 +396,7 @@ def level_at(time, signal, threshold, at):
     A value on threshold reads 1. ValueError when at lies outside the
     waveform.
     """
-    time = _finite(time, "time")
-    signal = _finite(signal, "signal")
-    _same_shape(time, signal)
-    if time.ndim != 1:
-        raise ValueError("time must be a vector")
-    if np.any(np.diff(time) < 0.0):
-        raise ValueError("time is not monotonic")
-    if not math.isfinite(threshold):
-        raise ValueError("threshold must be finite")
+    time, signal = _logic_wave(time, signal, threshold)
     if not (math.isfinite(at) and time[0] <= at <= time[-1]):
         raise ValueError(
             f"{at:g} s lies outside the waveform, {time[0]:g} to {time[-1]:g} s")

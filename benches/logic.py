@@ -63,8 +63,7 @@ def edge(cycle):
 # ============================================================================
 
 def gm_for(fit, target_db):
-    """The model's small-signal gain is proportional to gm."""
-    return fit["params"]["gm"] * 10 ** ((target_db - fit["gain_db"]) / 20)
+    return model.equations.gm_for_gain(fit["params"], fit["gain_db"], target_db)
 
 
 # ============================================================================
@@ -118,7 +117,7 @@ def includes(setting):
 
 
 def instance(params):
-    values = " ".join(f"{name}={value:.6g}" for name, value in params.items())
+    values = model.instance_values(params)
     return f"xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna_model {values}\n"
 
 

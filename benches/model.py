@@ -211,7 +211,7 @@ write detector.raw v(det_p) v(det_n) v(out_pin) v(test_rf)
 
 # ---------------------------------------------------------------- model runs
 def model_deck(params, vdd):
-    values = " ".join(f"{name}={params[name]:.6g}" for name in PARAMETERS)
+    values = instance_values(params)
     return f"""* model at the corner
 .include "{runs.ROOT / 'benches/common_bench.spice'}"
 {ac_board(vdd)}

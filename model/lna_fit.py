@@ -44,8 +44,7 @@ def series_rlc(freq, impedance):
     omega = 2 * math.pi * freq
     inductance, elastance = _reactance_fit(omega, impedance.imag)
     if inductance <= 0:
-        inductance = 0.0
-        elastance = float(np.sum(-impedance.imag / omega) / np.sum(1 / omega ** 2))
+        return _positive("r", float(np.mean(impedance.real))), 0.0, series_capacitance(freq, impedance)
     return (_positive("r", float(np.mean(impedance.real))), float(inductance),
             1 / _positive("1/c", float(elastance)))
 
@@ -59,19 +58,6 @@ def series_capacitance(freq, impedance):
     omega = 2 * math.pi * freq
     elastance = float(np.sum(-impedance.imag / omega) / np.sum(1 / omega ** 2))
     return 1 / _positive("1/c", elastance)
-
-
-def parallel_rlc(freq, admittance):
-    """R, L and C of a parallel RLC fitted to Y(f) by least squares:
-    Re Y = 1/R, Im Y = w C - (1/L) / w."""
-    freq = _finite("frequency", freq)
-    admittance = _finite("admittance", admittance)
-    if freq.size < 2 or freq.shape != admittance.shape:
-        raise ValueError("parallel_rlc needs two or more matching points")
-    omega = 2 * math.pi * freq
-    capacitance, reluctance = _reactance_fit(omega, admittance.imag)
-    return (1 / _positive("1/r", float(np.mean(admittance.real))), 1 / _positive("1/l", float(reluctance)),
-            _positive("c", float(capacitance)))
 
 
 def board_impedance(freq, board):
@@ -265,10 +251,6 @@ def detector_law(phases):
     (k_det, k_ref_squared, offset), *_ = np.linalg.lstsq(columns, rows[:, 2], rcond=None)
     _positive("k_det", k_det)
     return k_det, math.sqrt(_positive("k_ref^2", k_ref_squared / k_det)), float(offset)
-
-
-def detector_difference(params, out_amplitude, pin_amplitude):
-    return params["k_det"] * (out_amplitude ** 2 - params["k_ref"] ** 2 * pin_amplitude ** 2) + params["det_offset"]
 
 
 def settling_time(time, signal, start, stop, period, fraction=1 - math.exp(-1)):

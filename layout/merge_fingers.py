@@ -6,9 +6,13 @@
 
 Magic writes every finger of a MOS as a device of its own. This joins the
 fingers of each schematic device back into one device with the schematic's
-w, l and ng and its other parameters (rfmode), so that it takes one mismatch
-draw as in the schematic and simulates as fast. Drain and source areas and
-perimeters are summed by the node that each finger's terminal lands on.
+w, l and ng, so that it takes one mismatch draw as in the schematic and
+simulates as fast. Every other instance parameter is carried: the ones that
+all fingers share (Magic's pre_layout=0 above all, which stops the model from
+adding its estimated overlap and fringe capacitance to the extracted wiring)
+and the schematic's own (rfmode). Fingers that disagree on one, or disagree
+with the schematic, raise an error. Drain and source areas and perimeters are
+summed by the node that each finger's terminal lands on.
 Schematic devices that share all their nodes (tail units) split the fingers
 in order. A finger whose drain and source are one net (a shorted dummy) is
 kept as extracted. Every other line of the extraction, capacitors included,
@@ -78,6 +82,29 @@ def key(device):
     return model, gate, bulk, frozenset((drain, source)), round(number(params["l"]) * 1e9)
 
 
+def shared(label, params, fingers):
+    """Instance parameters other than size and areas, agreed by every finger and the schematic."""
+    sized = ("w", "l", "ng", *AREAS)
+    values = {}
+    for finger in fingers:
+        if "m" in finger[6]:
+            raise ValueError(f"{label}: a finger with m= cannot be merged")
+        for name, value in finger[6].items():
+            if name not in sized:
+                values.setdefault(name, set()).add(number(value))
+    for name, found in values.items():
+        if len(found) > 1 or len(fingers) != sum(name in finger[6] for finger in fingers):
+            raise ValueError(f"{label}: fingers disagree on {name}")
+    carried = {name: f"{found.pop():g}" for name, found in values.items()}
+    for name, value in params.items():
+        if name in sized:
+            continue
+        if name in carried and number(carried[name]) != number(value):
+            raise ValueError(f"{label}: extracted {name}={carried[name]} against {value} in the schematic")
+        carried.setdefault(name, value)
+    return carried
+
+
 def merge(schematic_text, extracted_text):
     name, ports, schematic_body = subcircuit(schematic_text)
     extracted_name, extracted_ports, extracted_body = subcircuit(extracted_text)
@@ -121,7 +148,7 @@ def merge(schematic_text, extracted_text):
                 for area in AREAS:
                     target = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[area] if flipped else area
                     totals[target] += number(finger[6].get(area, "0"))
-            extra = " ".join(f"{k}={v}" for k, v in params.items() if k not in ("w", "l", "ng", *AREAS))
+            extra = " ".join(f"{k}={v}" for k, v in shared(label, params, taken).items())
             merged.append(f"{label} {drain} {gate} {source} {bulk} {model} w={width:.6g} l={number(params['l']):.6g} "
                           f"ng={count} " + " ".join(f"{area}={totals[area]:.6g}" for area in AREAS)
                           + (f" {extra}" if extra else ""))

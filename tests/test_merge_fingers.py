@@ -49,6 +49,34 @@ def test_fingers_merge_with_areas_by_node():
     assert params["rfmode"] == "1"
 
 
+def test_layout_flag_survives_the_merge():
+    params = parameters(devices(merge_fingers.merge(SCHEMATIC, EXTRACTED))["xm1"])
+    assert params["pre_layout"] == "0"
+    unflagged = EXTRACTED.replace(" pre_layout=0", "")
+    assert "pre_layout" not in parameters(devices(merge_fingers.merge(SCHEMATIC, unflagged))["xm1"])
+
+
+@pytest.mark.parametrize("first, second", [("pre_layout=0", "pre_layout=1"), ("pre_layout=1", "pre_layout=0"),
+                                           ("pre_layout=0", "")])
+def test_fingers_with_different_flags_fail(first, second):
+    edited = EXTRACTED.replace("w=4u l=0.13u pre_layout=0\nX1", f"w=4u l=0.13u {first}\nX1")
+    edited = edited.replace("as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0", f"as=0.76p ps=4.38u w=4u l=0.13u {second}")
+    with pytest.raises(ValueError, match="xm1: fingers disagree on pre_layout"):
+        merge_fingers.merge(SCHEMATIC, edited)
+
+
+def test_extraction_against_schematic_parameter_fails():
+    edited = EXTRACTED.replace("pre_layout=0", "pre_layout=0 rfmode=0")
+    with pytest.raises(ValueError, match="rfmode=0 against 1"):
+        merge_fingers.merge(SCHEMATIC, edited)
+
+
+def test_finger_multiplier_fails():
+    edited = EXTRACTED.replace("w=4u l=0.13u pre_layout=0\nX1", "w=4u l=0.13u pre_layout=0 m=2\nX1")
+    with pytest.raises(ValueError, match="m= cannot be merged"):
+        merge_fingers.merge(SCHEMATIC, edited)
+
+
 def test_capacitors_and_shorted_dummy_kept():
     merged = merge_fingers.merge(SCHEMATIC, EXTRACTED)
     assert "Cw0 d g 1.0481e-16" in merged and "Cw1 d vss 2.6383e-16" in merged

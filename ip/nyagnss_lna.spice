@@ -6,11 +6,9 @@
 + vdd vss
 
 * signal path
-xcdc  rf_in g1         cap_cmim      w=36.5u l=36.5u
-xcore g1 src rf_out vdd_lna vss  lna_core
+xcore rf_in g1 src rf_out vdd_lna vdd_lna vss  lna_core
 xls   src vss          inductor_q10  l=0.7n
 xld   vdd_lna rf_out   inductor_q10  l=7n
-xrld  vdd_lna rf_out vss  rppd       w=20u l=6u
 
 * bias and supply
 xbias ibias g1 vdd_lna vss   bias_replica

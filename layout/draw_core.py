@@ -233,6 +233,24 @@ def draw_lna_core(sheet, cell):
         sheet.cuts(cell, "Cont", x + 0.07, bottom + 1.2, x + 0.93, top - 1.2)
     sheet.label(cell, "Metal1", left + 0.5, 2.0, "vss")
 
+    # coupling capacitor left of the ring
+    # g1 drops from Metal3 to the bottom plate's tab, rf_in stays on the
+    # top plate, which sees almost no substrate
+    plate = -5.0 - 36.5
+    sheet.device(cell, "cmim", {"w": "36.5u", "l": "36.5u"}, plate, 2.0 - 18.25)
+    sheet.box(cell, "Metal3", -5.6, 0.5, -3.5, 3.5)
+    sheet.via(cell, "Metal3", "Metal5", -5.6, 0.5, -4.2, 3.5)
+    sheet.label(cell, "TopMetal1", plate + 18.25, 2.0, "rf_in")
+
+    # load resistor above the out bus, vdd_lna at its far end
+    load_x, load_y = span / 2 - 10.0, cascode + 9.5
+    sheet.device(cell, "rppd", {"w": "20u", "l": "6u", "b": 0}, load_x, load_y)
+    sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, load_y - 0.43, load_x + 19.98, load_y - 0.03)
+    sheet.box(cell, "Metal2", span / 2 - 1.0, cascode + 7.8, span / 2 + 1.0, load_y - 0.03)
+    sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, load_y + 6.03, load_x + 19.98, load_y + 6.43)
+    sheet.box(cell, "Metal2", span / 2 - 1.0, load_y + 6.43, span / 2 + 1.0, load_y + 8.0)
+    sheet.label(cell, "Metal2", span / 2, load_y + 7.5, "vdd_lna")
+
 
 # ---------------------------------------------------------------- bias_replica
 @block("bias_replica")

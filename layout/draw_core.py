@@ -734,6 +734,61 @@ def draw_detector_pair(sheet, cell):
         box("Metal2", min(plate, left + 0.53), -39.2, max(plate + 1.6, left + 0.79), -38.8)
 
 
+# ---------------------------------------------------------------- rail_filter
+@block("rail_filter")
+def draw_rail_filter(sheet, cell):
+    side   = 70.66              # one MIM unit, 7.5 pF with its perimeter
+    gap    = 3.0                # MIM to MIM, clears Metal5 and TopMetal1 space
+    pitch  = side + gap
+    base   = 18.0               # bottom of the lower MIM row
+    bridge = 20.0
+
+    # capacitor units, two rows of four
+    for row in range(2):
+        for column in range(4):
+            sheet.device(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"},
+                         column * pitch, base + row * pitch)
+
+    # plate bridges across every gap, top plates on TopMetal1 and bottom
+    # plates on Metal5 over the same spans
+    for row in range(2):
+        for column in range(3):
+            x = column * pitch + side
+            y = base + row * pitch + side / 2
+            for metal in ("TopMetal1", "Metal5"):
+                sheet.box(cell, metal, x - 1.0, y - bridge / 2, x + gap + 1.0, y + bridge / 2)
+    for column in range(4):
+        x = column * pitch + side / 2
+        y = base + side
+        for metal in ("TopMetal1", "Metal5"):
+            sheet.box(cell, metal, x - bridge / 2, y - 1.0, x + bridge / 2, y + gap + 1.0)
+
+    # series resistor, current across its 26 um width
+    x0, y0 = 100.0, 6.5
+    sheet.device(cell, "rppd", {"w": "26u", "l": "1u", "b": 0}, x0, y0)
+
+    # vdd: lower terminal down to the edge
+    sheet.box(cell, "Metal1", x0 + 0.02, 0.0, x0 + 25.98, y0 - 0.13)
+    sheet.via(cell, "Metal1", "Metal5", x0 + 2.0, 0.0, x0 + 24.0, 5.0)
+    sheet.label(cell, "Metal1", x0 + 13.0, 2.5, "vdd")
+
+    # vdd_lna: upper terminal up to the top plates, and round the
+    # resistor's end down to the edge
+    sheet.box(cell, "Metal1", x0 + 0.02, y0 + 1.13, x0 + 33.0, y0 + 8.0)
+    sheet.box(cell, "Metal1", x0 + 27.0, 0.0, x0 + 33.0, y0 + 8.0)
+    sheet.via(cell, "Metal1", "TopMetal1", x0 + 2.0, y0 + 2.5, x0 + 24.0, y0 + 8.0)
+    sheet.box(cell, "TopMetal1", x0 + 2.0, y0 + 2.5, x0 + 24.0, base + 10.0)
+    sheet.via(cell, "Metal1", "Metal5", x0 + 27.0, 0.0, x0 + 33.0, 5.0)
+    sheet.label(cell, "Metal1", x0 + 30.0, 2.5, "vdd_lna")
+
+    # vss: substrate tie and bottom plates
+    sheet.tie(cell, "ptap", 40.0, 0.5, 60.0, 1.5)
+    sheet.box(cell, "Metal1", 40.0, 0.0, 60.0, 8.0)
+    sheet.via(cell, "Metal1", "Metal5", 40.0, 2.5, 60.0, 8.0)
+    sheet.box(cell, "Metal5", 40.0, 2.5, 60.0, base + 1.0)
+    sheet.label(cell, "Metal1", 50.0, 4.0, "vss")
+
+
 # ---------------------------------------------------------------- main
 def main(names):
     unknown = [name for name in names if name not in BLOCKS]

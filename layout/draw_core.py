@@ -734,6 +734,36 @@ def draw_detector_pair(sheet, cell):
         box("Metal2", min(plate, left + 0.53), -39.2, max(plate + 1.6, left + 0.79), -38.8)
 
 
+# ---------------------------------------------------------------- ref_attenuator
+@block("ref_attenuator")
+def draw_ref_attenuator(sheet, cell):
+    side = 30.2                         # cap_cmim side, as in the schematic
+    column = side + 2.55                # rhigh origin, right of the bottom plate
+    base = 2.8                          # ref end of the rhigh
+
+    # series capacitor
+    # test_rf takes the bottom plate, so the plate's substrate capacitance
+    # sits on the 50 ohm test pin rather than on the divider's output
+    sheet.device(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, 0.0, 0.0)
+    sheet.box(cell, "Metal5", -4.0, side / 2 - 3.0, 0.0, side / 2 + 3.0)
+    sheet.label(cell, "Metal5", -3.5, side / 2, "test_rf")
+
+    # ref: top plate out to the right edge and down to the rhigh
+    sheet.box(cell, "TopMetal1", side - 1.0, 0.0, column + 2.85, 2.6)
+    sheet.via(cell, "Metal1", "TopMetal1", column - 1.05, 0.0, column + 1.55, 2.6)
+    sheet.label(cell, "TopMetal1", column + 2.35, 1.3, "ref")
+
+    # DC return
+    sheet.device(cell, "rhigh", {"w": "0.5u", "l": "80u", "b": 0}, column, base)
+    sheet.box(cell, "Metal1", column + 0.02, 2.5, column + 0.48, base - 0.15)
+
+    # vss: substrate tie above the far end
+    tie = base + 81.4
+    sheet.tie(cell, "ptap", column - 0.75, tie, column + 1.25, tie + 1.0)
+    sheet.box(cell, "Metal1", column + 0.02, base + 80.15, column + 0.48, tie + 0.1)
+    sheet.label(cell, "Metal1", column + 0.25, tie + 0.5, "vss")
+
+
 # ---------------------------------------------------------------- main
 def main(names):
     unknown = [name for name in names if name not in BLOCKS]

@@ -6,6 +6,9 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param pin_dbm=-40
+.csparam pin_low_dbm={pin_dbm}
+.csparam pin_high_dbm={pin_dbm+5}
 
 * ------------------------------------------------------------ board
 vsup  vpin   0      dc {vdd}
@@ -34,11 +37,9 @@ xmix  rf_out 0      mixer_load
 set filetype=ascii
 save v(rf_out)
 
-* available power of each tone
-* benches/post.py holds the same two levels; at -35 and -30 dBm the
-* products already rise faster than 3:1
-let pin_low_dbm  = -40
-let pin_high_dbm = -35
+* available power of each tone, at pin_dbm and 5 dB above; benches/post.py
+* reads both levels from this print. From -35 dBm up the products rise
+* faster than 3:1.
 print pin_low_dbm pin_high_dbm
 
 * The tones start in phase, so their sum has a null at 50 ns and every

@@ -28,7 +28,7 @@ BOARD = {"r_source": 50.0, "l_gate": 17e-9, "r_gate": 2 * math.pi * F0 * 17e-9 /
 C_MIXER = 1e-12
 
 # load rail filter of the schematic, held at its typical values
-RAIL = {"r_rail": 10.0, "c_rail": 60e-12}
+RAIL = {"r_rail": 12.7, "c_rail": 60e-12}
 
 # series switch of the tone injector, on
 R_SWITCH = 10.0
@@ -36,8 +36,9 @@ R_SWITCH = 10.0
 # tester's tone, EMF of -20 dBm into 50 ohm
 TONE_EMF = 63.2e-3
 
-# compression levels, available power per level
-LEVELS_DBM = (-30.0, -10.0, -6.0)
+# compression levels, available power per level; the first is the
+# small-signal reference and the others bracket the 1 dB point
+LEVELS_DBM = (-30.0, -16.0, -13.0, -10.0, -7.0)
 LEVEL_TIME = 16e-9
 
 # detector phases: output tone, test tone, both; each settles for about
@@ -150,20 +151,30 @@ vforce_bias xdut.bias_on 0 dc 0
     }
 
 
-def transistor_compression(setting):
-    text = runs.top_lines(setting, runs.COSIM) + runs.board(
-        setting.vdd, rf=f"dc 0 sin(0 {{emf}} {F0} 0)") + runs.MACRO + f".param emf={emf_of(LEVELS_DBM[0])}\n.control\nset filetype=ascii\n"
+def compression_control(prefix=""):
+    text = f".param emf={emf_of(LEVELS_DBM[0])}\n.control\nset filetype=ascii\n"
     for index, level in enumerate(LEVELS_DBM):
         text += (f"alterparam emf={emf_of(level)}\nreset\ntran 8p {LEVEL_TIME} 0 8p\n"
-                 f"write level{index}.raw v(rf_out)\n")
-    text += ".endc\n"
-    runs.run(setting, "macro_compression", text)
+                 f"write {prefix}level{index}.raw v(rf_out)\n")
+    return text + ".endc\n"
+
+
+def compression_gains_db(folder, prefix=""):
+    """Gain from the source EMF to rf_out at each level, over the second
+    half of each run."""
     gains = []
     for index, level in enumerate(LEVELS_DBM):
-        wave = measure.read_raw(setting.folder / f"level{index}.raw")
+        wave = measure.read_raw(folder / f"{prefix}level{index}.raw")
         amplitude = measure.tone_amplitude(wave["time"].real, wave["v(rf_out)"].real, F0, LEVEL_TIME / 2, LEVEL_TIME)
-        gains.append(amplitude / emf_of(level))
+        gains.append(20 * math.log10(amplitude / emf_of(level)))
     return np.array(gains)
+
+
+def transistor_compression(setting):
+    text = runs.top_lines(setting, runs.COSIM) + runs.board(
+        setting.vdd, rf=f"dc 0 sin(0 {{emf}} {F0} 0)") + runs.MACRO + compression_control()
+    runs.run(setting, "macro_compression", text)
+    return compression_gains_db(setting.folder)
 
 
 def transistor_detector(setting, vout_dc, phase):
@@ -240,6 +251,17 @@ def run_model(setting, name, params):
     }
 
 
+def model_compression(setting, params):
+    """The fitted model at the compression levels, in the same board."""
+    if not OSDI.exists():
+        raise SystemExit(f"{OSDI} is missing: run make model")
+    deck = model_deck(params, setting.vdd)
+    deck = deck[:deck.index(".control")].replace("vrf   src    0      dc 0 ac 1", f"vrf   src    0      dc 0 sin(0 {{emf}} {F0} 0)")
+    control = compression_control("model_").replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
+    runs.run(setting, "model_compression", deck + control)
+    return compression_gains_db(setting.folder, "model_")
+
+
 # ---------------------------------------------------------------- fit
 def fit(setting):
     """Every model parameter at the corner, the model's gain and flip gain,
@@ -271,12 +293,11 @@ def fit(setting):
     ratio = abs(macro["forced_tone"] / macro["gain"][at_f0] * macro["z_out"][at_f0] / macro["forced_output"])
     params["c_inj"] = equations.injection_capacitance(F0, ratio, params, BOARD, R_SWITCH)
 
-    # compression
-    gains = transistor_compression(setting)
+    # compression, set by the transistors' 1 dB point
+    gains_db = transistor_compression(setting)
+    p1db = equations.one_db_point(LEVELS_DBM, gains_db)
     gate = abs(equations.input_transfer(F0, params, BOARD))
-    compression_db = 20 * np.log10(gains[1:] / gains[0])
-    params["v_sat"] = equations.fit_v_sat(gate * np.array([emf_of(level) for level in LEVELS_DBM[1:]]),
-                                          compression_db)
+    params["v_sat"] = equations.v_sat_for_p1db(gate * emf_of(p1db))
 
     # detector law
     phase = np.angle(macro["forced_tone"] / macro["forced_pin"] * macro["pin"])
@@ -294,6 +315,7 @@ def fit(setting):
 
     # the fitted model
     model = run_model(setting, "model_fitted", params)
+    model_gains_db = model_compression(setting, params)
     gain_db = 20 * math.log10(2 * gain_t)
     model_gain_db = 20 * math.log10(2 * model["gain"])
     flip = equations.flip_gain_db(params, model_gain_db, model["tone_out"] * TONE_EMF, model["tone_pin"] * TONE_EMF)
@@ -305,7 +327,9 @@ def fit(setting):
         "transistor_gain_db": gain_db,
         "transistor_nf_db": nf_t,
         "model_nf_db": model["nf_db"],
-        "compression_db": compression_db,
+        "compression_db": gains_db[1:] - gains_db[0],
+        "transistor_p1db_dbm": p1db,
+        "model_p1db_dbm": equations.one_db_point(LEVELS_DBM, model_gains_db),
     }
 
 
@@ -334,6 +358,9 @@ def main():
         "transistor_nf_db": result["transistor_nf_db"],
         "model_nf_db": result["model_nf_db"],
         "model_flip_gain_db": result["flip_gain_db"],
+        "transistor_p1db_dbm": result["transistor_p1db_dbm"],
+        "model_p1db_dbm": result["model_p1db_dbm"],
+        "p1db_error_db": abs(result["model_p1db_dbm"] - result["transistor_p1db_dbm"]),
     }
     figures.update({printed: params[name] / scale for name, (printed, scale) in PRINTED.items()})
     for level, value in zip(LEVELS_DBM[1:], result["compression_db"]):

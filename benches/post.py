@@ -71,7 +71,7 @@ def tran(folder):
 # two-tone intercept
 TONES = (1.570e9, 1.580e9)
 TWO_TONE_WINDOW = (50e-9, 150e-9)
-TWO_TONE_LEVELS = (("iip3_low.raw", -40.0), ("iip3_high.raw", -35.0))  # dBm available, each tone
+TWO_TONE_RUNS = (("iip3_low.raw", "pin_low_dbm"), ("iip3_high.raw", "pin_high_dbm"))  # dBm available, each tone
 SOURCE_OHMS = 50.0
 FLOOR_SPACINGS = (4, 5, 6)
 FLOOR_MARGIN_DB = 20.0
@@ -132,9 +132,25 @@ def intercept_dbm(pin_dbm, found):
     return pin_dbm + (tone_db(found) - im3_db(found)) / 2
 
 
+def deck_levels(folder):
+    """The two tone levels that the deck printed in its log."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise ValueError(f"{log} is missing")
+    printed = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in dict(TWO_TONE_RUNS).values():
+            printed[name.strip()] = float(value)
+    missing = [level for _, level in TWO_TONE_RUNS if level not in printed]
+    if missing:
+        raise ValueError(f"{log} does not give {', '.join(missing)}")
+    return [(name, printed[level]) for name, level in TWO_TONE_RUNS]
+
+
 def iip3(folder):
     levels = []
-    for name, pin_dbm in TWO_TONE_LEVELS:
+    for name, pin_dbm in deck_levels(folder):
         wave = measure.read_raw(folder / name)
         for vector in ("time", "v(rf_out)"):
             if vector not in wave:
@@ -142,13 +158,16 @@ def iip3(folder):
         levels.append((pin_dbm, two_tone(wave["time"], wave["v(rf_out)"])))
     (pin_low, low), (pin_high, high) = levels
 
-    # The tones must rise with the level, or the deck and TWO_TONE_LEVELS disagree.
+    # The tones must rise with the level, or the waves and the printed levels disagree.
     step = pin_high - pin_low
+    if not step > 0:
+        raise ValueError(f"tone levels {pin_low:g} and {pin_high:g} dBm do not rise")
     if abs(tone_db(high) - tone_db(low) - step) > LEVEL_TOLERANCE_DB:
         raise ValueError(f"tones rose {tone_db(high) - tone_db(low):.2f} dB for a {step:g} dB step")
 
     available = math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (pin_low / 10))
     return {
+        "pin_dbm": pin_low,
         "iip3_dbm": intercept_dbm(pin_low, low),
         "im3_slope": (im3_db(high) - im3_db(low)) / step,
         "gain_db": tone_db(low) - decibels(available),

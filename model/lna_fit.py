@@ -204,34 +204,38 @@ def tanh_describing(x, points=512):
     return ratio
 
 
-def fit_v_sat(gate_amplitudes, compression_db):
-    """v_sat of gm v_sat tanh(v / v_sat) that fits the measured compression
-    (negative dB) at each gate amplitude, in the least-squares sense."""
-    amplitudes = _finite("gate amplitudes", gate_amplitudes)
-    compression = _finite("compression", compression_db)
-    if amplitudes.shape != compression.shape or np.any(amplitudes <= 0):
-        raise ValueError("compression needs positive amplitudes, one per level")
-    if not np.any(compression < -0.05):
-        raise ValueError("no level compresses, so v_sat is not set by these runs")
+def one_db_point(levels, gains_db):
+    """Input level where the gain has fallen 1 dB below the first level's,
+    interpolated between the two levels around it."""
+    levels = _finite("levels", levels)
+    gains = _finite("gains", gains_db)
+    drop = gains[0] - gains
+    if levels.shape != drop.shape or np.any(np.diff(levels) <= 0):
+        raise ValueError("the levels must rise, one gain per level")
+    beyond = np.nonzero(drop >= 1.0)[0]
+    if beyond.size == 0:
+        raise ValueError("the sweep does not reach the 1 dB compression point")
+    index = beyond[0]
+    if index == 0:
+        raise ValueError("the first level is already compressed")
+    return float(np.interp(1.0, drop[index - 1:index + 1], levels[index - 1:index + 1]))
 
-    def error(v_sat):
-        model = 20 * np.log10(tanh_describing(amplitudes / v_sat))
-        return float(np.sum((model - compression) ** 2))
 
-    grid = np.exp(np.linspace(math.log(1e-3), math.log(10.0), 401))
-    best = int(np.argmin([error(value) for value in grid]))
-    low, high = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
-    golden = (math.sqrt(5) - 1) / 2
+def v_sat_for_p1db(gate_amplitude):
+    """v_sat of gm v_sat tanh(v / v_sat) that compresses by exactly 1 dB at
+    this gate amplitude, the transistors' own 1 dB point."""
+    amplitude = float(_finite("gate amplitude", [gate_amplitude])[0])
+    if not amplitude > 0:
+        raise ValueError(f"gate amplitude {amplitude:.3g} V is not positive")
+    target = 10 ** (-1 / 20)
+    low, high = 0.01, 10.0
     for _ in range(60):
-        first, second = high - golden * (high - low), low + golden * (high - low)
-        if error(math.exp(first)) < error(math.exp(second)):
-            high = second
+        middle = math.sqrt(low * high)
+        if tanh_describing(middle)[0] > target:
+            low = middle
         else:
-            low = first
-    v_sat = math.exp((low + high) / 2)
-    if best in (0, grid.size - 1):
-        raise ValueError(f"v_sat = {v_sat:.3g} V lies at the end of the search")
-    return v_sat
+            high = middle
+    return amplitude / math.sqrt(low * high)
 
 
 # ---------------------------------------------------------------- detector law

@@ -115,23 +115,9 @@ rsrc  src    a      50
         amplitude = measure.tone_amplitude(wave["time"].real, wave["v(rf_out)"].real, F0, 8e-9, 16e-9)
         rows.append((level, 20 * math.log10(2 * amplitude / bench.emf_of(level))))
     gains = np.array([gain for _, gain in rows])
-    p1db = one_db_point(COMPRESSION_LEVELS, gains)
+    p1db = bench.equations.one_db_point(COMPRESSION_LEVELS, gains)
     write_csv(folder / "compression.csv", ["input_dbm", "gain_db"], rows)
     return {"small_signal_gain_db": gains[0], "input_p1db_dbm": p1db}, rows, figures
-
-
-def one_db_point(levels, gains):
-    """Input level where the gain has fallen 1 dB below the first level's."""
-    drop = gains[0] - np.asarray(gains, dtype=float)
-    if not np.all(np.isfinite(drop)):
-        raise ValueError("the gain sweep holds a value that is not finite")
-    beyond = np.nonzero(drop >= 1.0)[0]
-    if beyond.size == 0:
-        raise ValueError("the sweep does not reach the 1 dB compression point")
-    index = beyond[0]
-    if index == 0:
-        raise ValueError("the first level is already compressed")
-    return float(np.interp(1.0, drop[index - 1:index + 1], levels[index - 1:index + 1]))
 
 
 # ---------------------------------------------------------------- detector transfer

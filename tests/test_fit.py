@@ -83,17 +83,42 @@ def test_tanh_describing_limits():
     assert fit.tanh_describing(100)[0] == pytest.approx(4 / (math.pi * 100), rel=0.02)
 
 
-def test_fit_v_sat_known_answer():
-    amplitudes = np.array([0.1, 0.2, 0.3])
-    compression = 20 * np.log10(fit.tanh_describing(amplitudes / 0.25))
-    assert fit.fit_v_sat(amplitudes, compression) == pytest.approx(0.25, rel=1e-3)
+def test_v_sat_compresses_one_db_at_the_given_amplitude():
+    v_sat = fit.v_sat_for_p1db(0.3)
+    assert 20 * math.log10(fit.tanh_describing(0.3 / v_sat)[0]) == pytest.approx(-1.0, abs=1e-4)
+    # small-signal series 1 - x^2/4 puts the 1 dB point near x = 0.66
+    assert 0.3 / 0.8 < v_sat < 0.3 / 0.6
+    assert fit.v_sat_for_p1db(0.6) == pytest.approx(2 * v_sat, rel=1e-6)
 
 
-def test_fit_v_sat_needs_compression():
+@pytest.mark.parametrize("amplitude", [0.0, -0.1, float("nan")])
+def test_v_sat_needs_a_positive_amplitude(amplitude):
     with pytest.raises(ValueError):
-        fit.fit_v_sat([0.01, 0.02], [0.0, 0.0])
+        fit.v_sat_for_p1db(amplitude)
+
+
+def test_one_db_point_known_answer():
+    levels = np.array([-40.0, -30.0, -20.0, -10.0, 0.0])
+    gains = np.array([20.0, 19.8, 19.5, 18.9, 18.0])
+    assert fit.one_db_point(levels, gains) == pytest.approx(-20 + 0.5 / 0.6 * 10, abs=1e-9)
+
+
+def test_one_db_point_of_a_gain_that_grows_is_refused():
+    levels = np.array([-40.0, -30.0, -20.0])
+    with pytest.raises(ValueError, match="does not reach"):
+        fit.one_db_point(levels, [18.0, 19.0, 20.0])
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([-40.0, -30.0, -20.0], [20.0, 19.9, 19.5]),
+    ([-40.0, -30.0, -20.0], [20.0, float("nan"), 18.0]),
+    ([-40.0, -30.0], [20.0, 19.0, 18.0]),
+    ([-20.0, -30.0, -40.0], [20.0, 19.5, 18.0]),
+    ([-40.0, -30.0, -20.0], []),
+])
+def test_one_db_point_garbled_sweeps_fail(levels, gains):
     with pytest.raises(ValueError):
-        fit.fit_v_sat([0.1, float("nan")], [-1.0, -2.0])
+        fit.one_db_point(levels, gains)
 
 
 # ---------------------------------------------------------------- detector law

@@ -60,10 +60,19 @@ def write_wave(path, time, signal, name="v(rf_out)"):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_levels(folder, a1=10.0, a3=-40.0, levels=None):
+LEVELS = (-40.0, -35.0)
+
+
+def write_log(folder, levels=LEVELS):
+    folder.joinpath("run.log").write_text(
+        "Circuit: iip3\n" + "".join(f"{name} = {value:.9e}\n" for (_, name), value in zip(post.TWO_TONE_RUNS, levels)))
+
+
+def write_levels(folder, a1=10.0, a3=-40.0, levels=LEVELS, printed=None):
     time = window_time()
-    for name, pin_dbm in levels or post.TWO_TONE_LEVELS:
+    for (name, _), pin_dbm in zip(post.TWO_TONE_RUNS, levels):
         write_wave(folder / name, time, cubic_output(time, pin_dbm, a1, a3))
+    write_log(folder, printed or levels)
 
 
 # ============================================================================
@@ -97,19 +106,24 @@ def test_larger_product_sets_intercept(im3_low, im3_high):
     assert post.intercept_dbm(-35.0, found) == pytest.approx(expected, abs=0.01)
 
 
-def test_bench_figures(tmp_path):
-    write_levels(tmp_path)
+@pytest.mark.parametrize("levels", [(-40.0, -35.0), (-25.0, -20.0), (-30.0, -28.0)])
+def test_bench_figures(tmp_path, levels):
+    write_levels(tmp_path, levels=levels)
     figures = post.iip3(tmp_path)
+    assert figures["pin_dbm"] == levels[0]
     assert figures["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(10.0, -40.0), abs=0.02)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
-    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    # each tone of a two-tone cubic is a1 A + 9/4 a3 A^3
+    amplitude = available_amplitude(levels[0])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(10.0 - 9 / 4 * 40.0 * amplitude ** 2), abs=0.005)
 
 
 def test_bench_slope_of_fifth_order(tmp_path):
     time = window_time()
-    for name, pin_dbm in post.TWO_TONE_LEVELS:
+    for (name, _), pin_dbm in zip(post.TWO_TONE_RUNS, LEVELS):
         x = available_amplitude(pin_dbm) * (np.cos(2 * np.pi * F_LOW * time) + np.cos(2 * np.pi * F_HIGH * time))
         write_wave(tmp_path / name, time, 10.0 * x + 1e5 * x ** 5)
+    write_log(tmp_path)
     assert post.iip3(tmp_path)["im3_slope"] == pytest.approx(5.0, abs=0.02)
 
 
@@ -142,8 +156,9 @@ def test_truncated_file(tmp_path):
 
 def test_short_run(tmp_path):
     time = window_time(stop=120e-9)
-    for name, pin_dbm in post.TWO_TONE_LEVELS:
+    for (name, _), pin_dbm in zip(post.TWO_TONE_RUNS, LEVELS):
         write_wave(tmp_path / name, time, cubic_output(time, pin_dbm, 10.0, -40.0))
+    write_log(tmp_path)
     with pytest.raises(ValueError, match="cover"):
         post.iip3(tmp_path)
 
@@ -187,8 +202,36 @@ def test_missing_tone():
 
 
 def test_levels_disagree_with_deck(tmp_path):
-    write_levels(tmp_path, levels=[(name, -35.0) for name, _ in post.TWO_TONE_LEVELS])
+    write_levels(tmp_path, levels=(-35.0, -35.0), printed=LEVELS)
     with pytest.raises(ValueError, match="rose"):
+        post.iip3(tmp_path)
+
+
+@pytest.mark.parametrize("printed", [(-35.0, -40.0), (-40.0, -40.0)])
+def test_levels_that_do_not_rise(tmp_path, printed):
+    write_levels(tmp_path, printed=printed)
+    with pytest.raises(ValueError, match="do not rise"):
+        post.iip3(tmp_path)
+
+
+def test_missing_log(tmp_path):
+    write_levels(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(ValueError, match="run.log is missing"):
+        post.iip3(tmp_path)
+
+
+def test_log_without_a_level(tmp_path):
+    write_levels(tmp_path)
+    (tmp_path / "run.log").write_text("pin_low_dbm = -4.0e+01\n")
+    with pytest.raises(ValueError, match="pin_high_dbm"):
+        post.iip3(tmp_path)
+
+
+def test_garbled_level(tmp_path):
+    write_levels(tmp_path)
+    (tmp_path / "run.log").write_text("pin_low_dbm = -4.0e+01\npin_high_dbm = minus thirty\n")
+    with pytest.raises(ValueError):
         post.iip3(tmp_path)
 
 

@@ -70,18 +70,3 @@ def test_noise_garbled_runs_fail(tmp_path):
     (tmp_path / "stage_gain.raw").unlink()
     with pytest.raises(ValueError):
         post.test_noise(tmp_path)
-
-
-# ---------------------------------------------------------------- compression point
-def test_one_db_point_known_answer():
-    levels = np.array([-40.0, -30.0, -20.0, -10.0, 0.0])
-    gains = np.array([20.0, 19.8, 19.5, 18.9, 18.0])
-    assert sweeps.one_db_point(levels, gains) == pytest.approx(-20 + 0.5 / 0.6 * 10, abs=1e-9)
-
-
-def test_one_db_point_needs_a_compressed_level():
-    levels = np.array([-40.0, -30.0, -20.0])
-    with pytest.raises(ValueError):
-        sweeps.one_db_point(levels, [20.0, 19.9, 19.5])
-    with pytest.raises(ValueError):
-        sweeps.one_db_point(levels, [20.0, float("nan"), 18.0])

@@ -734,6 +734,92 @@ def draw_detector_pair(sheet, cell):
         box("Metal2", min(plate, left + 0.53), -39.2, max(plate + 1.6, left + 0.79), -38.8)
 
 
+# ---------------------------------------------------------------- tone_injector
+@block("tone_injector")
+def draw_tone_injector(sheet, cell):
+    side   = 20.0                       # Cinj, as in ip/tone_injector.spice
+    length = 80.0                       # DC return
+    pitch  = 0.51
+    base   = 5.7                        # switch active
+    top    = base + 5.0                 # finger ends, gate bars above
+    bus    = (top + 1.2, top + 3.2)     # inj on Metal2
+
+    def strip(x, k):
+        return x + 0.15 + k * pitch
+
+    def gate_bar(x, fingers):
+        """Poly bar over the finger ends with Metal1 run out 1.2 um to the
+        left, where the returned box takes the strap up."""
+        span = fingers * pitch + 0.30
+        sheet.box(cell, "GatPoly", x + 0.34, top + 0.18, x + span - 0.34, top + 0.80)
+        sheet.cuts(cell, "Cont", x + 0.41, top + 0.29, x + span - 0.41, top + 0.68)
+        sheet.box(cell, "Metal1", x - 1.2, top + 0.22, x + span - 0.30, top + 0.75)
+        return x - 1.2, top + 0.22, x - 0.5, top + 0.75
+
+    def up_to_inj(x, k):
+        sheet.via(cell, "Metal1", "Metal2", strip(x, k) - 0.105, base + 3.0, strip(x, k) + 0.105, base + 4.6)
+        sheet.box(cell, "Metal2", strip(x, k) - 0.105, base + 3.0, strip(x, k) + 0.105, bus[0])
+
+    def down(x, k, y):
+        sheet.box(cell, "Metal1", strip(x, k) - 0.08, y, strip(x, k) + 0.08, base + 0.1)
+
+    # DC return along the bottom edge, vss end left, inj end under Cinj
+    ret_x, ret_y = 1.0, 0.68
+    sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0}, ret_x, ret_y, rotation=3)
+
+    # Cinj at the right edge, g1 on the top plate
+    cap_x, cap_y = ret_x + length + 1.0 - side, 2.0
+    plate = cap_x - 0.6
+    edge_top = cap_y + side + 0.6
+    edge_right = cap_x + side + 1.6
+    middle = cap_y + side / 2
+    sheet.device(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, cap_x, cap_y)
+    sheet.box(cell, "TopMetal1", cap_x + side - 2.0, middle - 1.5, edge_right, middle + 1.5)
+    sheet.label(cell, "TopMetal1", edge_right - 0.5, middle, "g1")
+
+    # substrate tie, the vss rail
+    sheet.tie(cell, "ptap", 0.0, 1.4, plate - 1.0, 2.2)
+    sheet.box(cell, "Metal1", ret_x - 0.41, ret_y - 0.48, ret_x - 0.15, 1.5)
+    sheet.label(cell, "Metal1", 0.5, 1.8, "vss")
+
+    # termination, vss end down to the tie
+    sheet.device(cell, "rppd", {"w": "10u", "l": "1.65u", "b": 0}, 1.0, 3.2)
+    sheet.box(cell, "Metal1", 1.02, 2.18, 10.98, 3.07)
+
+    # series switch
+    # test_rf strips go down to their Metal1 line and inj strips up to the
+    # Metal2 bus, so no wire of one net crosses a strip of the other
+    series = 12.2
+    sheet.device(cell, "nmos", {"w": "20u", "l": "0.13u", "ng": 4}, series, base)
+    for k in (0, 2, 4):
+        down(series, k, 4.98)
+    for k in (1, 3):
+        up_to_inj(series, k)
+    sheet.box(cell, "Metal1", 0.0, 4.98, strip(series, 4) + 0.08, 5.38)
+    sheet.label(cell, "Metal1", 0.5, 5.18, "test_rf")
+
+    # shunt switch beside Cinj, vss strips down to the tie
+    shunt = plate - 4.32
+    sheet.device(cell, "nmos", {"w": "10u", "l": "0.13u", "ng": 2}, shunt, base)
+    for k in (0, 2):
+        down(shunt, k, 2.1)
+    up_to_inj(shunt, 1)
+
+    # inj bus over the gate bars to the bottom plate, and the DC return's
+    # inj end up into the plate from below
+    sheet.box(cell, "Metal2", strip(series, 1) - 0.105, bus[0], plate, bus[1])
+    sheet.via(cell, "Metal2", "Metal5", plate - 2.0, bus[0], plate, bus[1])
+    sheet.box(cell, "Metal5", plate - 2.0, bus[0], plate + 0.3, bus[1])
+    sheet.via(cell, "Metal1", "Metal5", ret_x + length + 0.15, ret_y - 0.48, ret_x + length + 1.55, cap_y - 0.3)
+
+    # gates up to the top edge, shunt_on on Metal3 over the inj bus
+    for x, fingers, name, metal in [(series, 4, "tone_on", "Metal2"), (shunt, 2, "shunt_on", "Metal3")]:
+        x1, y1, x2, y2 = gate_bar(x, fingers)
+        sheet.via(cell, "Metal1", metal, x1, y1, x2, y2)
+        sheet.box(cell, metal, x1, y1, x2, edge_top)
+        sheet.label(cell, metal, (x1 + x2) / 2, edge_top - 0.5, name)
+
+
 # ---------------------------------------------------------------- main
 def main(names):
     unknown = [name for name in names if name not in BLOCKS]

@@ -7,7 +7,7 @@
 .param freq   = 1.575e9
 .param amp    = 27.6m
 .param t_step = 400n
-.param lag    = 180
+.param lag    = 170
 
 * ------------------------------------------------------------ supply and enable
 vsup  vdd     0       dc {vdd}
@@ -19,9 +19,9 @@ rbias en_src  bias_on 200
 * Both come from 50 ohm, so equal source tones reach the pins equally
 * only if the two inputs match. The output tone steps up by 1 dB at
 * t_step, after the offset has been taken. In the macro the output lags
-* the reference by lag degrees at 1.575 GHz (AC of the macro in the
-* tone-on state), and the two detectors couple through their supply
-* and substrate, so the offset is taken at that phase.
+* the reference by 167 to 174 degrees at 1.575 GHz over the corners (AC of
+* the extracted macro in the tone-on state). The two detectors couple
+* through their supply and substrate, so the offset is taken at that phase.
 vup   up      0       dc 0 pwl(0 0 {t_step} 0 {t_step+1n} 1)
 bout  out_src 0       v = {vdd-0.06} + {amp}*(1 + 0.122018*v(up))*sin(2*pi*{freq}*time)
 rout  out_src out_in  50

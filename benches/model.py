@@ -23,7 +23,7 @@ BAND = (1.45e9, 1.70e9, 13)                 # 1.575 GHz is the middle point
 OSDI = runs.ROOT / "build/model/nyagnss_lna.osdi"
 
 # board of benches/common_bench.spice
-BOARD = {"r_source": 50.0, "l_gate": 17e-9, "r_gate": 2 * math.pi * F0 * 17e-9 / 30,
+BOARD = {"r_source": 50.0, "l_gate": 20e-9, "r_gate": 2 * math.pi * F0 * 20e-9 / 30,
          "r_package": 0.5, "l_package": 1e-9}
 C_MIXER = 1e-12
 

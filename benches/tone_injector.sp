@@ -32,14 +32,12 @@ xdut  test_rf g1 tone_on shunt_on 0  tone_injector
 vrf   rf_emf 0      dc 0
 rsrc  rf_emf a      50
 xlg   a      rf_in  board_lg
-xcdc  rf_in  g1     cap_cmim      w=36.5u l=36.5u
 xbias ibias  g1     vdd 0         bias_replica
 
 * ------------------------------------------------------------ core and loads
-xcore g1     src    out vdd 0     lna_core
+xcore rf_in  g1     src out vdd vload 0  lna_core
 xls   src    0      inductor_q10  l=0.7n
 xld   vload  out    inductor_q10  l=7n
-xrld  vload  out    0  rppd       w=20u l=6u
 xmix  out    0      mixer_load
 
 .control

@@ -44,6 +44,21 @@ Q_E      = 1.602176634e-19
 GAMMA, DELTA, C_CORR = 2 / 3, 4 / 3, 0.395
 
 
+# cap_cmim per area and per perimeter
+MIM_AREA = 1.5e-3         # F/m2
+MIM_EDGE = 40e-12         # F/m
+
+
+def injection_capacitance():
+    """Cinj from its drawn size in the injector's schematic."""
+    text = (ROOT / "ip/tone_injector.spice").read_text()
+    found = re.search(r"(?m)^xc1\s+g1\s+inj\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", text)
+    if not found:
+        raise SystemExit("ip/tone_injector.spice holds no Cinj line to size from")
+    width, length = (float(value) * 1e-6 for value in found.groups())
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+
+
 # ---------------------------------------------------------------- ngspice
 def spice(name, body):
     """Runs a small deck on the kit's typical models and returns name = value pairs."""
@@ -187,7 +202,7 @@ def main():
     # 7. injection transfer with Cinj loading the gate node
     x_in = 1 / (W0 * cgg)
     z_gate = (RS ** 2 + x_in ** 2) / (2 * RS)
-    c_inj = 600e-15
+    c_inj = injection_capacitance()
     z_inj = 1 / (W0 * c_inj)
     divider = z_gate / abs(complex(z_gate + RS / 2, -z_inj))
     t_over_g = divider * RS / x_in

@@ -236,20 +236,23 @@ def draw_lna_core(sheet, cell):
     # coupling capacitor left of the ring
     # g1 drops from Metal3 to the bottom plate's tab, rf_in stays on the
     # top plate, which sees almost no substrate
-    plate = -5.0 - 36.5
-    sheet.device(cell, "cmim", {"w": "36.5u", "l": "36.5u"}, plate, 2.0 - 18.25)
+    coupling_w, coupling_l = 36.5, 36.5     # Cdc, as in ip/lna_core.spice
+    plate = -5.0 - coupling_w
+    sheet.device(cell, "cmim", {"w": f"{coupling_w}u", "l": f"{coupling_l}u"}, plate, 2.0 - coupling_l / 2)
     sheet.box(cell, "Metal3", -5.6, 0.5, -3.5, 3.5)
     sheet.via(cell, "Metal3", "Metal5", -5.6, 0.5, -4.2, 3.5)
-    sheet.label(cell, "TopMetal1", plate + 18.25, 2.0, "rf_in")
+    sheet.label(cell, "TopMetal1", plate + coupling_w / 2, 2.0, "rf_in")
 
     # load resistor above the out bus, vdd_lna at its far end
-    load_x, load_y = span / 2 - 10.0, cascode + 9.5
-    sheet.device(cell, "rppd", {"w": "20u", "l": "6u", "b": 0}, load_x, load_y)
-    sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, load_y - 0.43, load_x + 19.98, load_y - 0.03)
+    load_w, load_l = 20.0, 6.0              # Rload, as in ip/lna_core.spice
+    load_x, load_y = span / 2 - load_w / 2, cascode + 9.5
+    sheet.device(cell, "rppd", {"w": f"{load_w}u", "l": f"{load_l}u", "b": 0}, load_x, load_y)
+    sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, load_y - 0.43, load_x + load_w - 0.02, load_y - 0.03)
     sheet.box(cell, "Metal2", span / 2 - 1.0, cascode + 7.8, span / 2 + 1.0, load_y - 0.03)
-    sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, load_y + 6.03, load_x + 19.98, load_y + 6.43)
-    sheet.box(cell, "Metal2", span / 2 - 1.0, load_y + 6.43, span / 2 + 1.0, load_y + 8.0)
-    sheet.label(cell, "Metal2", span / 2, load_y + 7.5, "vdd_lna")
+    top = load_y + load_l
+    sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, top + 0.03, load_x + load_w - 0.02, top + 0.43)
+    sheet.box(cell, "Metal2", span / 2 - 1.0, top + 0.43, span / 2 + 1.0, top + 2.0)
+    sheet.label(cell, "Metal2", span / 2, top + 1.5, "vdd_lna")
 
 
 # ---------------------------------------------------------------- bias_replica
@@ -840,7 +843,7 @@ def draw_ref_attenuator(sheet, cell):
 # ---------------------------------------------------------------- tone_injector
 @block("tone_injector")
 def draw_tone_injector(sheet, cell):
-    side   = 20.0                       # Cinj, as in ip/tone_injector.spice
+    side   = 19.4                       # Cinj, as in ip/tone_injector.spice
     length = 80.0                       # DC return
     pitch  = 0.51
     base   = 5.7                        # switch active

@@ -198,7 +198,7 @@ def test_board_matches_the_bench_board():
     inductance = re.search(r"\.subckt board_lg a b l=(\d+)n", text)
     assert inductance and float(inductance.group(1)) * 1e-9 == pytest.approx(bench.BOARD["l_gate"])
     assert "{2*3.14159265*1.575e9*l/30}" in text
-    assert bench.BOARD["r_gate"] == pytest.approx(2 * math.pi * 1.575e9 * 17e-9 / 30)
+    assert bench.BOARD["r_gate"] == pytest.approx(2 * math.pi * 1.575e9 * bench.BOARD["l_gate"] / 30)
     assert re.search(r"L1\s+pin\s+mid\s+1n", text) and re.search(r"R1\s+mid\s+die\s+0\.5", text)
 
 

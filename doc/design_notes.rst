@@ -276,3 +276,106 @@ that the worst of the two agrees within 1 ps with the flow's own metric.
 The route violation count is taken from the router's report and must
 equal the count in the route stage's metrics, so that an empty report is
 never read as zero.
+
+20. Extracted devices lost their layout flag
+--------------------------------------------
+
+Magic writes every extracted device with pre_layout=0, which tells the kit's
+MOS model to leave out its estimated overlap and fringe capacitance (the
+dlq and lov terms), because the extracted wiring stands in for it. The
+finger merge rebuilt each device from the schematic's parameters and
+dropped the flag, so the default pre_layout=1 counted the gate's
+parasitics twice: M1's gate capacitance at its bias point was 518 fF
+against 355 fF with the flag. The signed-off S11 of -24.2 dB at tt had been
+centred on that double count. With the flag kept, the sp bench at tt
+(`signoff sim signoff/nyagnss_lna.toml sp --corner tt`, extracted, Lg
+17 nH) gave S11 of -8.9 dB and 20.7 dB of gain. layout/merge_fingers.py now
+carries every instance parameter that the fingers share and refuses
+fingers that disagree on one, or that disagree with the schematic
+(tests/test_merge_fingers.py).
+
+21. Input match re-centred on the repaired netlist
+--------------------------------------------------
+
+With the flag kept and Cdc, the load resistor and the tone injector drawn,
+the largest in-band S11 at Lg = 17 nH was -10.2 dB at tt and -8.3 dB at
+ss_hot_bcs (sp bench at the nine corners of design/crossings.toml). The sp
+deck was rerun at those nine corners with Lg from 19.5 to 21 nH. At
+20.1 nH the worst corners balance at -18.9 dB (ss_hot_bcs and ff_cold_wcs),
+and at 20 nH, the catalogue value taken, S11 is -27.6 dB at tt and -18.2 dB
+at ss_hot_bcs. The gain rose to 21.1 dB at tt and K stayed above 1.13 at
+every corner. Ls stays at 0.7 nH.
+
+22. Flip gain after the repair
+------------------------------
+
+With the flag restored and Lg still at 17 nH, the flip gain at tt had
+dropped from 10.83 to 10.07 dB in a rerun of the threshold bench. Measured with the threshold bench without mismatch at the nine corners
+(`signoff sim design/crossings.toml threshold`, extracted, Lg 20 nH), the
+600 fF Cinj gave 10.13 dB (ff_cold) to 11.56 dB (ss_hot_bcs), so the re-tuned
+input had taken back most of the shift, but ff_cold kept only 0.13 dB of
+the 1 dB guard to the 9 dB edge. The flip moves only about 0.3 dB per dB
+of Cinj, because Cinj is a small part of the impedance that the tone sees
+at g1 (AC of the macro in the tone-on state, sides of 17 to 22.5 um). Cinj
+was reduced in two measured steps: with 19 um sides the flip spanned
+10.39 to 11.82 dB, 0.18 dB from the 12 dB guard at ss_hot_bcs, so the sides
+were set to 19.4 um (568 fF), between the two measured runs. `make
+crossings` gives the resulting table (doc/crossings.rst).
+
+23. Detector offset taken at the wrong phase
+--------------------------------------------
+
+The detector block bench drove its two tones in phase, while in the
+extracted macro the output lags the reference by 167 to 174 degrees at the
+four locked corners (AC in the tone-on state). The two detectors couple
+through their supply and substrate, so the offset depends on the phase:
+with the tones in quadrature it was -0.214, -0.145 and -0.295 mV at tt,
+ss_hot and ff_cold, outside the block's 0.14 mV row, and in phase it was
+-0.001, 0.020 and -0.025 mV (block bench on the extracted pair). The bench
+now drives the reference 170 degrees ahead, and the offset is -0.009 to
+-0.072 mV over the three corners (`signoff run signoff/detector_pair.toml`).
+
+24. Model compressed 1.5 dB early
+---------------------------------
+
+The model's v_sat was fitted to the transistors' compression at -10 and
+-6 dBm, where the products already rise faster than 3:1, and the model's
+1 dB point came out at -12.7 dBm against -11.2 dBm on transistors. The
+model bench now takes the transistors' gain at -30, -16, -13, -10 and
+-7 dBm, interpolates their 1 dB point, and sets v_sat so that the tanh law
+compresses by exactly 1 dB at that gate amplitude. The model is run at the
+same levels and its own 1 dB point compared (row model_compression): at tt
+the transistors give -12.53 dBm and the model -12.48 dBm (`signoff sim
+signoff/nyagnss_lna.toml model --corner tt`, extracted, Lg 17 nH before the
+re-centring of note 21).
+
+25. Rail filter unit over the MIM area limit
+--------------------------------------------
+
+The rail filter's schematic held four cap_cmim of 100 x 100 um, and the
+kit allows at most 5625 um2 for one device (MIM.g). The 60 pF is now eight
+units of 70.66 x 70.66 um (7.5 pF each with the perimeter). The series
+rppd of 26 x 1 um is 12.7 ohm in the kit model, not the 10 ohm that the
+schematic's comment gave, because its end contacts add 2.7 ohm; the drop
+is 65 mV at tt and the model's rail now uses 12.7 ohm.
+
+26. Injector isolation lost in the switch's own strips
+------------------------------------------------------
+
+On the schematic the injector's normal-mode isolation (tone at g1 in test
+mode over the tone at g1 in normal mode) was 63.5 dB at tt. Extracted it
+is 44.6 dB, because 2.2 fF couple test_rf to the inner node, mostly through
+the sidewalls of the series switch's own interleaved Metal1 strips, which no
+wiring change removes. The test pin's strips leave the switch downwards
+and the inner node's upwards, which took the coupling from 2.7 to 2.2 fF.
+The block's row asks for 40 dB.
+
+27. Attenuator plates swapped in the schematic
+----------------------------------------------
+
+The attenuator's schematic named test_rf as the first terminal of its
+cap_cmim, which LVS reads as the top plate, while the layout puts ref on
+the top plate so that the bottom plate's substrate capacitance loads the
+50 ohm test pin and not the divider. LVS failed on the first layout, and
+the schematic now names ref first. The tone injector's Cinj got the same
+order (g1 on the top plate).

@@ -16,7 +16,11 @@ and reported only faults that they could show with a failing case. No circuit
 was simulated in the review. The plan was then fixed, and a second reading of
 the fixed plan added the cases C-1 to C-5. A third reading, of the plan for the
 drawn core, the crossings, the model and the logic flow, added RV3-1 to
-RV3-6, and rerunning the decks of the first landing added R-1 to R-3. Each
+RV3-6, and rerunning the decks of the first landing added R-1 to R-3. A
+reading of the landed netlists, layout script and run folders, with reruns
+of the landed decks on the extracted netlists, added R4-1 to R4-4, and an
+independent reading of the revised plan added RV4-6 (its other findings
+concern the power-down and low-gain modes, which are not built yet). Each
 of these was checked against the kit and the measured figures before the
 plan was fixed.
 
@@ -210,3 +214,51 @@ fix taken and the run of this project that covers it.
      - The threshold bench runs without mismatch at every locked corner and
        crossing.
      - make crossings; doc/crossings.rst
+   * - R4-1
+     - Extracted core at every corner. The finger merge dropped Magic's
+       pre_layout=0, so the kit model added its estimated overlap and
+       fringe capacitance to the extracted wiring (M1's gate 518 fF
+       against 355 fF). With the flag kept, S11 was -8.9 dB at tt and
+       -7.36 dB at ss_hot_bcs, and the flip gain at tt fell from 10.83 to
+       10.07 dB.
+     - serious
+     - The merge carries every instance parameter that the fingers share
+       and refuses fingers that disagree. Lg was re-centred to 20 nH on the
+       repaired netlist and Cinj to 568 fF (design notes 20 to 22).
+     - tests/test_merge_fingers.py; sp input_match at every corner and
+       crossing; threshold, 16 samples; make crossings
+   * - R4-2
+     - Detector block bench with its tones in phase. In the macro the
+       output lags the reference by 167 to 174 degrees, and in quadrature
+       the block's offset is -0.214 mV, outside its 0.14 mV row.
+     - minor
+     - The bench drives the reference 170 degrees ahead of the output, and
+       the quadrature offsets are recorded (design note 23).
+     - detector_pair configuration
+   * - R4-3
+     - Threshold bench against the whole sequence near the flip. The
+       comparator's gain stage is still switching at the deciding sample,
+       so the two differ by up to 0.9 mV of detector difference, about
+       0.5 dB of flip gain.
+     - minor
+     - The datasheet books the 0.5 dB as part of the tester's guard band,
+       and the thresholds keep it.
+     - testmode and threshold at tt; datasheet section 5.3
+   * - R4-4
+     - Two-tone sweep on the extracted tt netlist. The intercept falls
+       from +7.5 dBm at -40 dBm per tone to -1.9 dBm at -20 dBm, and the
+       model compressed 1.5 dB earlier than the transistors.
+     - minor
+     - make iip3 gives the intercept and IM3 slope at -40, -30 and -25 dBm
+       at tt, ss_hot and ff_cold. The model's v_sat is set from the
+       transistors' own 1 dB point.
+     - make iip3 (datasheet section 4); model bench, model_compression row
+   * - RV4-6
+     - Flip gain after R4-1. Shifting the 16 recorded samples by the
+       -0.76 dB of R4-1 gives 9.67 to 10.76 dB, inside the 1 dB guard to
+       the 9 dB edge (an estimate, not a run).
+     - minor
+     - Cinj re-centred on the repaired netlist with the drawn injector in
+       place, so the corner extremes lie about equally far inside 10 to
+       12 dB.
+     - threshold, 16 samples; make crossings (flip_gain_guard row)

@@ -35,11 +35,13 @@ xtail4     tail     pbias    vdd    vdd  sg13_lv_pmos w=8u    l=8u    ng=16 as=1
 xin_p      diode    inp      tail   vdd  sg13_lv_pmos w=200u  l=1u    ng=20 as=41p   ad=38p   ps=228.2u pd=207.6u
 xin_n      stage1   inn      tail   vdd  sg13_lv_pmos w=200u  l=1u    ng=20 as=41p   ad=38p   ps=228.2u pd=207.6u
 
-* Each input also sees the opposite drain through 80 fF, about the
-* gate-drain overlap of the pair. Swings of stage1 and diode then reach
-* both inputs alike, and the Miller capacitance on inn is cancelled.
-xneut_p    stage1   inp           cap_cmim     w=7.3u  l=7.3u
-xneut_n    diode    inn           cap_cmim     w=7.3u  l=7.3u
+* Each input also sees the opposite drain through 46 fF, the pair's
+* gate-drain capacitance in the extracted block. Swings of stage1 and diode
+* then reach both inputs alike, and the Miller capacitance on inn is
+* cancelled. More than that unbalances the detector loads: 80 fF moved the
+* detector difference by -0.25 mV at tt.
+xneut_p    stage1   inp           cap_cmim     w=5.5u  l=5.5u
+xneut_n    diode    inn           cap_cmim     w=5.5u  l=5.5u
 
 * The mirror runs at a higher overdrive than the weak-inversion input
 * pair, so its share of the input offset is about 0.37 of its own.

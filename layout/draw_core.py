@@ -479,7 +479,7 @@ def draw_comparator(sheet, cell):
     # every MIM pass under the next ones' plates and clear their vias.
     x_cap, y_cap = -130.0, y_mirror + 0.6
     for side, top_net, bottom_net in [(31.0, "en_b", "pbias"), (22.5, "en_d", "diode"),
-                                      (7.3, "stage1", "inp"), (7.3, "diode", "inn")]:
+                                      (5.5, "stage1", "inp"), (5.5, "diode", "inn")]:
         x_cap = capacitor(side, top_net, bottom_net, x_cap, y_cap)
         y_cap += 5.5
 

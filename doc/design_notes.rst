@@ -379,3 +379,23 @@ the top plate so that the bottom plate's substrate capacitance loads the
 50 ohm test pin and not the divider. LVS failed on the first layout, and
 the schematic now names ref first. The tone injector's Cinj got the same
 order (g1 on the top plate).
+
+28. Detector offset moved by the comparator's neutralisation
+------------------------------------------------------------
+
+`make crossings` on the repaired netlists failed the detector offset row at
+all five crossings (-0.26 to +0.20 mV against 0.14 mV), although the
+detector pair's own configuration passed. The two differ in the load: the
+macro's detector bench sees the extracted comparator, the block's bench
+saw the comparator's schematic. The comparator's 80 fF neutralisation
+capacitors had been sized against the pair's gate-drain capacitance with
+the model's estimated overlap, which pre_layout=0 now leaves out. With the
+extracted comparator the detector difference moved from -0.05 to -0.25 mV
+at tt (pre_layout=1 against 0 on the comparator alone), and a sweep of
+the capacitors' side in the same deck gave +0.13 mV at none, +0.10 at
+4 um, +0.002 at 5.5 um and -0.25 mV at 7.3 um. The capacitors are now
+5.5 um square (46 fF), which gives -0.13 to +0.14 mV over the nine corners
+(detector bench of design/crossings.toml with that change), and the
+detector pair's configuration now loads its bench with the drawn
+comparator as extracted. The comparator's own decision offset is
+unchanged (-0.066 to +0.023 mV).

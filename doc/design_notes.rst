@@ -399,3 +399,20 @@ the capacitors' side in the same deck gave +0.13 mV at none, +0.10 at
 detector pair's configuration now loads its bench with the drawn
 comparator as extracted. The comparator's own decision offset is
 unchanged (-0.066 to +0.023 mV).
+
+29. CI over its CPU budget with the seven drawn blocks
+-------------------------------------------------------
+
+The first clean-clone CI with all seven blocks drawn passed every
+configuration but took 162 CPU minutes (25.8 minutes of wall time on 8
+cores), against 150. The macro's transients spend 84 % of their time in
+the devices' model evaluation, and 36 of the 125 MOS devices in the
+simulated macro were matching dummies of the comparator (32) and the
+detector pair (4) with drain, gate, source and bulk on one rail, which
+carry no current and no charge. The merge of the extracted fingers now
+leaves such devices out and counts them in the merged netlist's first
+line; a dummy with its gate or bulk on another net is kept. On 100 ns of
+the threshold deck at tt without mismatch the figures were the same to
+every printed digit and the run 23 % faster (13.6 against 10.5 s). With
+mismatch the dummies no longer take draws, so each of the 16 fixed-seed
+samples draws a different set for the other devices.

@@ -22,6 +22,7 @@ EXTRACTED = """* pair, extracted by Magic
 X0 d g s vss sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u pre_layout=0
 X1 s g d vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0
 X2 vss vss vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u pre_layout=0
+X3 vss g vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u pre_layout=0
 Cw0 d g 1.0481e-16
 Cw1 d vss 2.6383e-16
 .ends pair
@@ -80,8 +81,17 @@ def test_finger_multiplier_fails():
 def test_capacitors_and_shorted_dummy_kept():
     merged = merge_fingers.merge(SCHEMATIC, EXTRACTED)
     assert "Cw0 d g 1.0481e-16" in merged and "Cw1 d vss 2.6383e-16" in merged
-    assert "X2" in devices(merged)
+    assert devices(merged)["X3"].split()[1:5] == ["vss", "g", "vss", "vss"]
     assert "X0" not in devices(merged) and "X1" not in devices(merged)
+
+
+def test_dummy_on_one_net_left_out_and_counted():
+    merged = merge_fingers.merge(SCHEMATIC, EXTRACTED)
+    assert "X2" not in devices(merged)
+    assert merge_fingers.inert_count(EXTRACTED) == 1
+    bulk_apart = EXTRACTED.replace("X2 vss vss vss vss", "X2 vss vss vss d")
+    assert "X2" in devices(merge_fingers.merge(SCHEMATIC, bulk_apart))
+    assert merge_fingers.inert_count(bulk_apart) == 0
 
 
 def test_parallel_schematic_devices_split_the_fingers():

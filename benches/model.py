@@ -152,7 +152,8 @@ vforce_bias xdut.bias_on 0 dc 0
 
 
 def compression_control(prefix=""):
-    text = f".param emf={emf_of(LEVELS_DBM[0])}\n.control\nset filetype=ascii\n"
+    # the macro's sequencer bridges would cut trtol to 1; the usual 7
+    text = f".param emf={emf_of(LEVELS_DBM[0])}\n.control\nset xtrtol=7\nset filetype=ascii\n"
     for index, level in enumerate(LEVELS_DBM):
         text += (f"alterparam emf={emf_of(level)}\nreset\ntran 8p {LEVEL_TIME} 0 8p\n"
                  f"write {prefix}level{index}.raw v(rf_out)\n")

@@ -71,6 +71,8 @@ rst   stp    test_start 50
 {runs.MACRO}{cut_resistor(cut_length)}
 .tran 25p {stop} 0 25p
 .control
+* the bridges would cut trtol to 1, half the steps of every other transient
+set xtrtol=7
 set filetype=ascii
 save v(clk) v(test_start) v(done) v(pass) v(rf_out) v(xdut.tone_on)
 run

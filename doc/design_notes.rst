@@ -416,3 +416,15 @@ the threshold deck at tt without mismatch the figures were the same to
 every printed digit and the run 23 % faster (13.6 against 10.5 s). With
 mismatch the dummies no longer take draws, so each of the 16 fixed-seed
 samples draws a different set for the other devices.
+
+That CI still took 154 CPU minutes. The benches that hold the sequencer's
+co-simulation (testmode, tran and the model's compression levels) took
+twice the time steps of the threshold deck for the same circuit, because
+ngspice cuts the truncation tolerance trtol from 7 to 1 whenever XSPICE
+devices (here the sequencer's bridges) are in the deck, as its log says.
+Those decks now set xtrtol=7, as the logic bench already did, so that every
+transient of the project runs at the same tolerance. At tt the whole-macro
+transient took 137 s against 254 s and its gain moved from 20.98 to
+20.88 dB, the healthy test output from 78.1 to 76.8 mV, and the transistors'
+compression by at most 0.01 dB; the test's cycle count and decisions did
+not change (signoff sim of testmode, tran and model at tt).

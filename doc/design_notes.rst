@@ -427,4 +427,5 @@ transient of the project runs at the same tolerance. At tt the whole-macro
 transient took 137 s against 254 s and its gain moved from 20.98 to
 20.88 dB, the healthy test output from 78.1 to 76.8 mV, and the transistors'
 compression by at most 0.01 dB; the test's cycle count and decisions did
-not change (signoff sim of testmode, tran and model at tt).
+not change (signoff sim of testmode, tran and model at tt). The clean-clone
+CI with both changes took 15.4 minutes of wall time and 89.5 CPU minutes.

@@ -152,7 +152,7 @@ vforce_bias xdut.bias_on 0 dc 0
 
 
 def compression_control(prefix=""):
-    # the macro's sequencer bridges would cut trtol to 1; the usual 7
+    # XSPICE bridges would cut trtol to 1; the usual 7, as in every other transient
     text = f".param emf={emf_of(LEVELS_DBM[0])}\n.control\nset xtrtol=7\nset filetype=ascii\n"
     for index, level in enumerate(LEVELS_DBM):
         text += (f"alterparam emf={emf_of(level)}\nreset\ntran 8p {LEVEL_TIME} 0 8p\n"

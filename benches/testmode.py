@@ -71,7 +71,7 @@ rst   stp    test_start 50
 {runs.MACRO}{cut_resistor(cut_length)}
 .tran 25p {stop} 0 25p
 .control
-* the bridges would cut trtol to 1, half the steps of every other transient
+* XSPICE bridges would cut trtol to 1; the usual 7, as in every other transient
 set xtrtol=7
 set filetype=ascii
 save v(clk) v(test_start) v(done) v(pass) v(rf_out) v(xdut.tone_on)

@@ -38,7 +38,7 @@ xmix  rf_out 0      mixer_load
 
 .tran 20p 1.5u 0 20p
 .control
-* the sequencer's bridges would cut trtol to 1; the usual 7 as elsewhere
+* XSPICE bridges would cut trtol to 1; the usual 7, as in every other transient
 set xtrtol=7
 set filetype=ascii
 save v(rf_out) v(done) v(pass)

@@ -413,7 +413,9 @@ carry no current and no charge. The merge of the extracted fingers now
 leaves such devices out and counts them in the merged netlist's first
 line; a dummy with its gate or bulk on another net is kept. On 100 ns of
 the threshold deck at tt without mismatch the figures were the same to
-every printed digit and the run 23 % faster (13.6 against 10.5 s). With
+every printed digit and the run 23 % faster (13.6 against 10.5 s); in
+`make crossings` the detector offset moved by at most 0.3 uV (0.1354
+against 0.1351 mV at ss_hot_bcs) and no other row changed. With
 mismatch the dummies no longer take draws, so each of the 16 fixed-seed
 samples draws a different set for the other devices.
 

@@ -16,11 +16,11 @@ summed by the node that each finger's terminal lands on.
 Schematic devices that share all their nodes (tail units) split the fingers
 in order. A device whose four terminals are one net (a matching dummy tied to
 a rail) carries no current and no charge, so it is left out and counted in
-the output's first line; without it the simulation is the same to every
-printed digit and some 20 % faster, and it takes no mismatch draw. A finger
-whose drain and source are one net but whose gate or bulk is another (a
-shorted dummy with gate charge) is kept as extracted. Every other line of the extraction, capacitors included,
-is kept as it is. Anything that does not add up raises an error."""
+the output's first line; it then takes no mismatch draw. A finger whose
+drain and source are one net but whose gate or bulk is another (a shorted
+dummy with gate charge) is kept as extracted. Every other line of the
+extraction, capacitors included, is kept as it is. Anything that does not
+add up raises an error."""
 
 import re
 import sys

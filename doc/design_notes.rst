@@ -431,3 +431,19 @@ transient took 137 s against 254 s and its gain moved from 20.98 to
 compression by at most 0.01 dB; the test's cycle count and decisions did
 not change (signoff sim of testmode, tran and model at tt). The clean-clone
 CI with both changes took 15.4 minutes of wall time and 89.5 CPU minutes.
+
+30. Planted fault lost to a race in the kit's PCell library
+-----------------------------------------------------------
+
+One clean-clone CI failed its sign-off because the planted fault
+coupling_cap_decade reported "the fault's build failed": layout/draw_core.py
+stopped while importing the kit's PCell library with FileNotFoundError on
+/tmp/via_stack_code_pre.py. The library writes each preprocessed PCell
+module under a fixed name in the temporary folder and deletes it after the
+import, and the two faults that redraw the layout (coupling_cap_decade and
+load_resistor_decade) run their builds at the same time, so one drawing
+deleted the other's file. The three earlier CI runs of the day passed by
+chance; six drawings started together here did not show it again. The
+drawing script now gives the library a temporary folder of its own for the
+import and removes it afterwards; the seven GDS files it draws compare equal
+to those drawn before the change (KLayout's layout comparison).

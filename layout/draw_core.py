@@ -5,14 +5,25 @@
 for each block, or only for the blocks named on the command line."""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 
+# The kit's PCell library writes and deletes a preprocessed module under a
+# fixed name in the temporary folder, so two drawings started together
+# (the planted faults' builds) remove each other's file. A folder of its own
+# for this run keeps them apart.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw_core_")
+
 import pya                # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005

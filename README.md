@@ -112,11 +112,13 @@ from the GDS that `make layout` draws; no GDS is committed.
 | ![comparator](doc/plots/comparator.png) | | |
 
 CI (`.ci/run` on a clean clone of this repository, 8 cores, with an empty
-HOME) took 15.4 minutes of wall time and 89.5 CPU minutes in all (user
-and system time of the run, from /usr/bin/time). The testmode and threshold
-benches take most of it, then the whole-macro transients and the model fits
-at four corners. On 2 cores the run would take about 45 to 50 minutes; that is
-an estimate from the CPU time, not a run.
+HOME) took 20.1 minutes of wall time and 115.1 CPU minutes in all in its
+last run (user and system time of the run, from /usr/bin/time); the run
+before it, on the same benches and with the same table of results, took
+15.4 minutes and 89.5 CPU minutes on the same machine. The threshold and
+testmode benches take most of it, then the whole-macro transients and the
+model fits at four corners. On 2 cores the run would take about an hour;
+that is an estimate from the CPU time, not a run.
 
 The model (model/nyagnss_lna.va, compiled with OpenVAF) is fitted at each
 corner by benches/model.py from AC, .noise and short transients of the

@@ -523,7 +523,7 @@ and after a pass (switches open and outputs fall 0.5 ns after test_en), a
 test_start held high through reset release (no test starts) and a 27 ns
 start pulse over one clock edge (exactly one test). The flow places the
 sequencer in a 100 by 100 um core of a 140 by 140 um die; one flow run
-took 75 s in the CI run of section 4.
+took 75 s and 90 s in the last two CI runs.
 
 8. Layout
 ---------

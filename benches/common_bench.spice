@@ -21,3 +21,14 @@ R1    mid  die    0.5
 .subckt mixer_load in vss
 C1    in   vss    1p
 .ends mixer_load
+
+* reference current
+* 50 uA mirrored from the supply by a PMOS pair with its real compliance,
+* so that an opened ibias pin stops the current instead of rising to volts
+.subckt reference_mirror out sup
+iref  gate   0      dc 50u
+xmd   gate   gate   sup  sup  sg13_lv_pmos  w=10u l=1u ng=1
++     as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmo   out    gate   sup  sup  sg13_lv_pmos  w=10u l=1u ng=1
++     as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends reference_mirror

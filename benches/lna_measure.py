@@ -312,6 +312,60 @@ def tone_amplitude(time, signal, freq, t_start, t_stop):
 
 
 # ============================================================================
+# Settling
+# ============================================================================
+
+def envelope(time, signal, freq, t_start, t_stop, periods=4):
+    """Tone amplitude in windows of whole periods, one window ending every
+    period from t_start + periods / freq to t_stop. Returns the window ends
+    and the amplitudes."""
+    if not (isinstance(periods, int) and periods >= 2):
+        raise ValueError(f"bad window length of {periods} periods")
+    if not (math.isfinite(freq) and freq > 0.0):
+        raise ValueError(f"bad tone frequency {freq}")
+    period = 1.0 / freq
+    ends = np.arange(t_start + periods * period, t_stop + 1e-6 * period, period)
+    if ends.size < 2:
+        raise ValueError(f"{t_start:g} to {t_stop:g} s holds fewer than two windows")
+    amplitude = np.array([tone_amplitude(time, signal, freq, end - periods * period, end) for end in ends])
+    return ends, amplitude
+
+
+def settling_time(ends, amplitude, after, final_window, tolerance_db, drift_db):
+    """Time from `after` until the amplitude stays within tolerance_db of its
+    final value, the mean over final_window (start, stop). Each window is
+    dated by its end, so the figure errs long by under one window. Every
+    window in final_window must lie within drift_db of the final value, or
+    the run was too short to settle. Returns the time and the final value."""
+    ends = _finite(ends, "window ends")
+    amplitude = _finite(amplitude, "amplitude")
+    _same_shape(ends, amplitude)
+    if ends.ndim != 1 or np.any(np.diff(ends) <= 0.0):
+        raise ValueError("window ends are not increasing")
+    if np.any(amplitude <= 0.0):
+        raise ValueError("amplitude is not positive everywhere")
+    if not (0.0 < drift_db < tolerance_db):
+        raise ValueError(f"drift bound {drift_db} dB must lie between 0 and the tolerance {tolerance_db} dB")
+
+    start, stop = final_window
+    last = (ends >= start) & (ends <= stop)
+    if np.count_nonzero(last) < 2:
+        raise ValueError(f"fewer than two windows end in {start:g} to {stop:g} s")
+    final = float(np.mean(amplitude[last]))
+    error_db = 20.0 * np.log10(amplitude / final)
+    drift = float(np.max(np.abs(error_db[last])))
+    if drift > drift_db:
+        raise ValueError(f"the final windows move {drift:.3f} dB, more than {drift_db} dB: not settled")
+
+    later = ends >= after
+    if not np.any(later):
+        raise ValueError(f"no window ends after {after:g} s")
+    outside = np.flatnonzero(later & (np.abs(error_db) > tolerance_db))
+    settled = int(np.flatnonzero(later)[0]) if outside.size == 0 else int(outside[-1]) + 1
+    return float(ends[settled] - after), final
+
+
+# ============================================================================
 # Digital timing
 # ============================================================================
 

@@ -46,7 +46,7 @@ def top_lines(setting, sequencer):
     return "\n".join(f'.include "{path}"' for path in files)
 
 
-MACRO = "xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna\n"
+MACRO = "xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low pass done vdd 0 nyagnss_lna\n"
 
 # tester's tone: -20 dBm, 31.6 mV peak at the terminated 50 ohm pin
 TONE = "dc 0 sin(0 63.2m 1.575e9 0)"
@@ -54,7 +54,8 @@ TONE = "dc 0 sin(0 63.2m 1.575e9 0)"
 
 def board(vdd, rf="dc 0", tone="dc 0", pins=True):
     """Supply through the package, the 50 uA reference, the RF source and
-    the tester's tone each through 50 ohm, and the mixer load. rf and tone
+    the tester's tone each through 50 ohm, the mixer load, and enable high
+    and gain_low low through 50 ohm. rf and tone
     are ngspice values of the two source EMFs. pins adds the clock and test
     pins, idle, each through 50 ohm."""
     text = f"""
@@ -67,6 +68,9 @@ xlg   a      rf_in  board_lg
 vtone tsrc   0      {tone}
 rtone tsrc   test_rf 50
 xmix  rf_out 0      mixer_load
+venb  enablep 0     dc {vdd}
+renb  enablep enable 50
+rgl   gain_low 0    50
 """
     if pins:
         text += """rclk  clk    0      50

@@ -195,7 +195,7 @@ bout  out_src 0       v = {vout_dc} + {OUT_EMF}*v(out_on)*sin(2*pi*{F0}*time+{ph
 rout  out_src out_pin 50
 btone tone_src 0      v = {TONE_EMF}*v(tone_on)*sin(2*pi*{F0}*time)
 rtone tone_src test_rf 50
-xinj  test_rf 0 0 0 0                             tone_injector
+xinj  test_rf 0 0 0 0 0                           tone_injector
 xatt  test_rf ref 0                               ref_attenuator
 xdet  out_pin ref det_p det_n bias_on vdd 0       detector_pair
 xcmp  det_p det_n cmp bias_on vdd 0               comparator

@@ -68,6 +68,33 @@ def tran(folder):
     return {"out_amplitude_mv": amplitude * 1e3, "gain_db": 20 * math.log10(amplitude / (RF_EMF / 2))}
 
 
+# turn-on: the quiet run is subtracted from the run with the tone, the
+# envelope is taken in windows of four periods, and the final value over
+# the last 200 ns of the run
+TURN_ON_FINAL = (0.6e-6, 0.8e-6)
+TURN_ON_TOLERANCE_DB = 0.5
+TURN_ON_DRIFT_DB = 0.1
+
+
+def turn_on(folder):
+    tone = measure.read_raw(folder / "tone.raw")
+    quiet = measure.read_raw(folder / "quiet.raw")
+    for name, wave, vectors in (("tone.raw", tone, ("time", "v(rf_out)", "v(enable)")),
+                                ("quiet.raw", quiet, ("time", "v(rf_out)"))):
+        for vector in vectors:
+            if vector not in wave:
+                raise ValueError(f"{name} lacks {vector}")
+    time = tone["time"].real
+    if quiet["time"].real[-1] < time[-1] or quiet["time"].real[0] > time[0]:
+        raise ValueError("the quiet run does not cover the run with the tone")
+    difference = tone["v(rf_out)"].real - np.interp(time, quiet["time"].real, quiet["v(rf_out)"].real)
+    enable = tone["v(enable)"].real
+    rise = measure.first_crossing(time, enable, float(np.max(enable)) / 2)
+    ends, amplitude = measure.envelope(time, difference, F0, rise, TURN_ON_FINAL[1])
+    settle, _ = measure.settling_time(ends, amplitude, rise, TURN_ON_FINAL, TURN_ON_TOLERANCE_DB, TURN_ON_DRIFT_DB)
+    return {"turn_on_us": settle * 1e6, "enable_at_ns": rise * 1e9}
+
+
 # two-tone intercept
 TONES = (1.570e9, 1.580e9)
 TWO_TONE_WINDOW = (50e-9, 150e-9)
@@ -192,7 +219,8 @@ def test_noise(folder):
     return {"stage_gain": stage_gain, "input_noise_uv": math.sqrt(total) / stage_gain * 1e6}
 
 
-BENCHES = {"sp": sp, "noise": noise, "tran": tran, "iip3": iip3, "test_noise": test_noise}
+BENCHES = {"sp": sp, "noise": noise, "tran": tran, "iip3": iip3, "test_noise": test_noise,
+           "turn_on": turn_on}
 
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:

@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param gain_low=0
 
 * ------------------------------------------------------------ board
 vsup  vpin   0      dc {vdd} ac 0
@@ -22,8 +23,15 @@ rclk  clk    0      50
 ren   test_en 0     50
 rst   test_start 0  50
 
+* mode pins: enable high, gain_low at the level of the parameter (the
+* locked rows take it low), each through its source resistance
+venb  enp    0      dc {vdd}
+renb  enp    enable 50
+vgl   glp    0      dc {gain_low*vdd}
+rgl   glp    gain_low 50
+
 * ------------------------------------------------------------ macro
-xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0
+xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low pass done vdd 0
 +     nyagnss_lna
 xmix  rf_out 0      mixer_load
 

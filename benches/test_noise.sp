@@ -24,7 +24,7 @@ vtone tone_src 0      dc 0 ac 1
 rtone tone_src test_rf 50
 
 * ------------------------------------------------------------ test blocks
-xinj  test_rf 0 0 0 0                         tone_injector
+xinj  test_rf 0 0 0 0 0                       tone_injector
 xatt  test_rf ref 0                           ref_attenuator
 xdet  out_pin ref det_p det_n bias_on vdd 0   detector_pair
 xcmp  det_p det_n cmp bias_on vdd 0           comparator

@@ -25,7 +25,7 @@ vsh   sh_src 0      dc 0
 rsh   sh_src shunt_on 300
 
 * ------------------------------------------------------------ block
-xdut  test_rf g1 tone_on shunt_on 0  tone_injector
+xdut  test_rf g1 tone_on shunt_on 0 0  tone_injector
 
 * ------------------------------------------------------------ amplifier input
 * antenna side at rest behind the board inductor

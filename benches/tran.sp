@@ -31,8 +31,14 @@ rtrf  test_rf 0     50
 ren   test_en 0     50
 rst   test_start 0  50
 
+* mode pins: enable rises with the supply, gain_low low, each through its
+* source resistance
+venb  enp    0      dc 0 pwl(0 0 100n {vdd})
+renb  enp    enable 50
+rgl   gain_low 0    50
+
 * ------------------------------------------------------------ macro
-xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0
+xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low pass done vdd 0
 +     nyagnss_lna
 xmix  rf_out 0      mixer_load
 

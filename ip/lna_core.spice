@@ -2,7 +2,7 @@
 * lna_core.spice    cascode common-source pair of the LNA
 * ----------------------------------------------------------------------------
 
-.subckt lna_core rf_in g1 src out vcasc vdd_lna vss
+.subckt lna_core rf_in g1 src out vcasc vsteer vdd_lna vss
 
 * input coupling
 * 2 pF, large against M1's 0.36 pF gate, so Lg alone tunes the input;
@@ -15,10 +15,17 @@ xcdc  rf_in g1    cap_cmim      w=36.5u l=36.5u
 xm1   mid  g1     src  vss  sg13_lv_nmos  w=480u l=0.13u ng=120
 +     as=92.4p ad=91.2p ps=534.2u pd=525.6u
 
-* cascode
-* equal width; a device of its own beside M1, mid strapped in metal
-xm2   out  vcasc  mid  vss  sg13_lv_nmos  w=480u l=0.13u ng=120
-+     as=91.2p ad=91.2p ps=525.6u pd=525.6u
+* cascode, load side
+* In high gain it carries the whole current. Its width against the
+* steering device sets the gain step (2.5 times wider, about 10 dB).
+xm2   out  vcasc  mid  vss  sg13_lv_nmos  w=160u l=0.13u ng=40
++     as=31.6p ad=30.4p ps=183.8u pd=175.2u
+
+* steering device
+* gate at vss in high gain and at vcasc in low gain, where it takes about
+* five sevenths of the signal current to vdd_lna
+xm2s  vdd_lna vsteer mid vss  sg13_lv_nmos  w=400u l=0.13u ng=100
++     as=77.2p ad=76.0p ps=446.6u pd=438.0u
 
 * load resistor
 * about 80 ohm across Ld sets the tank Q below 1 and the gain near 21 dB

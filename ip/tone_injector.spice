@@ -2,7 +2,7 @@
 * tone_injector.spice    switched capacitive tone injection at the gate
 * ----------------------------------------------------------------------------
 
-.subckt tone_injector test_rf g1 tone_on shunt_on vss
+.subckt tone_injector test_rf g1 tone_on shunt_on fast vss
 
 * test pin termination
 * 50 ohm to match the tester's source
@@ -26,4 +26,12 @@ xm2   inj  shunt_on vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=2
 
 * DC return of the floating node
 xr2   inj  vss    vss  rhigh  w=0.5u l=80u
+
+* fast-start hold
+* While g1 charges after enable, the inner node is held at vss, so Cinj
+* charges with the gate. Left floating, it would rise with g1 and drain
+* back through the 220 kohm return for about 1 us, pulling g1 down after
+* the fast start.
+xm3   inj  fast   vss  vss  sg13_lv_nmos  w=1u l=0.13u ng=1
++     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends tone_injector

@@ -72,3 +72,40 @@ def write_raw(path, scale, points, vectors, complex_data=False):
         lines += [f"\t{value}" for value in text[1:]]
         lines.append("")
     path.write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------- turn-on
+# The quiet run holds a ringing step at the carrier that the subtraction
+# must remove; the tone's envelope follows 1 - exp(-t / 60 ns) from the
+# enable edge, so it is within 0.5 dB after 60 ns ln(1 / 0.0559) = 173 ns.
+def turn_on_files(folder, quiet_points=None):
+    step = 25e-12
+    time = np.arange(0.0, 0.8e-6 + step / 2, step)
+    rise = 20.5e-9
+    after = np.clip(time - rise, 0.0, None)
+    ringing = 0.02 * (time > rise) * np.exp(-after / 150e-9) * np.sin(2 * np.pi * 1.575e9 * after)
+    baseline = 1.13 - 0.01 * (1 - np.exp(-after / 200e-9)) + ringing
+    tone = 5e-3 * (time > rise) * (1 - np.exp(-after / 60e-9)) * np.sin(2 * np.pi * 1.575e9 * time)
+    enable = np.interp(time, [0, 20e-9, 21e-9, 1], [0, 0, 1.2, 1.2])
+    write_raw(folder / "tone.raw", "time", time, {"v(rf_out)": baseline + tone, "v(enable)": enable})
+    quiet = {"v(rf_out)": baseline} if quiet_points is None else quiet_points
+    write_raw(folder / "quiet.raw", "time", time, quiet)
+
+
+def test_turn_on_known_answer(tmp_path):
+    turn_on_files(tmp_path)
+    figures = post.turn_on(tmp_path)
+    expected = 60e-9 * np.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert expected * 1e6 <= figures["turn_on_us"] <= (expected + 6e-9) * 1e6
+    assert figures["enable_at_ns"] == pytest.approx(20.5, abs=0.05)
+
+
+def test_turn_on_fails_without_the_quiet_run(tmp_path):
+    turn_on_files(tmp_path, quiet_points={"v(other)": np.zeros(32001)})
+    with pytest.raises(ValueError, match="quiet.raw lacks"):
+        post.turn_on(tmp_path)
+
+
+def test_turn_on_fails_on_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        post.turn_on(tmp_path)

@@ -314,6 +314,94 @@ def test_tone_amplitude_window_not_covered():
 
 
 # ============================================================================
+# Envelope and settling
+# ============================================================================
+
+# A tone whose envelope follows 1 - k exp(-t / tau) from t0: within 0.5 dB
+# of its final value after tau ln(k / (1 - 10^(-0.5/20))) when it rises
+# (k > 0) and tau ln(-k / (10^(0.5/20) - 1)) when it falls (k < 0).
+def stepped_tone(k, tau=100e-9, t0=20e-9, stop=800e-9, step=25e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    envelope = np.where(time < t0, 1.0 - k, 1.0 - k * np.exp(-(time - t0) / tau))
+    return time, 0.4 + 5e-3 * envelope * np.sin(2 * np.pi * F_L1 * time + 0.3)
+
+
+def settle_of(time, signal, t0=20e-9):
+    ends, amplitude = measure.envelope(time, signal, F_L1, t0, 800e-9)
+    return measure.settling_time(ends, amplitude, t0, (600e-9, 800e-9), 0.5, 0.1)
+
+
+@pytest.mark.parametrize("k, expected", [
+    (0.9, 100e-9 * math.log(0.9 / (1 - 10 ** (-0.5 / 20)))),     # rises, 276 ns
+    (0.3, 100e-9 * math.log(0.3 / (1 - 10 ** (-0.5 / 20)))),     # rises, 166 ns
+    (-0.9, 100e-9 * math.log(0.9 / (10 ** (0.5 / 20) - 1))),     # falls, 291 ns
+])
+def test_settling_time_known_answer(k, expected):
+    # the final mean holds a trace of the step's tail, which may move the
+    # crossing a little earlier; dating by the window's end makes it later
+    settle, final = settle_of(*stepped_tone(k))
+    window = 4 / F_L1
+    assert 0.99 * expected <= settle <= expected + window + 1 / F_L1
+    assert final == pytest.approx(5e-3, rel=0.01)
+
+
+def test_settling_time_scales_with_tau():
+    short, _ = settle_of(*stepped_tone(0.9, tau=50e-9))
+    long, _ = settle_of(*stepped_tone(0.9, tau=100e-9))
+    assert long == pytest.approx(2 * short, rel=0.03)
+
+
+def test_settling_time_settled_from_the_start():
+    settle, _ = settle_of(*stepped_tone(0.0))
+    assert 0.0 <= settle <= 4 / F_L1 + 1 / F_L1
+
+
+def test_envelope_follows_a_step():
+    time, signal = stepped_tone(1.0, tau=20e-9)
+    ends, amplitude = measure.envelope(time, signal, F_L1, 20e-9, 300e-9)
+    assert amplitude[0] < 0.25 * amplitude[-1]
+    assert amplitude[-1] == pytest.approx(5e-3, rel=0.01)
+    assert np.all(np.diff(ends) == pytest.approx(1 / F_L1))
+
+
+def test_settling_time_unsettled_run():
+    time, signal = stepped_tone(0.9, tau=400e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        settle_of(time, signal)
+
+
+def test_settling_time_still_outside_at_the_end():
+    ends = np.linspace(0.0, 1e-6, 101)
+    amplitude = np.ones(101)
+    amplitude[-1] = 2.0
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling_time(ends, amplitude, 0.0, (0.5e-6, 1e-6), 0.5, 0.1)
+
+
+@pytest.mark.parametrize("amplitude, message", [
+    ([1.0, 0.0, 1.0, 1.0], "not positive"),
+    ([1.0, float("nan"), 1.0, 1.0], "finite"),
+    ([1.0, 1.0, 1.0], "shape"),
+])
+def test_settling_time_garbled_input(amplitude, message):
+    ends = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-7
+    with pytest.raises(ValueError, match=message):
+        measure.settling_time(ends, np.array(amplitude), 0.0, (2e-7, 4e-7), 0.5, 0.1)
+
+
+def test_settling_time_empty_final_window():
+    ends = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-7
+    with pytest.raises(ValueError, match="fewer than two windows"):
+        measure.settling_time(ends, np.ones(4), 0.0, (5e-7, 6e-7), 0.5, 0.1)
+
+
+def test_envelope_too_short():
+    time, signal = stepped_tone(0.0)
+    with pytest.raises(ValueError, match="fewer than two windows"):
+        measure.envelope(time, signal, F_L1, 100e-9, 100e-9 + 4 / F_L1)
+
+
+# ============================================================================
 # Crossings and cycle count
 # ============================================================================
 

@@ -45,7 +45,10 @@ print standby_ua
 * turn-off from normal mode
 * XSPICE bridges would cut trtol to 1; the usual 7, as in every other transient
 set xtrtol=7
+set filetype=ascii
+save i(vidd) i(vib) v(enable)
 tran 1n 1.06u 0 2n
+write turn_off.raw i(vidd) i(vib) v(enable)
 meas tran idd_on  avg i(vidd) from=30n to=50n
 meas tran iib_on  avg i(vib)  from=30n to=50n
 meas tran idd_off find i(vidd) at=1.051u

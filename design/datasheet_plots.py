@@ -2,11 +2,13 @@
 # ----------------------------------------------------------------------------
 # datasheet_plots.py    datasheet curves from sign-off and sweep runs
 # ----------------------------------------------------------------------------
-"""Usage: datasheet_plots.py [SPEC]
+"""Usage: datasheet_plots.py [SPEC [MODES_SPEC]]
 
 SPEC is the spec folder of a sign-off run of signoff/nyagnss_lna.toml
-(default build/signoff/nyagnss_lna/spec). The model curves come from
-build/sweeps (make compression detector-transfer). Writes doc/plots/*.png."""
+(default build/signoff/nyagnss_lna/spec), MODES_SPEC that of
+signoff/nyagnss_lna_modes.toml (default build/signoff/nyagnss_lna_modes/spec).
+The model curves come from build/sweeps (make compression
+detector-transfer). Writes doc/plots/*.png."""
 
 import csv
 import sys
@@ -24,6 +26,7 @@ import lna_measure as measure  # noqa: E402
 import lna_runs as runs        # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MODES_CORNERS = CORNERS + ("ff_hot",)
 SWEEPS = ROOT / "build/sweeps"
 PLOTS = ROOT / "doc/plots"
 SIZE = (5.0, 3.2)
@@ -133,14 +136,59 @@ def flip_samples(spec):
     save(plot, "flip_samples.png")
 
 
+# ---------------------------------------------------------------- modes
+def turn_on(spec):
+    """Tone envelope at rf_out against its final value, from the turn-on
+    bench's two runs, as benches/post.py takes it."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import post
+    plot, axes = figure()
+    for corner in MODES_CORNERS:
+        folder = spec / "turn_on" / corner
+        tone = measure.read_raw(folder / "tone.raw")
+        quiet = measure.read_raw(folder / "quiet.raw")
+        time = tone["time"].real
+        difference = tone["v(rf_out)"].real - np.interp(time, quiet["time"].real, quiet["v(rf_out)"].real)
+        enable = tone["v(enable)"].real
+        rise = measure.first_crossing(time, enable, float(np.max(enable)) / 2)
+        ends, amplitude = measure.envelope(time, difference, post.F0, rise, post.TURN_ON_FINAL[1])
+        final = np.mean(amplitude[ends >= post.TURN_ON_FINAL[0]])
+        axes.plot((ends - rise) * 1e9, 20 * np.log10(amplitude / final), label=corner)
+    axes.axhspan(-post.TURN_ON_TOLERANCE_DB, post.TURN_ON_TOLERANCE_DB, color="green", alpha=0.08)
+    axes.set_ylim(-6, 1)
+    axes.set_xlabel("time after enable rises (ns)")
+    axes.set_ylabel("gain against final value (dB)")
+    axes.legend(fontsize=7)
+    save(plot, "turn_on.png")
+
+
+def turn_off(spec):
+    plot, axes = figure()
+    for corner in MODES_CORNERS:
+        wave = measure.read_raw(spec / "power_down" / corner / "turn_off.raw")
+        time, enable = wave["time"].real, wave["v(enable)"].real
+        fall = measure.first_crossing(time, enable, float(np.max(enable)) / 2, rising=False)
+        current = (wave["i(vidd)"].real + wave["i(vib)"].real) * 1e6
+        axes.plot((time - fall) * 1e9, np.clip(current, 1e-3, None), label=corner)
+    axes.axhline(1.0, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_yscale("log")
+    axes.set_xlabel("time after enable falls (ns)")
+    axes.set_ylabel("supply and ibias current (uA)")
+    axes.legend(fontsize=7)
+    save(plot, "turn_off.png")
+
+
 def main():
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/nyagnss_lna/spec"
+    modes = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/signoff/nyagnss_lna_modes/spec"
     PLOTS.mkdir(parents=True, exist_ok=True)
     gain_and_match(spec)
     noise_figure(spec)
     compression()
     detector_transfer()
     flip_samples(spec)
+    turn_on(modes)
+    turn_off(modes)
 
 
 if __name__ == "__main__":

@@ -447,3 +447,54 @@ chance; six drawings started together here did not show it again. The
 drawing script now gives the library a temporary folder of its own for the
 import and removes it afterwards; the seven GDS files it draws compare equal
 to those drawn before the change (KLayout's layout comparison).
+
+31. Reference switch at the ibias pin did not conduct
+-----------------------------------------------------
+
+The first series switch at the ibias pin was a 2 um NMOS with its gate at
+vdd. The pin sits one Vgs above vss (0.54 V at tt), so with its body at vss
+the switch needed the pin at 1.53 V to pass the 50 uA at tt (operating
+point of the sp deck, schematic), and a device sweep at ss, -40 C gave
+0.1 uA at 100 mV across it. The switch is now a 20 um PMOS whose well is
+the pin, which drops 31 mV at tt and about 50 mV at ss, -40 C.
+
+32. Fast-start switches that hardly conducted
+---------------------------------------------
+
+The first fast-start switches were 1 um NMOS across each feed resistor,
+gate at vdd. In the quiet turn-on transient at tt (schematic) g1 was still
+5 mV below the replica diode 300 ns after enable. Near 0.55 V on both
+sides a 1 um NMOS with its body at vss conducts about 150 uS at tt but
+0.3 uS at ss, -40 C, and a PMOS with its body at its source 70 and 45 uS.
+The switches are now 8 um PMOS in one well at ibias, each from the diode
+node straight to nf and to g1: g1 is within 1 mV of the diode 150 ns after
+enable at tt and 200 ns at ss_cold.
+
+33. Gate pulled down after the fast start
+-----------------------------------------
+
+With the switches open again, g1 fell 4 to 6 mV within 200 ns and took
+about 1 us to recover (quiet turn-on transient at tt, ss_cold and ff_hot,
+schematic), some 0.3 dB of gain. Cinj's inner node floats on its 220 kohm
+return: it rose with g1 and drained back through the return, taking about
+0.34 uA out of g1 once the switches no longer supplied it. A 1 um NMOS in
+the injector now holds the inner node at vss while fast is high, so Cinj
+charges with the gate.
+
+34. Gain lost while the feed is shorted
+---------------------------------------
+
+The turn-on bench showed the gain 2.4 dB low for as long as the fast-start
+pulse lasted (310 ns at tt), because the switches tie g1 to the diode node
+at RF as well. The timer resistor was cut from 180 to 120 kohm, which gives
+about 200 ns at tt, still longer than the 150 to 200 ns that the charging
+takes. The gain is then within 0.5 dB 0.21 us after enable at tt, 0.33 us
+at ss_cold and 0.13 us at ff_hot (turn_on bench, schematic).
+
+35. Two pin sources on one node
+-------------------------------
+
+The testmode bench stopped at its operating point (singular matrix at
+venb) on its first run with the modes. The board helper's new enable
+source and testmode's own test_en source both drove a node named enp. The
+enable source now drives node enablep.

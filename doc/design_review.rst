@@ -19,10 +19,9 @@ drawn core, the crossings, the model and the logic flow, added RV3-1 to
 RV3-6, and rerunning the decks of the first landing added R-1 to R-3. A
 reading of the landed netlists, layout script and run folders, with reruns
 of the landed decks on the extracted netlists, added R4-1 to R4-4, and an
-independent reading of the revised plan added RV4-6 (its other findings
-concern the power-down and low-gain modes, which are not built yet). Each
-of these was checked against the kit and the measured figures before the
-plan was fixed.
+independent reading of the revised plan added RV4-1 to RV4-6, five of
+them on the power-down and low-gain modes. Each of these was checked
+against the kit and the measured figures before the plan was fixed.
 
 2. Findings
 -----------
@@ -253,6 +252,55 @@ fix taken and the run of this project that covers it.
        at tt, ss_hot and ff_cold. The model's v_sat is set from the
        transistors' own 1 dB point.
      - make iip3 (datasheet section 4); model bench, model_compression row
+   * - RV4-1
+     - Power-down as first planned pulls the bias feed and the cascode gate
+       to vss, but the cascode gates sat on vdd_lna, the filtered rail that
+       also feeds Ld and Rload: 103 to 126 mA would flow through the
+       package and the 10 ohm filter.
+     - serious
+     - The cascode gates (M2, M2s through the steering inverter, M4) have a
+       node of their own, vcasc, fed from vdd_lna by a 2/0.5 um PMOS and
+       grounded at RF by a 5 pF cap_cmim; power-down pulls vcasc to vss and
+       leaves vdd_lna alone. K and Delta were taken again in both modes.
+     - modes configuration: standby_current, stability_k_low_gain and
+       stability_delta_low_gain at every corner; the locked stability rows
+   * - RV4-2
+     - Power-down with the reference diverted inside the macro. The 50 uA
+       keeps flowing, and the current bench drew it from the supply pin, so
+       the standby row would read at least 50 uA.
+     - serious
+     - A 20 um PMOS in series with the ibias pin, its well on the pin,
+       opens the pin in power-down, and the inner node is held at vss. The
+       rows count the supply and ibias pins together, and the benches'
+       reference is a PMOS mirror from the supply with its real compliance.
+     - modes configuration: standby_current and turn_off_current
+   * - RV4-3
+     - Standby leakage with g1 alone at vss is 1.04 to 1.21 uA at ff and
+       85 C, and no locked corner is both fast and hot.
+     - serious
+     - The modes configuration adds ff_hot (ff, 1.32 V, 85 C, bcs). In
+       power-down the gate feed, vcasc and the steering gate all go to vss.
+     - modes configuration: standby_current at ff_hot
+   * - RV4-4
+     - Turn-on through the feed resistors (35.9 kohm at tt, 52.2 kohm at
+       ss_cold) into about 2.9 pF on g1: M1's current is within 5 % only
+       after 1.05 us at tt and 1.78 us at ss_cold, so a test started at
+       once would run about 2 dB short.
+     - serious
+     - A timer of the macro's own (rhigh and cap_cmim) holds two PMOS
+       switches that tie nf and g1 to the replica diode for 140 to 290 ns
+       after enable rises, and the injector's inner node at vss meanwhile.
+       The datasheet states the wait before test_start, and the logic bench
+       starts a test at once out of power-down.
+     - modes configuration: turn_on_time at every corner; logic bench
+   * - RV4-5
+     - A turn-off row of 10 % of the final current asks the stack to settle
+       to about 18 nA in subthreshold, which it reaches at tt only after
+       2.0 us.
+     - serious
+     - The row is an absolute bound: supply and ibias pin current at most
+       1 uA 1 us after enable falls.
+     - modes configuration: turn_off_current
    * - RV4-6
      - Flip gain after R4-1. Shifting the 16 recorded samples by the
        -0.76 dB of R4-1 gives 9.67 to 10.76 dB, inside the 1 dB guard to

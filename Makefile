@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES     := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/table.md)
 
-DRAWN      := lna_core bias_replica rail_filter tone_injector ref_attenuator detector_pair comparator
+DRAWN      := lna_core bias_replica rail_filter tone_injector ref_attenuator detector_pair comparator mode_control
 GDS        := $(DRAWN:%=build/gds/%.gds)
 MERGED     := $(DRAWN:%=build/extracted/merged/%.spice)
 

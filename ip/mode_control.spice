@@ -101,13 +101,4 @@ xst_p   vsteer  low_b    vcasc  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=1
 xst_n   vsteer  low_b    vss    vss  sg13_lv_nmos  w=1u   l=0.13u ng=1
 +       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsc     vsteer  vss                  cap_cmim      w=45u  l=45u
-
-* estimated wire loads
-cw_vcasc   vcasc      vss  20f
-cw_vsteer  vsteer     vss  20f
-cw_fast    fast       vss  10f
-cw_fast_b  fast_b     vss  10f
-cw_ibias   ibias_core vss  10f
-cw_off     off        vss  10f
-cw_on      on         vss  10f
 .ends mode_control

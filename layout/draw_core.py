@@ -160,81 +160,102 @@ def block(name):
 # ---------------------------------------------------------------- lna_core
 @block("lna_core")
 def draw_lna_core(sheet, cell):
-    fingers = 120
     pitch   = 0.51
     height  = 4.0                       # finger width
-    span    = fingers * pitch + 0.30    # active length of one device
-    cascode = 6.70                      # M2 origin, M1 at y 0
+    cascode = 6.70                      # cascode row, M1 row at y 0
+    steer   = 0.0                       # M2s origin
+    load    = 54.0                      # M2 origin, clear of the M2s straps
 
-    def strip(k):
-        return 0.15 + k * pitch
+    def span(fingers):
+        return fingers * pitch + 0.30
+
+    def strip(x, k):
+        return x + 0.15 + k * pitch
 
     # gate bar at one finger end, strapped to Metal3 between the strips
     # that cross it on Metal2 (sources below, drains above)
-    def gate_bar(y, downward):
+    def gate_bar(x, fingers, y, downward):
         crossing = 0 if downward else 1
         poly = (y - 0.80, y - 0.18) if downward else (y + height + 0.18, y + height + 0.80)
         metal = (y - 0.75, y - 0.22) if downward else (y + height + 0.22, y + height + 0.75)
-        sheet.box(cell, "GatPoly", 0.34, poly[0], span - 0.34, poly[1])
-        sheet.box(cell, "Metal1", 0.30, metal[0], span - 0.30, metal[1])
-        sheet.cuts(cell, "Cont", 0.41, metal[0] + 0.07, span - 0.41, metal[1] - 0.07)
+        end = x + span(fingers)
+        sheet.box(cell, "GatPoly", x + 0.34, poly[0], end - 0.34, poly[1])
+        sheet.box(cell, "Metal1", x + 0.30, metal[0], end - 0.30, metal[1])
+        sheet.cuts(cell, "Cont", x + 0.41, metal[0] + 0.07, end - 0.41, metal[1] - 0.07)
         for k in range(fingers + 1):
             if k % 2 != crossing:
-                sheet.via(cell, "Metal1", "Metal3", strip(k) - 0.185, metal[0], strip(k) + 0.185, metal[1])
+                sheet.via(cell, "Metal1", "Metal3", strip(x, k) - 0.185, metal[0], strip(x, k) + 0.185, metal[1])
 
     # source and drain strips out to the bus below or above on Metal2
-    def strips(y, parity, bus_y):
+    def strips(x, fingers, y, parity, bus_y):
         for k in range(parity, fingers + 1, 2):
+            left, right = strip(x, k) - 0.105, strip(x, k) + 0.105
             if bus_y < y:
-                sheet.via(cell, "Metal1", "Metal2", strip(k) - 0.105, y, strip(k) + 0.105, y + 1.6)
-                sheet.box(cell, "Metal2", strip(k) - 0.105, bus_y, strip(k) + 0.105, y + 1.6)
+                sheet.via(cell, "Metal1", "Metal2", left, y, right, y + 1.6)
+                sheet.box(cell, "Metal2", left, bus_y, right, y + 1.6)
             else:
-                sheet.via(cell, "Metal1", "Metal2", strip(k) - 0.105, y + height - 1.6, strip(k) + 0.105, y + height)
-                sheet.box(cell, "Metal2", strip(k) - 0.105, y + height - 1.6, strip(k) + 0.105, bus_y)
-
-    # devices
-    for y in (0.0, cascode):
-        sheet.device(cell, "nmos", {"w": "480u", "l": "0.13u", "ng": fingers}, 0, y)
-        gate_bar(y, True)
-        gate_bar(y, False)
-
-    # src: sources of M1 down to a Metal2-Metal5 bus
-    strips(0.0, 0, -1.35)
-    sheet.via(cell, "Metal2", "Metal5", -0.5, -4.05, span + 0.5, -1.35)
-    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        sheet.box(cell, metal, span / 2 - 3.0, -6.0, span / 2 + 3.0, -4.05)
-    sheet.label(cell, "Metal2", span / 2, -5.5, "src")
-
-    # mid: M1 drains up, M2 sources down, to one Metal2 bar
-    strips(0.0, 1, 5.05)
-    strips(cascode, 0, 5.65)
-    sheet.box(cell, "Metal2", 0.0, 5.05, span, 5.65)
-
-    # out: M2 drains up to a Metal2 bus and out at the top edge
-    strips(cascode, 1, cascode + 5.05)
-    sheet.box(cell, "Metal2", 0.0, cascode + 5.05, span, cascode + 5.85)
-    sheet.box(cell, "Metal2", span / 2 - 1.0, cascode + 5.85, span / 2 + 1.0, cascode + 7.8)
-    sheet.label(cell, "Metal2", span / 2, cascode + 7.5, "out")
+                sheet.via(cell, "Metal1", "Metal2", left, y + height - 1.6, right, y + height)
+                sheet.box(cell, "Metal2", left, y + height - 1.6, right, bus_y)
 
     # gate straps on Metal3
-    # each plane covers only the lower strips (src under g1, mid under
-    # vcasc), which keeps it off mid and out, and the top bar is reached
-    # through the columns at both ends
-    for y in (0.0, cascode):
-        sheet.box(cell, "Metal3", -1.2, y - 0.75, span + 1.2, y + 2.0)
-        sheet.box(cell, "Metal3", -1.2, y + height + 0.22, span + 1.2, y + height + 0.75)
-        for x in (-1.2, span + 0.2):
-            sheet.box(cell, "Metal3", x, y - 0.75, x + 1.0, y + height + 0.75)
+    # each plane covers only the lower strips (src under g1, mid under the
+    # cascode gates), which keeps it off mid and out, and the top bar is
+    # reached through the columns at both ends
+    def gate_strap(x, fingers, y):
+        end = x + span(fingers)
+        sheet.box(cell, "Metal3", x - 1.2, y - 0.75, end + 1.2, y + 2.0)
+        sheet.box(cell, "Metal3", x - 1.2, y + height + 0.22, end + 1.2, y + height + 0.75)
+        for column in (x - 1.2, end + 0.2):
+            sheet.box(cell, "Metal3", column, y - 0.75, column + 1.0, y + height + 0.75)
 
-    # g1 leaves at the left edge and vcasc at the right, so the vcasc
-    # straps lie between the input gate and the output bus
+    # devices
+    # M1 alone in its row; M2s and M2 side by side in the cascode row, M2
+    # at the far end from g1
+    rows = [(0.0, 0.0, 120, "480u"), (steer, cascode, 100, "400u"), (load, cascode, 40, "160u")]
+    for x, y, fingers, width in rows:
+        sheet.device(cell, "nmos", {"w": width, "l": "0.13u", "ng": fingers}, x, y)
+        gate_bar(x, fingers, y, True)
+        gate_bar(x, fingers, y, False)
+        gate_strap(x, fingers, y)
+    first = span(120)
+    row_end = load + span(40)
+
+    # src: sources of M1 down to a Metal2-Metal5 bus
+    strips(0.0, 120, 0.0, 0, -1.35)
+    sheet.via(cell, "Metal2", "Metal5", -0.5, -4.05, first + 0.5, -1.35)
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        sheet.box(cell, metal, first / 2 - 3.0, -6.0, first / 2 + 3.0, -4.05)
+    sheet.label(cell, "Metal2", first / 2, -5.5, "src")
+
+    # mid: M1 drains up, M2 and M2s sources down, to one Metal2 bar
+    strips(0.0, 120, 0.0, 1, 5.05)
+    strips(steer, 100, cascode, 0, 5.65)
+    strips(load, 40, cascode, 0, 5.65)
+    sheet.box(cell, "Metal2", 0.0, 5.05, row_end, 5.65)
+
+    # out: M2 drains up to a Metal2 bus and out at the top edge
+    middle = load + span(40) / 2
+    strips(load, 40, cascode, 1, cascode + 5.05)
+    sheet.box(cell, "Metal2", load, cascode + 5.05, row_end, cascode + 5.85)
+    sheet.box(cell, "Metal2", middle - 1.0, cascode + 5.85, middle + 1.0, cascode + 7.8)
+    sheet.label(cell, "Metal2", middle, cascode + 7.5, "out")
+
+    # M2s drains up to their own Metal2 bus, taken to vdd_lna below
+    strips(steer, 100, cascode, 1, cascode + 5.05)
+    sheet.box(cell, "Metal2", steer, cascode + 5.05, steer + span(100), cascode + 5.85)
+
+    # g1 leaves at the left edge and vcasc at the right, so the cascode
+    # straps lie between the input gate and the output bus; vsteer leaves
+    # at the left edge above g1
     sheet.box(cell, "Metal3", -3.5, 0.5, -1.2, 3.5)
     sheet.label(cell, "Metal3", -3.2, 2.0, "g1")
-    sheet.box(cell, "Metal3", span + 1.2, cascode + 0.5, span + 4.0, cascode + 3.5)
-    sheet.label(cell, "Metal3", span + 3.7, cascode + 2.0, "vcasc")
+    sheet.box(cell, "Metal3", row_end + 1.2, cascode + 0.5, row_end + 4.0, cascode + 3.5)
+    sheet.label(cell, "Metal3", row_end + 3.7, cascode + 2.0, "vcasc")
+    sheet.box(cell, "Metal3", steer - 4.0, cascode + 0.5, steer - 1.2, cascode + 3.5)
+    sheet.label(cell, "Metal3", steer - 3.7, cascode + 2.0, "vsteer")
 
     # substrate ring
-    left, right, bottom, top = -3.0, span + 3.5, -5.65, cascode + 7.45
+    left, right, bottom, top = -3.0, row_end + 3.5, -5.65, cascode + 7.45
     sheet.tie(cell, "ptap", left, bottom, right, bottom + 1.0)
     sheet.tie(cell, "ptap", left, top - 1.0, right, top)
     for x in (left, right - 1.0):
@@ -256,24 +277,31 @@ def draw_lna_core(sheet, cell):
 
     # load resistor above the out bus, vdd_lna at its far end
     load_w, load_l = 20.0, 6.0              # Rload, as in ip/lna_core.spice
-    load_x, load_y = span / 2 - load_w / 2, cascode + 9.5
+    load_x, load_y = middle - load_w / 2, cascode + 9.5
     sheet.device(cell, "rppd", {"w": f"{load_w}u", "l": f"{load_l}u", "b": 0}, load_x, load_y)
     sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, load_y - 0.43, load_x + load_w - 0.02, load_y - 0.03)
-    sheet.box(cell, "Metal2", span / 2 - 1.0, cascode + 7.8, span / 2 + 1.0, load_y - 0.03)
+    sheet.box(cell, "Metal2", middle - 1.0, cascode + 7.8, middle + 1.0, load_y - 0.03)
     top = load_y + load_l
     sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, top + 0.03, load_x + load_w - 0.02, top + 0.43)
-    sheet.box(cell, "Metal2", span / 2 - 1.0, top + 0.43, span / 2 + 1.0, top + 2.0)
-    sheet.label(cell, "Metal2", span / 2, top + 1.5, "vdd_lna")
+    sheet.box(cell, "Metal2", middle - 1.0, top + 0.43, middle + 1.0, top + 2.0)
+    sheet.label(cell, "Metal2", middle, top + 1.5, "vdd_lna")
+
+    # vdd_lna back over the ring to the M2s drain bus, left of the out
+    # column by more than 10 um
+    drop = steer + span(100) - 3.0
+    sheet.box(cell, "Metal2", drop, top + 0.03, load_x + 0.02, top + 0.43)
+    sheet.box(cell, "Metal2", drop, cascode + 5.85, drop + 3.0, top + 0.43)
 
 
 # ---------------------------------------------------------------- bias_replica
 @block("bias_replica")
 def draw_bias_replica(sheet, cell):
-    width = 4.36
+    width = 4.36                        # M3
+    cascode_w = 1.45                    # M4, top aligned with M3
 
     # replica stack, fingers upright as in the core
     sheet.device(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": 1}, 0.0, 0.0)
-    sheet.device(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": 1}, 1.6, 0.0)
+    sheet.device(cell, "nmos", {"w": f"{cascode_w}u", "l": "0.13u", "ng": 1}, 1.6, width - cascode_w)
 
     # M3 gate down to the ibias bus, M4 gate up to vcasc
     sheet.box(cell, "GatPoly", 0.34, -0.70, 0.47, -0.18)
@@ -287,7 +315,7 @@ def draw_bias_replica(sheet, cell):
 
     # ibias: M3 gate, M4 drain and the filter resistor
     sheet.box(cell, "Metal1", 0.22, -0.75, 3.98, -0.39)
-    sheet.box(cell, "Metal1", 2.18, -0.75, 2.34, 0.0)
+    sheet.box(cell, "Metal1", 2.18, -0.75, 2.34, width - cascode_w)
     sheet.label(cell, "Metal1", 1.2, -0.57, "ibias")
 
     # nd: M3 drain to M4 source
@@ -299,14 +327,54 @@ def draw_bias_replica(sheet, cell):
     r1_length, r2_length = 3.7, 11.0
     sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{r1_length}u", "b": 0}, 3.5, 0.0)
     r2_base = r1_length + 0.56
+    r2_top = r2_base + r2_length
     sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{r2_length}u", "b": 0}, 5.0, r2_base)
-    sheet.label(cell, "Metal1", 5.25, r2_base + r2_length + 0.28, "g1")
+    sheet.label(cell, "Metal1", 5.25, r2_top + 0.28, "g1")
 
     # nf up to the filter capacitor's top plate
     sheet.box(cell, "Metal1", 3.52, r1_length + 0.15, 6.2, r1_length + 0.41)
     sheet.via(cell, "Metal1", "TopMetal1", 6.2, 2.6, 7.9, 4.3)
     sheet.device(cell, "cmim", {"w": "46u", "l": "46u"}, 9.6, 0.0)
     sheet.box(cell, "TopMetal1", 6.2, 2.6, 10.0, 4.3)
+
+    # fast-start switches above the feed, one well tied to ibias
+    # sources on the middle strips down to an ibias line on Metal1, drains
+    # on the outer strips to a Metal2 bar each: xs2 to g1, xs1 to nf
+    base = r2_top + 3.1
+    switches = {"g1": 3.2, "nf": 6.2}
+    for x in switches.values():
+        sheet.device(cell, "pmos", {"w": "8u", "l": "0.13u", "ng": 2}, x, base)
+        for k in (0, 2):
+            strip = x + 0.15 + k * 0.51
+            sheet.via(cell, "Metal1", "Metal2", strip - 0.105, base, strip + 0.105, base + 1.6)
+            sheet.box(cell, "Metal2", strip - 0.105, base - 1.2, strip + 0.105, base)
+        sheet.box(cell, "Metal1", x + 0.58, base - 2.2, x + 0.74, base)
+    sheet.tie(cell, "ntap", 1.4, base, 2.4, base + 4.0)
+    sheet.box(cell, "Metal1", 1.42, base - 2.2, 2.38, base + 0.5)
+    sheet.box(cell, "Metal1", 1.42, base - 2.2, switches["nf"] + 0.74, base - 1.8)
+    sheet.box(cell, "NWell", 1.0, base - 0.5, 8.1, base + 4.5)
+
+    # ibias up from the bottom line on Metal2
+    sheet.via(cell, "Metal1", "Metal2", 2.6, -0.75, 3.0, -0.39)
+    sheet.box(cell, "Metal2", 2.6, -0.75, 3.0, base - 1.8)
+    sheet.via(cell, "Metal1", "Metal2", 2.6, base - 2.2, 3.0, base - 1.8)
+
+    # drain bars, g1 down to the top end of the gate feed and nf down to
+    # the capacitor's via stack
+    x = switches["g1"]
+    sheet.box(cell, "Metal2", x + 0.045, base - 1.2, 5.45, base - 0.8)
+    sheet.box(cell, "Metal2", 5.05, r2_top + 0.15, 5.45, base - 0.8)
+    sheet.via(cell, "Metal1", "Metal2", 5.05, r2_top + 0.15, 5.45, r2_top + 0.41)
+    x = switches["nf"]
+    sheet.box(cell, "Metal2", x + 0.045, base - 1.2, x + 1.275, base - 0.8)
+    sheet.box(cell, "Metal2", 7.0, 2.6, 7.4, base - 0.8)
+
+    # fast_b: one poly bar over both pairs of finger ends
+    top = base + 4.0
+    sheet.box(cell, "GatPoly", switches["g1"] + 0.34, top + 0.18, switches["nf"] + 0.98, top + 0.80)
+    sheet.cuts(cell, "Cont", switches["g1"] + 0.41, top + 0.29, switches["nf"] + 0.91, top + 0.68)
+    sheet.box(cell, "Metal1", switches["g1"] + 0.30, top + 0.22, switches["nf"] + 1.02, top + 0.75)
+    sheet.label(cell, "Metal1", 5.2, top + 0.48, "fast_b")
 
     # vss: substrate tie, M3 source and the bottom plate
     sheet.tie(cell, "ptap", -1.6, -1.6, -0.6, 16.0)
@@ -316,42 +384,34 @@ def draw_bias_replica(sheet, cell):
     sheet.label(cell, "Metal1", -1.1, 8.0, "vss")
 
 
-# ---------------------------------------------------------------- comparator
-@block("comparator")
-def draw_comparator(sheet, cell):
-    # Every device sits in one stack of rows that ends at x = -2, each row
-    # with its Metal2 buses below (strips, then the tap) and above (gates).
-    # The buses run right to one Metal3 trunk per net. The MIMs fill the
-    # corner left of the small rows and come in on Metal4.
-    BUS, SPACE, STUB = 0.6, 0.6, 0.28
-    TRUNK, TRUNK_PITCH = 0.8, 1.6
-    ROW_END = -2.0
-    # stage2 and cmp each run between nets that are static in the test, so
-    # no wiring couples stage2 to its own input or to the inverter's output
-    NETS = ["vss", "vdd", "pbias", "tail", "diode", "stage1", "inp", "inn",
-            "en_b", "stage2", "en_d", "cmp", "bias_on", "bias_low"]
-    PORTS = ["inp", "inn", "cmp", "bias_on", "vdd", "vss"]
-    trunk_x = {net: 3.0 + TRUNK / 2 + i * TRUNK_PITCH for i, net in enumerate(NETS)}
-    crossings = []
+# ---------------------------------------------------------------- rows of small devices
+class Rows:
+    """Rows of small devices that end at one x, each row with its Metal2
+    buses below (strips, then the tap) and above (gates). The buses run
+    right to one Metal3 trunk per net, and MIMs come in on Metal4.
+    Used by the comparator and mode_control."""
 
-    def paired(pairs, source):
-        """Strips and gates of a row of finger pairs that share a drain, with
-        a dummy at each end whose gate, source and drain are all the source."""
-        strips, gates = [source, source], [None]
-        for gate, drain in pairs:
-            strips += [drain, source]
-            gates += [gate, gate]
-        return strips + [source], gates + [None]
+    STUB = 0.28
 
-    def fingers(kind, finger, length, gates, strips):
+    def __init__(self, sheet, cell, nets, bus=0.6, space=0.6, trunk=0.8, trunk_pitch=1.6, row_end=-2.0):
+        self.sheet, self.cell = sheet, cell
+        self.bus, self.space, self.trunk, self.row_end = bus, space, trunk, row_end
+        self.trunk_x = {net: 3.0 + trunk / 2 + i * trunk_pitch for i, net in enumerate(nets)}
+        self.crossings = []
+
+    def fingers(self, kind, finger, length, gates, strips):
         """A kit MOS with one contacted gate pad per finger; pins for the
-        stubs are returned and the PCell is placed later by row()."""
+        stubs are returned and the PCell is placed later by row(). A strip
+        named None is a diffusion shared by two fingers in series and gets
+        no stub."""
+        sheet, cell = self.sheet, self.cell
+
         def place(x, y):
             sheet.device(cell, kind, {"w": f"{finger * len(gates):.2f}u", "l": f"{length}u",
                                       "ng": len(gates)}, x, y)
             pitch = length + 0.38
             top = y + finger
-            below = [(x + 0.15 + i * pitch, y + 0.1, net) for i, net in enumerate(strips)]
+            below = [(x + 0.15 + i * pitch, y + 0.1, net) for i, net in enumerate(strips) if net is not None]
             above = []
             for i, net in enumerate(gates):
                 gate_left, gate_right = x + 0.34 + i * pitch, x + 0.34 + i * pitch + length
@@ -371,7 +431,9 @@ def draw_comparator(sheet, cell):
             return below, above, top + 0.46
         return place, len(gates) * (length + 0.38) + 0.3
 
-    def resistor(length, nets):
+    def resistor(self, length, nets):
+        sheet, cell = self.sheet, self.cell
+
         def place(x, y):
             sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0},
                          x + 0.41, y + 0.48, rotation=3)
@@ -379,12 +441,14 @@ def draw_comparator(sheet, cell):
             return [(end, y + 0.3, net) for end, net in zip(ends, nets)], [], y + 0.5
         return place, length + 0.82
 
-    def row(y, parts, below_nets, above_nets, tap, bulk):
+    def row(self, y, parts, below_nets, above_nets, tap, bulk):
         """Places the parts left of the trunks from y upwards, with the
         buses in the order given; returns the top of the row."""
+        sheet, cell, stub = self.sheet, self.cell, self.STUB
+        pitch = self.bus + self.space
         below_nets = below_nets + [bulk]
-        base = y + 0.8 + 1.0 + (len(below_nets) - 1) * (BUS + SPACE)
-        x = ROW_END - sum(width for _, width in parts) - 2.0 * (len(parts) - 1)
+        base = y + 0.8 + 1.0 + (len(below_nets) - 1) * pitch
+        x = self.row_end - sum(width for _, width in parts) - 2.0 * (len(parts) - 1)
         start = x
         pins_below, pins_above, pad_top = [], [], base
         for place, width in parts:
@@ -395,51 +459,89 @@ def draw_comparator(sheet, cell):
             x += width + 2.0
 
         # tap under the strip buses
-        tap_top = base - 0.8 - (len(below_nets) - 1) * (BUS + SPACE)
+        tap_top = base - 0.8 - (len(below_nets) - 1) * pitch
         sheet.tie(cell, tap, start, tap_top - 1.0, x - 2.0, tap_top)
         sheet.via(cell, "Metal1", "Metal2", start + 0.02, tap_top - 0.98, x - 2.02, tap_top - 0.02)
         levels = {bulk: (tap_top - 0.98, tap_top - 0.02)}
         for i, net in enumerate(below_nets[:-1]):
-            levels[net] = (base - 0.8 - BUS - i * (BUS + SPACE), base - 0.8 - i * (BUS + SPACE))
+            levels[net] = (base - 0.8 - self.bus - i * pitch, base - 0.8 - i * pitch)
         for centre, y_pin, net in pins_below:
             low, high = levels[net]
-            sheet.box(cell, "Metal1", centre - STUB / 2, low, centre + STUB / 2, y_pin)
+            sheet.box(cell, "Metal1", centre - stub / 2, low, centre + stub / 2, y_pin)
             if net != bulk:
-                sheet.via(cell, "Metal1", "Metal2", centre - STUB / 2, low, centre + STUB / 2, high)
+                sheet.via(cell, "Metal1", "Metal2", centre - stub / 2, low, centre + stub / 2, high)
         for net, (low, high) in levels.items():
             west = min([centre for centre, _, name in pins_below if name == net] + [start])
-            sheet.box(cell, "Metal2", west - STUB / 2, low, trunk_x[net] + TRUNK / 2, high)
-            crossings.append((net, "Metal2", low, high))
+            sheet.box(cell, "Metal2", west - stub / 2, low, self.trunk_x[net] + self.trunk / 2, high)
+            self.crossings.append((net, "Metal2", low, high))
 
         # gate buses
         top = pad_top
         for i, net in enumerate(above_nets):
-            low, high = pad_top + 0.6 + i * (BUS + SPACE), pad_top + 0.6 + BUS + i * (BUS + SPACE)
+            low, high = pad_top + 0.6 + i * pitch, pad_top + 0.6 + self.bus + i * pitch
             west = min(centre for centre, _, name in pins_above if name == net)
-            sheet.box(cell, "Metal2", west - STUB / 2, low, trunk_x[net] + TRUNK / 2, high)
-            crossings.append((net, "Metal2", low, high))
+            sheet.box(cell, "Metal2", west - stub / 2, low, self.trunk_x[net] + self.trunk / 2, high)
+            self.crossings.append((net, "Metal2", low, high))
             for centre, y_pin, name in pins_above:
                 if name == net:
-                    sheet.box(cell, "Metal1", centre - STUB / 2, y_pin, centre + STUB / 2, high)
-                    sheet.via(cell, "Metal1", "Metal2", centre - STUB / 2, low, centre + STUB / 2, high)
+                    sheet.box(cell, "Metal1", centre - stub / 2, y_pin, centre + stub / 2, high)
+                    sheet.via(cell, "Metal1", "Metal2", centre - stub / 2, low, centre + stub / 2, high)
             top = high
         if tap == "ntap":
-            sheet.box(cell, "NWell", start - 1.0, y, ROW_END + 1.0, top + 1.0)
+            sheet.box(cell, "NWell", start - 1.0, y, self.row_end + 1.0, top + 1.0)
         return top
 
-    def capacitor(side, top_net, bottom_net, x, y):
+    def capacitor(self, side, top_net, bottom_net, x, y):
         """A MIM with both plates brought out at its right edge near the
         bottom, on Metal4 buses that run right to the trunks; returns the
         x where the next one may start."""
+        sheet, cell = self.sheet, self.cell
         sheet.device(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
         east = x + side
         sheet.via(cell, "Metal4", "Metal5", east - 1.4, y, east + 0.6, y + 1.0)
         sheet.box(cell, "TopMetal1", east - 2.0, y + 2.0, east + 4.6, y + 4.0)
         sheet.via(cell, "Metal4", "TopMetal1", east + 2.0, y + 2.0, east + 4.6, y + 4.0)
         for net, low, west in [(bottom_net, y, east - 1.4), (top_net, y + 2.5, east + 2.0)]:
-            sheet.box(cell, "Metal4", west, low, trunk_x[net] + TRUNK / 2, low + 1.0)
-            crossings.append((net, "Metal4", low, low + 1.0))
+            sheet.box(cell, "Metal4", west, low, self.trunk_x[net] + self.trunk / 2, low + 1.0)
+            self.crossings.append((net, "Metal4", low, low + 1.0))
         return east + 6.1
+
+    def trunks(self, ports):
+        """Every net's Metal3 trunk over the span of its buses, with a via
+        at each; ports labelled on their trunks."""
+        sheet, cell, half = self.sheet, self.cell, self.trunk / 2
+        for net, x in self.trunk_x.items():
+            levels = [(low, high, metal) for name, metal, low, high in self.crossings if name == net]
+            bottom, top = min(level[0] for level in levels), max(level[1] for level in levels)
+            sheet.box(cell, "Metal3", x - half, bottom, x + half, top)
+            for low, high, metal in levels:
+                lower, upper = ("Metal2", "Metal3") if metal == "Metal2" else ("Metal3", "Metal4")
+                sheet.via(cell, lower, upper, x - half, low, x + half, high)
+            if net in ports:
+                sheet.label(cell, "Metal3", x, (bottom + top) / 2, net)
+
+
+# ---------------------------------------------------------------- comparator
+@block("comparator")
+def draw_comparator(sheet, cell):
+    # Every device sits in one stack of rows that ends at x = -2. The MIMs
+    # fill the corner left of the small rows.
+    # stage2 and cmp each run between nets that are static in the test, so
+    # no wiring couples stage2 to its own input or to the inverter's output
+    NETS = ["vss", "vdd", "pbias", "tail", "diode", "stage1", "inp", "inn",
+            "en_b", "stage2", "en_d", "cmp", "bias_on", "bias_low"]
+    PORTS = ["inp", "inn", "cmp", "bias_on", "vdd", "vss"]
+    rows = Rows(sheet, cell, NETS)
+    fingers, resistor, row = rows.fingers, rows.resistor, rows.row
+
+    def paired(pairs, source):
+        """Strips and gates of a row of finger pairs that share a drain, with
+        a dummy at each end whose gate, source and drain are all the source."""
+        strips, gates = [source, source], [None]
+        for gate, drain in pairs:
+            strips += [drain, source]
+            gates += [gate, gate]
+        return strips + [source], gates + [None]
 
     # resistors and the NMOS at the bottom
     y = 0.0
@@ -491,19 +593,10 @@ def draw_comparator(sheet, cell):
     x_cap, y_cap = -130.0, y_mirror + 0.6
     for side, top_net, bottom_net in [(31.0, "en_b", "pbias"), (22.5, "en_d", "diode"),
                                       (5.5, "stage1", "inp"), (5.5, "diode", "inn")]:
-        x_cap = capacitor(side, top_net, bottom_net, x_cap, y_cap)
+        x_cap = rows.capacitor(side, top_net, bottom_net, x_cap, y_cap)
         y_cap += 5.5
 
-    # trunks and their vias
-    for net, x in trunk_x.items():
-        levels = [(low, high, metal) for name, metal, low, high in crossings if name == net]
-        bottom, top = min(level[0] for level in levels), max(level[1] for level in levels)
-        sheet.box(cell, "Metal3", x - TRUNK / 2, bottom, x + TRUNK / 2, top)
-        for low, high, metal in levels:
-            lower, upper = ("Metal2", "Metal3") if metal == "Metal2" else ("Metal3", "Metal4")
-            sheet.via(cell, lower, upper, x - TRUNK / 2, low, x + TRUNK / 2, high)
-        if net in PORTS:
-            sheet.label(cell, "Metal3", x, (bottom + top) / 2, net)
+    rows.trunks(PORTS)
 
 
 # ---------------------------------------------------------------- detector_pair
@@ -922,6 +1015,20 @@ def draw_tone_injector(sheet, cell):
         down(shunt, k, 2.1)
     up_to_inj(shunt, 1)
 
+    # fast-start hold left of the shunt switch, level with the gate bars
+    # one finger has no room for a contact between its strips, so its poly
+    # bar runs out to the left of the active
+    hold = shunt - 5.7
+    hold_y = top - 1.0
+    sheet.device(cell, "nmos", {"w": "1u", "l": "0.13u", "ng": 1}, hold, hold_y)
+    sheet.box(cell, "Metal1", strip(hold, 0) - 0.08, 2.1, strip(hold, 0) + 0.08, hold_y + 0.1)
+    drain = strip(hold, 1)
+    sheet.via(cell, "Metal1", "Metal2", drain - 0.105, hold_y + 0.1, drain + 0.105, top - 0.1)
+    sheet.box(cell, "Metal2", drain - 0.105, hold_y + 0.1, drain + 0.105, bus[0])
+    sheet.box(cell, "GatPoly", hold - 0.40, top + 0.18, hold + 0.47, top + 0.80)
+    sheet.cuts(cell, "Cont", hold - 0.33, top + 0.29, hold + 0.40, top + 0.68)
+    sheet.box(cell, "Metal1", hold - 1.2, top + 0.22, hold + 0.50, top + 0.75)
+
     # inj bus over the gate bars to the bottom plate, and the DC return's
     # inj end up into the plate from below
     sheet.box(cell, "Metal2", strip(series, 1) - 0.105, bus[0], plate, bus[1])
@@ -935,6 +1042,66 @@ def draw_tone_injector(sheet, cell):
         sheet.via(cell, "Metal1", metal, x1, y1, x2, y2)
         sheet.box(cell, metal, x1, y1, x2, edge_top)
         sheet.label(cell, metal, (x1 + x2) / 2, edge_top - 0.5, name)
+    sheet.via(cell, "Metal1", "Metal3", hold - 1.2, top + 0.22, hold - 0.5, top + 0.75)
+    sheet.box(cell, "Metal3", hold - 1.2, top + 0.22, hold - 0.5, edge_top)
+    sheet.label(cell, "Metal3", hold - 0.85, edge_top - 0.5, "fast")
+
+
+# ---------------------------------------------------------------- mode_control
+@block("mode_control")
+def draw_mode_control(sheet, cell):
+    # One stack of rows as in the comparator, at a bus pitch of 0.8 um. Two
+    # devices share a strip where the schematic joins them (a common source
+    # or a series node), never more, so no finger is left without its own
+    # device. The MIMs stand left of the rows.
+    NETS = ["vss", "vdd", "vdd_lna", "vcasc", "vsteer", "ibias", "ibias_core", "enable", "gain_low",
+            "test_en", "fast", "fast_b", "off", "on", "ten_b", "low_b", "dly", "dly_b", "dly_d"]
+    PORTS = NETS[:12]
+    rows = Rows(sheet, cell, NETS, bus=0.4, space=0.4, trunk=0.6, trunk_pitch=1.2)
+    fingers = rows.fingers
+
+    # timer resistor
+    y = rows.row(0.0, [rows.resistor(44.0, ["on", "dly"])], ["on", "dly"], [], "ptap", "vss") + 2.0
+
+    # NMOS: inverters, nor and nand halves, timer reset and the switches
+    y = rows.row(y, [fingers("nmos", 0.5, 0.13, ["test_en", "fast"], ["ten_b", "vss", "fast_b"]),
+                     fingers("nmos", 0.5, 0.13, ["enable", "test_en"], ["off", "vss", "off"]),
+                     fingers("nmos", 0.5, 0.13, ["dly", "dly_b"], ["dly_b", "vss", "dly_d"]),
+                     fingers("nmos", 0.5, 0.13, ["off", "dly_d"], ["fast", "vss", "fast"]),
+                     fingers("nmos", 1.0, 0.13, ["off", "off"], ["on", "vss", "dly"]),
+                     fingers("nmos", 1.0, 0.13, ["off", "off"], ["ibias_core", "vss", "vcasc"]),
+                     fingers("nmos", 1.0, 0.13, ["gain_low", "ten_b", "low_b"], ["low_b", None, "vss", "vsteer"])],
+                 ["ten_b", "fast_b", "off", "dly_b", "dly_d", "fast", "on", "dly", "ibias_core", "vcasc",
+                  "low_b", "vsteer"],
+                 ["test_en", "fast", "enable", "dly", "dly_b", "off", "dly_d", "gain_low", "ten_b", "low_b"],
+                 "ptap", "vss") + 3.0
+
+    # PMOS on the vdd well, the cascode feed and the steering inverter too
+    y = rows.row(y, [fingers("pmos", 1.0, 0.13, ["test_en", "fast"], ["ten_b", "vdd", "fast_b"]),
+                     fingers("pmos", 2.0, 0.13, ["test_en", "enable", "off"], ["off", None, "vdd", "on"]),
+                     fingers("pmos", 2.0, 0.13, ["off", "dly_d"], ["vdd", None, "fast"]),
+                     fingers("pmos", 1.0, 0.13, ["gain_low", "ten_b"], ["low_b", "vdd", "low_b"]),
+                     fingers("pmos", 1.0, 0.13, ["dly", "dly_b"], ["dly_b", "vdd", "dly_d"]),
+                     fingers("pmos", 4.0, 0.13, ["low_b"], ["vcasc", "vsteer"]),
+                     fingers("pmos", 2.0, 0.5, ["off"], ["vdd_lna", "vcasc"])],
+                 ["ten_b", "fast_b", "off", "on", "fast", "low_b", "dly_b", "dly_d", "vcasc", "vsteer",
+                  "vdd_lna"],
+                 ["test_en", "fast", "enable", "off", "dly_d", "gain_low", "ten_b", "dly", "dly_b", "low_b"],
+                 "ntap", "vdd") + 3.0
+
+    # reference switch in a well of its own, tied to the ibias pin
+    rows.row(y, [fingers("pmos", 5.0, 0.13, ["off"] * 4, ["ibias_core", "ibias"] * 2 + ["ibias_core"])],
+             ["ibias_core"], ["off"], "ntap", "ibias")
+
+    # capacitors left of the rows
+    # Each one sits 5.5 um higher than the one to its left, so the buses
+    # pass under the next ones' plates; the last clears the resistor row.
+    x_cap, y_cap = -182.2, -5.0
+    for side, top_net in [(58.0, "vcasc"), (45.0, "vsteer"), (36.0, "dly")]:
+        x_cap = rows.capacitor(side, top_net, "vss", x_cap, y_cap)
+        y_cap += 5.5
+
+    rows.trunks(PORTS)
 
 
 # ---------------------------------------------------------------- main

@@ -9,13 +9,16 @@ vsup  vdd    0      dc {vdd}
 ibias vdd    ibias  dc 50u
 
 * ------------------------------------------------------------ replica and core
-xbias ibias  g1     vdd    0      bias_replica
+xbias ibias  g1     vdd    vdd    0      bias_replica
 
-* the core pair as kit devices, source through the degeneration loss
+* the core pair as kit devices in high gain, source through the
+* degeneration loss
 xm1   mid    g1     src    0      sg13_lv_nmos  w=480u l=0.13u ng=120
 +     as=92.4p ad=91.2p ps=534.2u pd=525.6u
-xm2   drn    vdd    mid    0      sg13_lv_nmos  w=480u l=0.13u ng=120
-+     as=91.2p ad=91.2p ps=525.6u pd=525.6u
+xm2   drn    vdd    mid    0      sg13_lv_nmos  w=160u l=0.13u ng=40
++     as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xm2s  vdd    0      mid    0      sg13_lv_nmos  w=400u l=0.13u ng=100
++     as=77.2p ad=76.0p ps=446.6u pd=438.0u
 rls   src    0      0.594
 vdrn  vdd    drn    dc 0
 

@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 
 * gate inductor
-* off-chip, Q 30 at 1.575 GHz; 20 nH, a catalogue value, centres the match
-* on the extracted macro over the corners and crossings
-.subckt board_lg a b l=20n
+* off-chip, Q 30 at 1.575 GHz; 18 nH, a catalogue value, centres the match
+* on the extracted macro with its split cascode over the four corners
+.subckt board_lg a b l=18n
 L1    a    mid    {l}
 R1    mid  b      {2*3.14159265*1.575e9*l/30}
 .ends board_lg

@@ -17,10 +17,10 @@ vid   vdd    vload  dc 0
 vrf   emf    0      dc 0 ac 2
 rsrc  emf    a      50
 xlg   a      rf_in  board_lg
-xbias ibias  g1     vdd 0         bias_replica
+xbias ibias  g1     vdd vdd 0     bias_replica
 
 * ------------------------------------------------------------ core and loads
-xcore rf_in  g1     src out vdd vload 0  lna_core
+xcore rf_in  g1     src out vdd 0 vload 0  lna_core
 xls   src    0      inductor_q10  l=0.7n
 xld   vload  out    inductor_q10  l=7n
 xmix  out    0      mixer_load

@@ -52,12 +52,12 @@ MACRO = "xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low
 TONE = "dc 0 sin(0 63.2m 1.575e9 0)"
 
 
-def board(vdd, rf="dc 0", tone="dc 0", pins=True):
+def board(vdd, rf="dc 0", tone="dc 0", pins=True, modes=True):
     """Supply through the package, the 50 uA reference, the RF source and
-    the tester's tone each through 50 ohm, the mixer load, and enable high
-    and gain_low low through 50 ohm. rf and tone
+    the tester's tone each through 50 ohm, and the mixer load. rf and tone
     are ngspice values of the two source EMFs. pins adds the clock and test
-    pins, idle, each through 50 ohm."""
+    pins, idle, each through 50 ohm; modes adds enable high and gain_low low,
+    each through 50 ohm."""
     text = f"""
 vsup  vpin   0      dc {vdd}
 xpkg  vpin   vdd    package
@@ -68,7 +68,9 @@ xlg   a      rf_in  board_lg
 vtone tsrc   0      {tone}
 rtone tsrc   test_rf 50
 xmix  rf_out 0      mixer_load
-venb  enablep 0     dc {vdd}
+"""
+    if modes:
+        text += f"""venb  enablep 0     dc {vdd}
 renb  enablep enable 50
 rgl   gain_low 0    50
 """

@@ -51,6 +51,13 @@ STUCK_OFFSET     = 1.0      # V of detector difference, far beyond any tone
 CUT_CONDUCTANCES = [2e-3, 4e-3, 8e-3, 16e-3, 32e-3, 64e-3, 128e-3]   # S
 WORKERS          = 3
 
+# ---------------------------------------------------------------- modes
+# The turn-on row allows 1 us for the gain to come within 0.5 dB of its
+# final value; a first-order turn-on that just meets it has this time
+# constant. The tester waits the same 1 us from test_en to test_start.
+TURN_ON          = 1e-6
+TAU_ON_SLOWEST   = TURN_ON / -math.log(1 - 10 ** (-0.5 / 20))
+
 SAVED = "v(clk) v(test_en) v(test_start) v(done) v(pass) v(xdut.tone_on) v(xdut.shunt_on) v(xdut.cmp)"
 
 
@@ -71,9 +78,11 @@ def gm_for(fit, target_db):
 # ============================================================================
 
 class Pin:
-    """Drive of a pin, switched between 0 and vdd with 1 ns edges."""
+    """Drive of a pin, switched between 0 and vdd with 1 ns edges from its
+    level at the start."""
 
-    def __init__(self):
+    def __init__(self, level=0):
+        self.level = level
         self.steps = []
 
     def switch(self, at, level):
@@ -81,7 +90,7 @@ class Pin:
         return self
 
     def pwl(self, vdd):
-        points, level = [(0.0, 0)], 0
+        points, level = [(0.0, self.level)], self.level
         for at, new in sorted(self.steps):
             points += [(at, level), (at + EDGE, new)]
             level = new
@@ -97,6 +106,8 @@ class Run:
         self.tone = tone
         self.test_en = Pin()
         self.test_start = Pin()
+        self.enable = Pin(1)
+        self.gain_low = Pin(0)
         self.cut = None          # (time, conductance) of the switched load
         self.stop = 0.0
         self.cases = []
@@ -118,7 +129,8 @@ def includes(setting):
 
 def instance(params):
     values = model.instance_values(params)
-    return f"xdut  rf_in rf_out test_rf ibias clk test_en test_start pass done vdd 0 nyagnss_lna_model {values}\n"
+    return ("xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low pass done vdd 0"
+            f" nyagnss_lna_model {values}\n")
 
 
 # A conductance behind a DC block, from rf_out to ground, stands for a gain
@@ -131,13 +143,18 @@ bcut  cut_mid 0     i = v(cut_mid) * v(cut_on) * {gcut}
 
 def transient(setting, run):
     vdd = setting.vdd
-    text = includes(setting) + runs.board(vdd, tone=runs.TONE if run.tone else "dc 0", pins=False) + f"""
+    text = includes(setting) + runs.board(vdd, tone=runs.TONE if run.tone else "dc 0", pins=False, modes=False)
+    text += f"""
 vclk  clkp   0      pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 rclk  clkp   clk    50
 ven   enp    0      {run.test_en.pwl(vdd)}
 ren   enp    test_en 50
 vst   stp    0      {run.test_start.pwl(vdd)}
 rst   stp    test_start 50
+venb  enablep 0     {run.enable.pwl(vdd)}
+renb  enablep enable 50
+vgl   gain_lowp 0   {run.gain_low.pwl(vdd)}
+rgl   gain_lowp gain_low 50
 """ + instance(run.params)
     if run.cut:
         at, conductance = run.cut
@@ -403,6 +420,40 @@ def control_cases(params):
     return run
 
 
+def from_power_down(params):
+    """test_en raised with enable low and gain_low high, the tone at the
+    flip plus the margin, and the start edge after the tester's wait; the
+    test runs in high gain and passes even at the slowest allowed turn-on."""
+    run = Run("from_power_down", dict(params, tau_on=TAU_ON_SLOWEST))
+    run.enable, run.gain_low = Pin(0), Pin(1)
+    run.test_en.switch(2e-9, 1)
+    cycle = math.ceil((2e-9 + TURN_ON - START_OFFSET - FIRST_EDGE) / PERIOD)
+    start = edge(cycle) + START_OFFSET
+    run.test_start.switch(start, 1).switch(start + 3 * PERIOD, 0)
+    run.stop = start + MAX_CYCLES * PERIOD + 2 * RESPONSE
+    run.case("test from power-down", lambda wave, checks: result(wave, checks, "test from power-down", start, 1))
+    return run
+
+
+def gain_low_in_test(params):
+    """gain_low raised one cycle into a test near the flip, and held; the
+    test ignores it and passes."""
+    run, start = one_test("gain_low_in_test", params)
+    run.gain_low.switch(start + PERIOD, 1)
+    run.case("gain_low during a test", lambda wave, checks: result(wave, checks, "gain_low during a test", start, 1))
+    return run
+
+
+def early_start(params):
+    """A cut amplifier out of power-down at the slowest allowed turn-on,
+    started two cycles after test_en rose: it must not pass while the gain
+    settles."""
+    run, start = one_test("early_start", dict(params, tau_on=TAU_ON_SLOWEST))
+    run.enable = Pin(0)
+    run.case("early start", lambda wave, checks: result(wave, checks, "early start", start, 0))
+    return run
+
+
 def simulate(setting, run):
     """The run's wave, or the reason there is none."""
     try:
@@ -479,6 +530,9 @@ def main():
         single_test("below_flip", dict(params, gm=gm_for(fit, flip - FLIP_MARGIN_DB)), "below flip", 0),
         stuck_comparator(dict(params, det_offset=STUCK_OFFSET)),
         control_cases(params),
+        from_power_down(dict(params, gm=gm_for(fit, flip + FLIP_MARGIN_DB))),
+        gain_low_in_test(dict(params, gm=gm_for(fit, flip + FLIP_MARGIN_DB))),
+        early_start(dict(params, gm=gm_for(fit, CUT_DB))),
     ]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         waves = list(pool.map(lambda run: simulate(setting, run), plan))

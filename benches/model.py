@@ -4,7 +4,11 @@
 # ----------------------------------------------------------------------------
 """Simulates the macro and its test blocks at the corner, fits the
 parameters of model/nyagnss_lna.va, runs the compiled model in the same
-board and prints gain_error_db with the fitted parameters."""
+board and prints gain_error_db and gain_error_low_db with the fitted
+parameters. With the argument low-gain it fits and compares the small-signal
+part alone, in both gain modes, without transients.
+
+Usage: model.py [low-gain]"""
 
 import math
 import sys
@@ -23,7 +27,7 @@ BAND = (1.45e9, 1.70e9, 13)                 # 1.575 GHz is the middle point
 OSDI = runs.ROOT / "build/model/nyagnss_lna.osdi"
 
 # board of benches/common_bench.spice
-BOARD = {"r_source": 50.0, "l_gate": 20e-9, "r_gate": 2 * math.pi * F0 * 20e-9 / 30,
+BOARD = {"r_source": 50.0, "l_gate": 18e-9, "r_gate": 2 * math.pi * F0 * 18e-9 / 30,
          "r_package": 0.5, "l_package": 1e-9}
 C_MIXER = 1e-12
 
@@ -47,19 +51,27 @@ PHASE_STARTS = (350e-9, 600e-9, 850e-9, 1100e-9)
 PHASE_AVERAGE = 60e-9
 OUT_EMF = 28e-3
 
-PARAMETERS = ("c_dc", "r_in", "l_in", "c_in", "gm", "v_sat", "r_load", "l_load", "c_load", "g_det", "c_det",
-              "r_rail", "c_rail", "en", "r_term", "c_pin", "c_inj", "k_det", "k_ref", "det_offset", "tau_det")
+PARAMETERS = ("c_dc", "r_in", "l_in", "c_in", "r_in_low", "l_in_low", "c_in_low", "gm", "gm_low", "v_sat",
+              "r_load", "l_load", "c_load", "g_det", "c_det", "r_rail", "c_rail", "en", "en_low",
+              "r_term", "c_pin", "c_inj", "k_det", "k_ref", "det_offset", "tau_det", "i_leak")
+SMALL_SIGNAL = ("c_dc", "r_in", "l_in", "c_in", "r_in_low", "l_in_low", "c_in_low", "gm", "gm_low",
+                "r_load", "l_load", "c_load", "r_rail", "c_rail", "en", "en_low")
 EN_TRIAL = 1e-9
+
+# set by the benches that use the model, never fitted
+BENCH_PARAMETERS = ("tau_on",)
 
 # printed name and scale of each parameter
 PRINTED = {
-    "c_dc": ("c_dc_ff", 1e-15), "r_in": ("r_in_ohm", 1.0), "l_in": ("l_in_nh", 1e-9),
-    "c_in": ("c_in_ff", 1e-15), "gm": ("gm_ms", 1e-3), "v_sat": ("v_sat_mv", 1e-3),
-    "r_load": ("r_load_ohm", 1.0), "l_load": ("l_load_nh", 1e-9), "c_load": ("c_load_ff", 1e-15),
-    "g_det": ("g_det_ms", 1e-3), "c_det": ("c_det_ff", 1e-15), "r_rail": ("r_rail_ohm", 1.0), "c_rail": ("c_rail_pf", 1e-12), "en": ("en_nv", 1e-9),
-    "r_term": ("r_term_ohm", 1.0), "c_pin": ("c_pin_ff", 1e-15), "c_inj": ("c_inj_ff", 1e-15),
-    "k_det": ("k_det_per_v", 1.0), "k_ref": ("k_ref", 1.0), "det_offset": ("det_offset_mv", 1e-3),
-    "tau_det": ("tau_det_ns", 1e-9),
+    "c_dc": ("c_dc_ff", 1e-15), "r_in": ("r_in_ohm", 1.0), "r_in_low": ("r_in_low_ohm", 1.0),
+    "l_in": ("l_in_nh", 1e-9), "l_in_low": ("l_in_low_nh", 1e-9), "c_in": ("c_in_ff", 1e-15),
+    "c_in_low": ("c_in_low_ff", 1e-15), "gm": ("gm_ms", 1e-3), "gm_low": ("gm_low_ms", 1e-3),
+    "v_sat": ("v_sat_mv", 1e-3), "r_load": ("r_load_ohm", 1.0), "l_load": ("l_load_nh", 1e-9),
+    "c_load": ("c_load_ff", 1e-15), "g_det": ("g_det_ms", 1e-3), "c_det": ("c_det_ff", 1e-15),
+    "r_rail": ("r_rail_ohm", 1.0), "c_rail": ("c_rail_pf", 1e-12), "en": ("en_nv", 1e-9),
+    "en_low": ("en_low_nv", 1e-9), "r_term": ("r_term_ohm", 1.0), "c_pin": ("c_pin_ff", 1e-15),
+    "c_inj": ("c_inj_ff", 1e-15), "k_det": ("k_det_per_v", 1.0), "k_ref": ("k_ref", 1.0),
+    "det_offset": ("det_offset_mv", 1e-3), "tau_det": ("tau_det_ns", 1e-9), "i_leak": ("i_leak_na", 1e-9),
 }
 
 
@@ -70,7 +82,8 @@ def emf_of(level_dbm):
 
 def ac_board(vdd):
     """Board of the noise bench with a noiseless source, a current probe at
-    rf_out and sources that hold the test controls for the forced state."""
+    rf_out, enable high and gain_low low through 50 ohm, and sources that
+    hold the test controls for the forced state."""
     return f"""
 vsup  vpin   0      dc {vdd}
 xpkg  vpin   vdd    package
@@ -85,12 +98,18 @@ iout  0      rf_out dc 0 ac 0
 rclk  clk    0      50
 ren   test_en 0     50
 rst   test_start 0  50
+venb  enablep 0     dc {vdd}
+renb  enablep enable 50
+vgl   gain_lowp 0   dc 0
+rgl   gain_lowp gain_low 50
 """
 
 
-def ac_control(vdd, gate, prefix=""):
-    """AC runs: band, output impedance, test pin, noise, forced test state."""
-    return f"""
+def ac_control(vdd, gate, prefix="", test_path=True):
+    """AC runs: band, output impedance, test pin, noise, the band and noise
+    again in low gain, and the forced test state. test_path=False leaves out
+    the test pin and the forced state."""
+    text = f"""
 .control
 set filetype=ascii
 op
@@ -103,14 +122,27 @@ alter iout acmag=1
 ac lin {BAND[2]} {BAND[0]} {BAND[1]}
 write {prefix}output.raw v(rf_out)
 alter iout acmag=0
-alter vtone acmag=1
+"""
+    if test_path:
+        text += f"""alter vtone acmag=1
 ac lin 1 {F0} {F0}
 write {prefix}pin.raw v(test_rf)
 alter vtone acmag=0
-alter vrf acmag=1
+"""
+    text += f"""alter vrf acmag=1
 noise v(rf_out) vrf lin 1 {F0} {F0}
 write {prefix}onoise.raw onoise_spectrum
-alter vforce_tone dc={vdd}
+
+* low gain
+alter vgl dc={vdd}
+ac lin {BAND[2]} {BAND[0]} {BAND[1]}
+write {prefix}low_band.raw v(rf_out) v(rf_in) v(a) {gate}
+noise v(rf_out) vrf lin 1 {F0} {F0}
+write {prefix}low_onoise.raw onoise_spectrum
+alter vgl dc=0
+"""
+    if test_path:
+        text += f"""alter vforce_tone dc={vdd}
 alter vforce_bias dc={vdd}
 alter vrf acmag=0
 alter vtone acmag=1
@@ -120,35 +152,81 @@ alter vtone acmag=0
 alter iout acmag=1
 ac lin 1 {F0} {F0}
 write {prefix}forced_output.raw v(rf_out)
-.endc
 """
+    return text + ".endc\n"
 
 
 # ---------------------------------------------------------------- transistor runs
-def transistor_ac(setting):
+def band_of(folder, name):
+    """Gain, gate impedance and coupling impedance over the band."""
+    band = measure.read_raw(folder / name)
+    source_current = (1 - band["v(a)"]) / BOARD["r_source"]
+    return band["frequency"].real, {
+        "gain": band["v(rf_out)"],
+        "z_gate": band["v(xdut.g1)"] / source_current,
+        "z_dc": (band["v(rf_in)"] - band["v(xdut.g1)"]) / source_current,
+    }
+
+
+def transistor_ac(setting, test_path=True):
     text = runs.top_lines(setting, runs.COSIM) + ac_board(setting.vdd) + runs.MACRO + """
 * test controls, held at the reset level until the forced runs
 vforce_tone xdut.tone_on 0 dc 0
 vforce_bias xdut.bias_on 0 dc 0
-""" + ac_control(setting.vdd, "v(xdut.g1)")
+""" + ac_control(setting.vdd, "v(xdut.g1)", test_path=test_path)
     log = runs.run(setting, "macro_ac", text)
     folder = setting.folder
-    band = measure.read_raw(folder / "band.raw")
-    freq = band["frequency"].real
-    source_current = (1 - band["v(a)"]) / BOARD["r_source"]
-    return {
+    freq, high = band_of(folder, "band.raw")
+    low_freq, low = band_of(folder, "low_band.raw")
+    if not np.array_equal(freq, low_freq):
+        raise ValueError("the two gain modes were run over different bands")
+    macro = dict(high, **{f"{name}_low": value for name, value in low.items()})
+    macro.update({
         "vout_dc": runs.values(log)["vout_dc"],
         "freq": freq,
-        "gain": band["v(rf_out)"],
-        "z_gate": band["v(xdut.g1)"] / source_current,
-        "z_dc": (band["v(rf_in)"] - band["v(xdut.g1)"]) / source_current,
         "z_out": measure.read_raw(folder / "output.raw")["v(rf_out)"],
-        "pin": measure.read_raw(folder / "pin.raw")["v(test_rf)"][0],
         "onoise": measure.read_raw(folder / "onoise.raw")["onoise_spectrum"].real[0],
-        "forced_tone": measure.read_raw(folder / "forced_tone.raw")["v(rf_out)"][0],
-        "forced_pin": measure.read_raw(folder / "forced_tone.raw")["v(test_rf)"][0],
-        "forced_output": measure.read_raw(folder / "forced_output.raw")["v(rf_out)"][0],
-    }
+        "onoise_low": measure.read_raw(folder / "low_onoise.raw")["onoise_spectrum"].real[0],
+    })
+    if test_path:
+        macro.update({
+            "pin": measure.read_raw(folder / "pin.raw")["v(test_rf)"][0],
+            "forced_tone": measure.read_raw(folder / "forced_tone.raw")["v(rf_out)"][0],
+            "forced_pin": measure.read_raw(folder / "forced_tone.raw")["v(test_rf)"][0],
+            "forced_output": measure.read_raw(folder / "forced_output.raw")["v(rf_out)"][0],
+        })
+    return macro
+
+
+def transistor_standby(setting):
+    """Supply pin current with enable low. The reference is the PMOS mirror
+    with its real compliance, because the opened ibias pin would drive an
+    ideal source to volts."""
+    text = runs.top_lines(setting, runs.COSIM) + f"""
+vsup  vpin   0      dc {setting.vdd}
+vidd  vpin   pkg    dc 0
+xpkg  pkg    vdd    package
+xref  ibias  vpin   reference_mirror
+rsrc  a      0      50
+xlg   a      rf_in  board_lg
+rtone test_rf 0     50
+xmix  rf_out 0      mixer_load
+rclk  clk    0      50
+ren   test_en 0     50
+rst   test_start 0  50
+renb  enable 0      50
+rgl   gain_low 0    50
+""" + runs.MACRO + """
+.control
+op
+let supply_na = i(vidd) * 1e9
+echo supply_na = $&supply_na
+.endc
+"""
+    found = runs.values(runs.run(setting, "macro_standby", text))
+    if "supply_na" not in found:
+        raise ValueError("the standby run printed no supply current")
+    return found["supply_na"] * 1e-9
 
 
 def compression_control(prefix=""):
@@ -222,34 +300,38 @@ write detector.raw v(det_p) v(det_n) v(out_pin) v(test_rf)
 
 
 # ---------------------------------------------------------------- model runs
-def model_deck(params, vdd):
-    values = instance_values(params)
+def model_deck(params, vdd, test_path=True):
+    values = instance_values(params, PARAMETERS if test_path else SMALL_SIGNAL)
     return f"""* model at the corner
 .include "{runs.ROOT / 'benches/common_bench.spice'}"
 {ac_board(vdd)}
 rbias ibias  0      10k
-nlna  rf_in rf_out test_rf tone_on 0 bias_on cmp det vdd 0  lna_va
+nlna  rf_in rf_out test_rf tone_on 0 bias_on cmp det enable gain_low test_en vdd 0  lna_va
 .model lna_va nyagnss_lna_va {values}
 vforce_tone tone_on 0 dc 0
 vforce_bias bias_on 0 dc 0
-""" + ac_control(vdd, "", "model_").replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
+""" + ac_control(vdd, "", "model_", test_path).replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
 
 
-def run_model(setting, name, params):
+def run_model(setting, name, params, test_path=True):
+    """Gain at 1.575 GHz and noise figure of the model in both modes, and
+    its forced tone with the test path."""
     if not OSDI.exists():
         raise SystemExit(f"{OSDI} is missing: run make model")
     folder = setting.folder
-    runs.run(setting, name, model_deck(params, setting.vdd))
-    band = measure.read_raw(folder / "model_band.raw")
-    gain = abs(band["v(rf_out)"][np.argmin(abs(band["frequency"].real - F0))])
-    onoise = measure.read_raw(folder / "model_onoise.raw")["onoise_spectrum"].real[0]
-    forced = measure.read_raw(folder / "model_forced_tone.raw")
-    return {
-        "gain": gain,
-        "nf_db": measure.noise_figure_db(onoise ** 2, gain),
-        "tone_out": abs(forced["v(rf_out)"][0]),
-        "tone_pin": abs(forced["v(test_rf)"][0]),
-    }
+    runs.run(setting, name, model_deck(params, setting.vdd, test_path))
+    found = {}
+    for mode, prefix in (("", "model_"), ("_low", "model_low_")):
+        band = measure.read_raw(folder / f"{prefix}band.raw")
+        gain = abs(band["v(rf_out)"][np.argmin(abs(band["frequency"].real - F0))])
+        onoise = measure.read_raw(folder / f"{prefix}onoise.raw")["onoise_spectrum"].real[0]
+        found[f"gain{mode}"] = gain
+        found[f"nf{mode}_db"] = measure.noise_figure_db(onoise ** 2, gain)
+    if test_path:
+        forced = measure.read_raw(folder / "model_forced_tone.raw")
+        found["tone_out"] = abs(forced["v(rf_out)"][0])
+        found["tone_pin"] = abs(forced["v(test_rf)"][0])
+    return found
 
 
 def model_compression(setting, params):
@@ -264,25 +346,78 @@ def model_compression(setting, params):
 
 
 # ---------------------------------------------------------------- fit
-def fit(setting):
-    """Every model parameter at the corner, the model's gain and flip gain,
-    and the transistor figures that they were fitted to."""
-    macro = transistor_ac(setting)
-    freq = macro["freq"]
+def low_gain(params):
+    """The parameters with the low-gain gate branch in place of the high-gain one."""
+    return dict(params, r_in=params["r_in_low"], l_in=params["l_in_low"], c_in=params["c_in_low"])
+
+
+def carrier_index(freq):
     at_f0 = int(np.argmin(abs(freq - F0)))
     if abs(freq[at_f0] - F0) > 1e3:
         raise ValueError("the band has no point at 1.575 GHz")
-    params = dict(RAIL)
+    return at_f0
 
-    # input match and loaded tank
+
+def fit_small_signal(macro):
+    """Input match and loaded tank, and in each gain mode its gate branch
+    and transconductance. The tank is taken in high gain and kept in low
+    gain."""
+    freq = macro["freq"]
+    params = dict(RAIL)
     params["c_dc"] = equations.series_capacitance(freq, macro["z_dc"])
     params["r_in"], params["l_in"], params["c_in"] = equations.series_rlc(freq, macro["z_gate"])
+    params["r_in_low"], params["l_in_low"], params["c_in_low"] = equations.series_rlc(freq, macro["z_gate_low"])
     params["r_load"], params["l_load"], params["c_load"] = equations.tank_rlc(freq, macro["z_out"], params, BOARD,
                                                                              C_MIXER)
 
     # transconductance over the band
-    shape = equations.input_transfer(freq, params, BOARD) * equations.output_impedance(freq, params, BOARD, C_MIXER)
-    params["gm"] = equations.fit_gm(macro["gain"], shape)
+    load = equations.output_impedance(freq, params, BOARD, C_MIXER)
+    params["gm"] = equations.fit_gm(macro["gain"], equations.input_transfer(freq, params, BOARD) * load)
+    params["gm_low"] = equations.fit_gm(macro["gain_low"],
+                                        equations.input_transfer(freq, low_gain(params), BOARD) * load)
+    return params
+
+
+def fit_noise(setting, macro, params, test_path=True):
+    """en and en_low, each scaled from a silent and a trial run of the model
+    to the transistors' noise figure in its own mode. Returns the noise
+    figures of the transistors."""
+    at_f0 = carrier_index(macro["freq"])
+    nf = {mode: measure.noise_figure_db(macro[f"onoise{mode}"] ** 2, abs(macro[f"gain{mode}"][at_f0]))
+          for mode in ("", "_low")}
+    silent = run_model(setting, "model_silent", dict(params, en=0.0, en_low=0.0), test_path)
+    trial = run_model(setting, "model_trial", dict(params, en=EN_TRIAL, en_low=EN_TRIAL), test_path)
+    for mode in ("", "_low"):
+        params[f"en{mode}"] = equations.noise_density(EN_TRIAL, silent[f"nf{mode}_db"], trial[f"nf{mode}_db"],
+                                                      nf[mode])
+    return nf
+
+
+def gain_db(amplitude):
+    """Gain from Vs/2, the available source voltage, per volt of source EMF."""
+    return 20 * math.log10(2 * abs(amplitude))
+
+
+def mode_figures(macro, model, nf):
+    """Transistor and model gain and noise figure in both modes."""
+    at_f0 = carrier_index(macro["freq"])
+    transistor = {mode: gain_db(macro[f"gain{mode}"][at_f0]) for mode in ("", "_low")}
+    fitted = {mode: gain_db(model[f"gain{mode}"]) for mode in ("", "_low")}
+    figures = {f"gain_error{mode}_db": abs(fitted[mode] - transistor[mode]) for mode in ("", "_low")}
+    for mode in ("", "_low"):
+        figures[f"transistor_gain{mode}_db"] = transistor[mode]
+        figures[f"model_gain{mode}_db"] = fitted[mode]
+        figures[f"transistor_nf{mode}_db"] = nf[mode]
+        figures[f"model_nf{mode}_db"] = model[f"nf{mode}_db"]
+    return figures
+
+
+def fit(setting):
+    """Every model parameter at the corner, the model's gain in both modes
+    and flip gain, and the transistor figures that they were fitted to."""
+    macro = transistor_ac(setting)
+    at_f0 = carrier_index(macro["freq"])
+    params = fit_small_signal(macro)
 
     # detector load, biased
     params["g_det"], params["c_det"] = equations.detector_load(F0, macro["z_out"][at_f0], macro["forced_output"])
@@ -293,6 +428,9 @@ def fit(setting):
     # tone at c_in per signal at c_in, output networks divided out
     ratio = abs(macro["forced_tone"] / macro["gain"][at_f0] * macro["z_out"][at_f0] / macro["forced_output"])
     params["c_inj"] = equations.injection_capacitance(F0, ratio, params, BOARD, R_SWITCH)
+
+    # standby leakage of the supply pin
+    params["i_leak"] = equations.leakage_current(transistor_standby(setting))
 
     # compression, set by the transistors' 1 dB point
     gains_db = transistor_compression(setting)
@@ -305,39 +443,41 @@ def fit(setting):
     phases, params["tau_det"] = transistor_detector(setting, macro["vout_dc"], phase)
     params["k_det"], params["k_ref"], params["det_offset"] = equations.detector_law(phases)
 
-    # noise, scaled from a trial run of the model
-    gain_t = abs(macro["gain"][at_f0])
-    nf_t = measure.noise_figure_db(macro["onoise"] ** 2, gain_t)
-    params["en"] = 0.0
-    silent = run_model(setting, "model_silent", params)
-    params["en"] = EN_TRIAL
-    trial = run_model(setting, "model_trial", params)
-    params["en"] = equations.noise_density(EN_TRIAL, silent["nf_db"], trial["nf_db"], nf_t)
-
-    # the fitted model
+    # noise, then the fitted model
+    nf = fit_noise(setting, macro, params)
     model = run_model(setting, "model_fitted", params)
     model_gains_db = model_compression(setting, params)
-    gain_db = 20 * math.log10(2 * gain_t)
-    model_gain_db = 20 * math.log10(2 * model["gain"])
-    flip = equations.flip_gain_db(params, model_gain_db, model["tone_out"] * TONE_EMF, model["tone_pin"] * TONE_EMF)
+    figures = mode_figures(macro, model, nf)
+    flip = equations.flip_gain_db(params, figures["model_gain_db"], model["tone_out"] * TONE_EMF,
+                                  model["tone_pin"] * TONE_EMF)
 
     return {
         "params": params,
-        "gain_db": model_gain_db,
+        "figures": figures,
+        "gain_db": figures["model_gain_db"],
         "flip_gain_db": flip,
-        "transistor_gain_db": gain_db,
-        "transistor_nf_db": nf_t,
-        "model_nf_db": model["nf_db"],
         "compression_db": gains_db[1:] - gains_db[0],
         "transistor_p1db_dbm": p1db,
         "model_p1db_dbm": equations.one_db_point(LEVELS_DBM, model_gains_db),
     }
 
 
-def instance_values(params, **changes):
-    """Parameters for the instance line of nyagnss_lna_model."""
+def fit_low_gain(setting):
+    """The small-signal parameters in both modes and the model's gain in
+    both, without the test path, the leakage or any transient."""
+    macro = transistor_ac(setting, test_path=False)
+    params = fit_small_signal(macro)
+    nf = fit_noise(setting, macro, params, test_path=False)
+    model = run_model(setting, "model_fitted", params, test_path=False)
+    return {"params": params, "figures": mode_figures(macro, model, nf)}
+
+
+def instance_values(params, names=PARAMETERS, **changes):
+    """Parameters for the instance line of nyagnss_lna_model, with those
+    that a bench sets where it gives them."""
     merged = dict(params, **changes)
-    return " ".join(f"{name}={merged[name]:.6g}" for name in PARAMETERS)
+    names = list(names) + [name for name in BENCH_PARAMETERS if name in merged]
+    return " ".join(f"{name}={merged[name]:.6g}" for name in names)
 
 
 def parameters_from(figures):
@@ -348,22 +488,33 @@ def parameters_from(figures):
     return {name: figures[printed] * scale for name, (printed, scale) in PRINTED.items()}
 
 
+def printed(params, names):
+    return {PRINTED[name][0]: params[name] / PRINTED[name][1] for name in names}
+
+
 def main():
+    if sys.argv[1:] not in ([], ["low-gain"]):
+        sys.exit("usage: model.py [low-gain]")
     setting = runs.Setting()
+
+    # small-signal part in both modes
+    if sys.argv[1:] == ["low-gain"]:
+        result = fit_low_gain(setting)
+        figures = dict(result["figures"])
+        figures.update(printed(result["params"], SMALL_SIGNAL))
+        measure.print_figures(figures)
+        return
+
     result = fit(setting)
     params = result["params"]
-    figures = {
-        "gain_error_db": abs(result["gain_db"] - result["transistor_gain_db"]),
-        "transistor_gain_db": result["transistor_gain_db"],
-        "model_gain_db": result["gain_db"],
-        "transistor_nf_db": result["transistor_nf_db"],
-        "model_nf_db": result["model_nf_db"],
+    figures = dict(result["figures"])
+    figures.update({
         "model_flip_gain_db": result["flip_gain_db"],
         "transistor_p1db_dbm": result["transistor_p1db_dbm"],
         "model_p1db_dbm": result["model_p1db_dbm"],
         "p1db_error_db": abs(result["model_p1db_dbm"] - result["transistor_p1db_dbm"]),
-    }
-    figures.update({printed: params[name] / scale for name, (printed, scale) in PRINTED.items()})
+    })
+    figures.update(printed(params, PRINTED))
     for level, value in zip(LEVELS_DBM[1:], result["compression_db"]):
         figures[f"compression_{-int(level)}dbm_db"] = value
     measure.print_figures(figures)

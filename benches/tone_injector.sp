@@ -25,6 +25,7 @@ vsh   sh_src 0      dc 0
 rsh   sh_src shunt_on 300
 
 * ------------------------------------------------------------ block
+* fast-start hold open, as after the turn-on
 xdut  test_rf g1 tone_on shunt_on 0 0  tone_injector
 
 * ------------------------------------------------------------ amplifier input
@@ -32,10 +33,10 @@ xdut  test_rf g1 tone_on shunt_on 0 0  tone_injector
 vrf   rf_emf 0      dc 0
 rsrc  rf_emf a      50
 xlg   a      rf_in  board_lg
-xbias ibias  g1     vdd 0         bias_replica
+xbias ibias  g1     vdd vdd 0     bias_replica
 
 * ------------------------------------------------------------ core and loads
-xcore rf_in  g1     src out vdd vload 0  lna_core
+xcore rf_in  g1     src out vdd 0 vload 0  lna_core
 xls   src    0      inductor_q10  l=0.7n
 xld   vload  out    inductor_q10  l=7n
 xmix  out    0      mixer_load

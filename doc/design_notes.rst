@@ -498,3 +498,24 @@ The testmode bench stopped at its operating point (singular matrix at
 venb) on its first run with the modes. The board helper's new enable
 source and testmode's own test_en source both drove a node named enp. The
 enable source now drives node enablep.
+
+36. Input match off centre on the extracted macro
+-------------------------------------------------
+
+With the split cascode drawn and all eight blocks extracted, S11 at 20 nH
+was -15.3 dB at tt and -12.6 dB at ss_cold (`signoff sim
+signoff/nyagnss_lna.toml sp`, extracted): the gate now sees the hold
+switch, the fast-start switch and their wiring, and the minimum had moved
+below 20 nH. A sweep of the board inductor over the sp decks of that run
+(18 to 22 nH at tt, ss_hot, ss_cold and ff_cold) put the minimum near
+18.5 nH at every corner. Lg is now 18 nH, a catalogue value: S11 is -22.5
+dB at tt, -25.6 dB at ss_hot, -27.3 dB at ss_cold and -20.9 dB at ff_cold
+in that sweep, and the model's board takes the same value.
+
+37. Fault patches that no longer applied
+----------------------------------------
+
+The split cascode and the PMOS switches moved lines of the layout script,
+and two planted faults (dropped_substrate_tie and load_resistor_decade)
+no longer applied with `git apply --check`. Both were made again from the
+same one-line slips against the present files.

@@ -296,6 +296,16 @@ def noise_density(en_trial, nf_quiet_db, nf_trial_db, nf_target_db):
     return math.sqrt(_positive("excess noise left for en", 10 ** (nf_target_db / 10) - 1 - quiet) / slope)
 
 
+def leakage_current(supply_current):
+    """i_leak from the supply pin current with enable low. A current that
+    is not positive, or over 100 uA, shows a run in which the amplifier
+    was not powered down."""
+    current = float(_finite("supply current", [supply_current])[0])
+    if not 0 < current < 100e-6:
+        raise ValueError(f"supply current {current:.3g} A with enable low is no standby leakage")
+    return current
+
+
 def gm_for_gain(params, gain_db, target_db):
     """The model's small-signal gain is proportional to gm."""
     return params["gm"] * 10 ** ((target_db - gain_db) / 20)

@@ -5,10 +5,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, vdd, vss);
-  inout rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, vdd, vss;
-  electrical rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, vdd, vss;
-  electrical gate, mid, inner, rail, inj, env_out, env_ref;
+module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, enable, gain_low, test_en,
+                      vdd, vss);
+  inout rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, enable, gain_low, test_en, vdd, vss;
+  electrical rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, det, enable, gain_low, test_en, vdd, vss;
+  electrical gate, mid, inner, rail, inj, env_out, env_ref, powered;
   branch (mid, inner)    input_coil;
   branch (rail, rf_out)  load_coil;
 
@@ -18,9 +19,13 @@ module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, 
   parameter real l_in       = 1e-9   from [0:inf);     // H
   parameter real c_in       = 1e-12  from (0:inf);     // F, its voltage drives gm
   parameter real r_feed     = 30e3   from (0:inf);     // ohm, bias feed, the gate's DC path
+  parameter real r_in_low   = 50     from (0:inf);     // ohm, the same branch in low gain
+  parameter real l_in_low   = 1e-9   from [0:inf);     // H
+  parameter real c_in_low   = 1e-12  from (0:inf);     // F
 
   // ------------------------------------------------------------ gain
   parameter real gm         = 0.05   from (0:inf);     // S
+  parameter real gm_low     = 0.016  from (0:inf);     // S, in low gain
   parameter real v_sat      = 0.1    from (0:inf);     // V, gate swing of the tanh
   parameter real r_load     = 300    from (0:inf);     // ohm, loaded tank to vdd
   parameter real l_load     = 7e-9   from (0:inf);     // H
@@ -32,6 +37,11 @@ module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, 
 
   // ------------------------------------------------------------ noise
   parameter real en         = 0.5e-9 from [0:inf);     // V/sqrt(Hz), at the gate
+  parameter real en_low     = 0.8e-9 from [0:inf);     // V/sqrt(Hz), in low gain
+
+  // ------------------------------------------------------------ modes
+  parameter real tau_on     = 100e-9 from (0:inf);     // s, lag of the power state
+  parameter real i_leak     = 10e-9  from [0:inf);     // A, vdd to vss in power-down
 
   // ------------------------------------------------------------ tone path
   parameter real r_term     = 50     from (0:inf);     // ohm, test pin termination
@@ -53,23 +63,49 @@ module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, 
   parameter real v_logic    = 0.05   from (0:inf);     // V, width of a switch threshold
 
   real supply, tone_state, shunt_state, bias_state, difference, decision;
+  real enable_state, low_state, test_state, on_state, power;
+  real r_gate, l_gate, c_gate, gm_now, en_now;
 
   analog begin
-    supply      = V(vdd, vss);
-    tone_state  = 0.5 * (1 + tanh((V(tone_on, vss)  - supply / 2) / v_logic));
-    shunt_state = 0.5 * (1 + tanh((V(shunt_on, vss) - supply / 2) / v_logic));
-    bias_state  = 0.5 * (1 + tanh((V(bias_on, vss)  - supply / 2) / v_logic));
+    supply       = V(vdd, vss);
+    tone_state   = 0.5 * (1 + tanh((V(tone_on, vss)  - supply / 2) / v_logic));
+    shunt_state  = 0.5 * (1 + tanh((V(shunt_on, vss) - supply / 2) / v_logic));
+    bias_state   = 0.5 * (1 + tanh((V(bias_on, vss)  - supply / 2) / v_logic));
+    enable_state = 0.5 * (1 + tanh((V(enable, vss)   - supply / 2) / v_logic));
+    low_state    = 0.5 * (1 + tanh((V(gain_low, vss) - supply / 2) / v_logic));
+    test_state   = 0.5 * (1 + tanh((V(test_en, vss)  - supply / 2) / v_logic));
+
+    // pin logic, test_en forces on and high gain
+    on_state  = 1 - (1 - enable_state) * (1 - test_state);
+    low_state = low_state * (1 - test_state);
+
+    // power state, a first-order lag behind on
+    I(powered, vss) <+ V(powered, vss) - on_state + tau_on * ddt(V(powered, vss));
+    power = V(powered, vss);
+
+    // The model draws no supply current while on; the bias of the
+    // amplifier is not modelled. In power-down the pins leak i_leak.
+    I(vdd, vss)     <+ (1 - power) * i_leak;
+
+    // each mode's gate branch, transconductance and noise
+    r_gate = r_in   + low_state * (r_in_low - r_in);
+    l_gate = l_in   + low_state * (l_in_low - l_in);
+    c_gate = c_in   + low_state * (c_in_low - c_in);
+    gm_now = power * (gm + low_state * (gm_low - gm));
+    en_now = en     + low_state * (en_low - en);
 
     // coupling capacitor and series RLC gate branch
+    // The values move with gain_low, so the coil and capacitor are written
+    // as flux and charge; a ddt() times a varying value stalled a transient.
     I(rf_in, gate)  <+ c_dc * ddt(V(rf_in, gate));
     I(gate, vss)    <+ V(gate, vss) / r_feed;
-    I(gate, mid)    <+ V(gate, mid) / r_in;
-    V(input_coil)   <+ l_in * ddt(I(input_coil));
-    I(inner, vss)   <+ c_in * ddt(V(inner, vss));
+    I(gate, mid)    <+ V(gate, mid) / r_gate;
+    V(input_coil)   <+ ddt(l_gate * I(input_coil));
+    I(inner, vss)   <+ ddt(c_gate * V(inner, vss));
 
     // transconductance with third-order compression, gm v - gm v^3 / (3 v_sat^2)
-    I(rf_out, vss)  <+ gm * v_sat * tanh(V(inner, vss) / v_sat);
-    I(rf_out, vss)  <+ white_noise(gm * gm * en * en, "input");
+    I(rf_out, vss)  <+ gm_now * v_sat * tanh(V(inner, vss) / v_sat);
+    I(rf_out, vss)  <+ white_noise(gm_now * gm_now * en_now * en_now, "input");
 
     // loaded tank on its filtered rail
     I(vdd, rail)    <+ V(vdd, rail) / r_rail;

@@ -178,6 +178,35 @@ def test_noise_density_known_answer():
         fit.noise_density(1e-9, nf_db(0), nf_db(1e-9), nf_db(0) - 0.01)
 
 
+def test_leakage_current_known_answer():
+    assert fit.leakage_current(8e-9) == 8e-9
+
+
+@pytest.mark.parametrize("current", [-8e-9, 0.0, 5.4e-3, float("nan")])
+def test_leakage_current_of_a_run_not_powered_down_fails(current):
+    with pytest.raises(ValueError):
+        fit.leakage_current(current)
+
+
+def test_low_gain_takes_the_low_gain_branch():
+    params = dict(PARAMS, r_in_low=60.0, l_in_low=0.5e-9, c_in_low=1.1e-12)
+    low = bench.low_gain(params)
+    assert (low["r_in"], low["l_in"], low["c_in"]) == (60.0, 0.5e-9, 1.1e-12)
+    assert params["r_in"] == 40.0
+
+
+@pytest.mark.parametrize("high, low", [(9.0, 3.0), (3.0, 9.0)])
+def test_mode_figures_keep_each_mode(high, low):
+    macro = {"freq": FREQ, "gain": np.full(13, high / 2, dtype=complex), "gain_low": np.full(13, low / 2, dtype=complex)}
+    model = {"gain": high, "gain_low": 2 * low, "nf_db": 1.0, "nf_low_db": 4.0}
+    figures = bench.mode_figures(macro, model, {"": 1.1, "_low": 3.9})
+    assert figures["transistor_gain_db"] == pytest.approx(20 * math.log10(high))
+    assert figures["transistor_gain_low_db"] == pytest.approx(20 * math.log10(low))
+    assert figures["gain_error_db"] == pytest.approx(20 * math.log10(2))
+    assert figures["gain_error_low_db"] == pytest.approx(20 * math.log10(4))
+    assert figures["transistor_nf_low_db"] == 3.9 and figures["model_nf_low_db"] == 4.0
+
+
 def test_gm_for_gain_doubles_at_six_db():
     assert fit.gm_for_gain({"gm": 0.05}, 20.0, 20.0 + 20 * math.log10(2)) == pytest.approx(0.1, rel=1e-12)
     assert fit.gm_for_gain({"gm": 0.05}, 20.0, 20.0 - 20 * math.log10(2)) == pytest.approx(0.025, rel=1e-12)
@@ -195,7 +224,7 @@ def test_flip_gain_known_answer():
 # ---------------------------------------------------------------- bench and model agree
 def test_board_matches_the_bench_board():
     text = (ROOT / "benches/common_bench.spice").read_text()
-    inductance = re.search(r"\.subckt board_lg a b l=(\d+)n", text)
+    inductance = re.search(r"\.subckt board_lg a b l=([\d.]+)n", text)
     assert inductance and float(inductance.group(1)) * 1e-9 == pytest.approx(bench.BOARD["l_gate"])
     assert "{2*3.14159265*1.575e9*l/30}" in text
     assert bench.BOARD["r_gate"] == pytest.approx(2 * math.pi * 1.575e9 * bench.BOARD["l_gate"] / 30)

@@ -105,6 +105,38 @@ def test_pin_edges_in_time_order():
 
 
 # ---------------------------------------------------------------- reset test
+def test_pin_starts_at_its_initial_level():
+    pwl = logic.Pin(1).switch(5 * NS, 0).pwl(VDD)
+    assert pwl.startswith("pwl(0 1.2 5e-09 1.2 6e-09 0")
+    assert logic.Pin().pwl(VDD) == "pwl(0 0)"
+
+
+def test_slowest_turn_on_loses_half_a_db_at_the_tester_wait():
+    power = 1 - np.exp(-logic.TURN_ON / logic.TAU_ON_SLOWEST)
+    assert 20 * np.log10(power) == pytest.approx(-0.5, abs=1e-9)
+    assert 300 * NS < logic.TAU_ON_SLOWEST < 400 * NS
+
+
+def test_mode_runs_drive_their_pins():
+    params = {"gm": 0.05}
+    start_run = logic.from_power_down(params)
+    assert start_run.enable.level == 0 and start_run.gain_low.level == 1
+    assert start_run.params["tau_on"] == logic.TAU_ON_SLOWEST
+    start = start_run.test_start.steps[0][0]
+    assert start - start_run.test_en.steps[0][0] >= logic.TURN_ON
+    low_run = logic.gain_low_in_test(params)
+    assert low_run.enable.level == 1 and low_run.gain_low.steps[0][0] > low_run.test_start.steps[0][0]
+    early = logic.early_start(params)
+    assert early.enable.level == 0 and early.test_start.steps[0][0] < logic.TURN_ON / 2
+
+
+def test_board_without_mode_pins():
+    with_pins = logic.runs.board(1.2)
+    without = logic.runs.board(1.2, modes=False)
+    assert "renb  enablep enable 50" in with_pins and "rgl   gain_low 0    50" in with_pins
+    assert "enable" not in without and "gain_low" not in without
+
+
 def test_reset_test_of_the_sequencer(tmp_path):
     assert logic.reset_test(tmp_path) == 0
 

@@ -519,3 +519,14 @@ The split cascode and the PMOS switches moved lines of the layout script,
 and two planted faults (dropped_substrate_tie and load_resistor_decade)
 no longer applied with `git apply --check`. Both were made again from the
 same one-line slips against the present files.
+
+38. Model sweeps on the model's old pins
+----------------------------------------
+
+`make compression` stopped at its operating point (gmin stepping failed)
+after the model gained the mode pins. model/sweeps.py, which only the
+datasheet's sweeps run and CI does not, still instantiated the model with
+its earlier ten pins: vdd and vss took the places of enable and
+gain_low, and the last three terminals (test_en, vdd, vss) had no node. The sweep decks now give the
+thirteen pins of the model, with enable at vdd, gain_low at vss and
+test_en with the test tails, as the model bench drives them.

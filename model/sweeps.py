@@ -65,7 +65,10 @@ rtone tsrc   test_rf 50
 xmix  rf_out 0      mixer_load
 vton  tone_on 0     dc {tone_on}
 vbon  bias_on 0     dc {bias_on}
-nlna  rf_in rf_out test_rf tone_on 0 bias_on cmp det vdd 0  lna_va
+venb  enable  0     dc {vdd}
+vgl   gain_low 0    dc 0
+vten  test_en 0     dc {bias_on}
+nlna  rf_in rf_out test_rf tone_on 0 bias_on cmp det enable gain_low test_en vdd 0  lna_va
 .model lna_va nyagnss_lna_va {values}
 """
 

@@ -263,7 +263,9 @@ fix taken and the run of this project that covers it.
        grounded at RF by a 5 pF cap_cmim; power-down pulls vcasc to vss and
        leaves vdd_lna alone. K and Delta were taken again in both modes.
      - modes configuration: standby_current, stability_k_low_gain and
-       stability_delta_low_gain at every corner; the locked stability rows
+       stability_delta_low_gain at every corner; the locked stability rows;
+       planted fault vcasc_switch_polarity (the vcasc switch on the wrong
+       polarity of the power state), caught by standby_current
    * - RV4-2
      - Power-down with the reference diverted inside the macro. The 50 uA
        keeps flowing, and the current bench drew it from the supply pin, so
@@ -288,11 +290,15 @@ fix taken and the run of this project that covers it.
        once would run about 2 dB short.
      - serious
      - A timer of the macro's own (rhigh and cap_cmim) holds two PMOS
-       switches that tie nf and g1 to the replica diode for 140 to 290 ns
-       after enable rises, and the injector's inner node at vss meanwhile.
-       The datasheet states the wait before test_start, and the logic bench
-       starts a test at once out of power-down.
-     - modes configuration: turn_on_time at every corner; logic bench
+       switches that tie nf and g1 to the replica diode for about 135 to
+       370 ns after enable rises, and the injector's inner node at vss
+       meanwhile. The datasheet's tester procedure waits 1 us from test_en
+       to test_start out of power-down.
+     - modes configuration: turn_on_time at every corner; mode_control
+       configuration: fast_pulse; logic bench cases from_power_down (the
+       test after the 1 us wait passes at the slowest turn-on the row
+       allows) and early_start (a part cut to 8 dB, started two cycles
+       after test_en out of power-down, does not pass)
    * - RV4-5
      - A turn-off row of 10 % of the final current asks the stack to settle
        to about 18 nA in subthreshold, which it reaches at tt only after
@@ -310,3 +316,25 @@ fix taken and the run of this project that covers it.
        place, so the corner extremes lie about equally far inside 10 to
        12 dB.
      - threshold, 16 samples; make crossings (flip_gain_guard row)
+
+3. Sensitivity of the logic bench's mode cases
+----------------------------------------------
+
+The new cases of the logic bench were run once each against a deliberate
+slip, in a copy of the project (`signoff sim signoff/nyagnss_lna.toml
+logic --corner tt`, 2026-12-25, model fitted on the blocks extracted in
+the CI run of 2026-12-25). These runs are not part of CI. The table below
+gives each slip and what the bench reported.
+
+=================================================  ==========================================
+slip in the copy                                   logic bench
+=================================================  ==========================================
+power state lagging enable by 3 us in the case     1 failure of 46 checks: test from
+from_power_down, about nine times the slowest      power-down, pass 0 where 1 was expected
+lag that the turn-on row allows (0.35 us)
+model's test_en no longer forcing high gain        2 failures of 46 checks: test from
+(low_state left as gain_low sets it)               power-down and gain_low during a test,
+                                                   each pass 0 where 1 was expected
+=================================================  ==========================================
+
+The early_start case was not run against a slip of its own.

@@ -76,7 +76,9 @@ TURN_ON_TOLERANCE_DB = 0.5
 TURN_ON_DRIFT_DB = 0.1
 
 
-def turn_on(folder):
+def turn_on_envelope(folder):
+    """Window ends, tone envelope at rf_out and the time enable rises, from
+    the turn-on bench's two runs."""
     tone = measure.read_raw(folder / "tone.raw")
     quiet = measure.read_raw(folder / "quiet.raw")
     for name, wave, vectors in (("tone.raw", tone, ("time", "v(rf_out)", "v(enable)")),
@@ -91,7 +93,17 @@ def turn_on(folder):
     enable = tone["v(enable)"].real
     rise = measure.first_crossing(time, enable, float(np.max(enable)) / 2)
     ends, amplitude = measure.envelope(time, difference, F0, rise, TURN_ON_FINAL[1])
-    settle, _ = measure.settling_time(ends, amplitude, rise, TURN_ON_FINAL, TURN_ON_TOLERANCE_DB, TURN_ON_DRIFT_DB)
+    return ends, amplitude, rise
+
+
+def turn_on_settling(ends, amplitude, rise):
+    """Turn-on time and final envelope value."""
+    return measure.settling_time(ends, amplitude, rise, TURN_ON_FINAL, TURN_ON_TOLERANCE_DB, TURN_ON_DRIFT_DB)
+
+
+def turn_on(folder):
+    ends, amplitude, rise = turn_on_envelope(folder)
+    settle, _ = turn_on_settling(ends, amplitude, rise)
     return {"turn_on_us": settle * 1e6, "enable_at_ns": rise * 1e9}
 
 

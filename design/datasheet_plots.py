@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lna_measure as measure  # noqa: E402
 import lna_runs as runs        # noqa: E402
+import post                    # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 MODES_CORNERS = CORNERS + ("ff_hot",)
@@ -140,19 +141,10 @@ def flip_samples(spec):
 def turn_on(spec):
     """Tone envelope at rf_out against its final value, from the turn-on
     bench's two runs, as benches/post.py takes it."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import post
     plot, axes = figure()
     for corner in MODES_CORNERS:
-        folder = spec / "turn_on" / corner
-        tone = measure.read_raw(folder / "tone.raw")
-        quiet = measure.read_raw(folder / "quiet.raw")
-        time = tone["time"].real
-        difference = tone["v(rf_out)"].real - np.interp(time, quiet["time"].real, quiet["v(rf_out)"].real)
-        enable = tone["v(enable)"].real
-        rise = measure.first_crossing(time, enable, float(np.max(enable)) / 2)
-        ends, amplitude = measure.envelope(time, difference, post.F0, rise, post.TURN_ON_FINAL[1])
-        final = np.mean(amplitude[ends >= post.TURN_ON_FINAL[0]])
+        ends, amplitude, rise = post.turn_on_envelope(spec / "turn_on" / corner)
+        _, final = post.turn_on_settling(ends, amplitude, rise)
         axes.plot((ends - rise) * 1e9, 20 * np.log10(amplitude / final), label=corner)
     axes.axhspan(-post.TURN_ON_TOLERANCE_DB, post.TURN_ON_TOLERANCE_DB, color="green", alpha=0.08)
     axes.set_ylim(-6, 1)

@@ -142,10 +142,12 @@ from the GDS that `make layout` draws; no GDS is committed.
 | ![comparator](doc/plots/comparator.png) | ![mode_control](doc/plots/mode_control.png) | |
 
 CI (`.ci/run` on a clean clone of this repository, 8 cores, with an empty
-HOME) took 21.9 minutes of wall time and 121.2 CPU minutes in all in its
+HOME) took 20.5 minutes of wall time and 116.5 CPU minutes in all in its
 last run (user and system time of the run, from /usr/bin/time), against
-the limits of 30 minutes and 150 CPU minutes; the run before the modes
-took 20.1 minutes and 115.1 CPU minutes on the same machine. The threshold
+the limits of 30 minutes and 150 CPU minutes. The run before it, the same
+day on the same benches, gave the same figures in every table and took
+21.9 minutes and 121.2 CPU minutes; the last run before the modes took
+20.1 minutes and 115.1 CPU minutes on the same machine. The threshold
 and testmode benches take most of it, then the whole-macro transients and
 the model fits at four corners; the modes configuration's benches took
 138 s of its run and its planted fault 26 s. On 2 cores the run would

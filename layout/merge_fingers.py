@@ -20,13 +20,23 @@ the output's first line; it then takes no mismatch draw. A finger whose
 drain and source are one net but whose gate or bulk is another (a shorted
 dummy with gate charge) is kept as extracted. Every other line of the
 extraction, capacitors included, is kept as it is. Anything that does not
-add up raises an error."""
+add up raises an error.
+
+A hierarchical schematic, whose subcircuit instantiates other subcircuits of
+the project (X lines whose model is not a kit device), is first flattened as
+the flat extraction names it: each subcircuit is read from NAME.spice next to
+the schematic, recursively; its inner net n in instance x1 becomes x1_n (and
+x1_x2_n a level further down), a port becomes the net that it is connected
+to, and each device is named x1_xm1. The merge then runs on the flat devices.
+A subcircuit with no file of its own, or an instance with parameters, raises
+an error."""
 
 import re
 import sys
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_DEVICE = re.compile(r"sg13_\w+|npn13g2\w*|pnpmpa|rsil|rppd|rhigh|cap_\w*cmim|[np]tap1|dp?antenna|schottky_nbl1", re.I)
 AREAS = ("as", "ad", "ps", "pd")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
@@ -65,6 +75,55 @@ def subcircuit(text):
         raise ValueError("expected exactly one .subckt ... .ends")
     head = lines[heads[0]].split()
     return head[1], head[2:], lines[heads[0] + 1:ends[0]]
+
+
+def instance(line):
+    """(name, nodes, model) of an X line that places a subcircuit of the project, or None."""
+    fields = line.split()
+    positional = [field for field in fields if "=" not in field]
+    if not fields[0].lower().startswith("x") or KIT_DEVICE.fullmatch(positional[-1]):
+        return None
+    if len(positional) != len(fields):
+        raise ValueError(f"parameters on a subcircuit instance are not flattened: {line}")
+    return fields[0], fields[1:-1], fields[-1]
+
+
+def flat(node, prefix, nets):
+    """A net of an instance as the flat extraction names it: a port's outer net, or the inner name prefixed."""
+    return nets[node] if node in nets else node if node == "0" else prefix + node
+
+
+def renamed(line, prefix, nets):
+    """A device line from inside an instance, with its name and nodes flat."""
+    fields = line.split()
+    count = {"x": sum("=" not in field for field in fields) - 2, "r": 2, "c": 2, "l": 2}.get(fields[0][0].lower())
+    if count is None:
+        raise ValueError(f"cannot flatten {line!r}")
+    nodes = [flat(node, prefix, nets) for node in fields[1:1 + count]]
+    return " ".join([prefix + fields[0], *nodes, *fields[1 + count:]])
+
+
+def flatten(body, folder, prefix="", nets=None, above=()):
+    """Body lines with every subcircuit instance replaced by the flat devices of NAME.spice in folder."""
+    nets = nets or {}
+    lines = []
+    for line in body:
+        found = instance(line)
+        if found is None:
+            lines.append(renamed(line, prefix, nets) if prefix else line)
+            continue
+        name, nodes, model = found
+        path = Path(folder or "") / f"{model}.spice"
+        if folder is None or not path.is_file():
+            raise ValueError(f"{prefix}{name}: no {path.name} next to the schematic for {model}")
+        if model.lower() in above:
+            raise ValueError(f"{model} holds itself")
+        inner, ports, inner_body = subcircuit(path.read_text())
+        if inner.lower() != model.lower() or len(ports) != len(nodes):
+            raise ValueError(f"{prefix}{name}: {path.name} holds {inner} {' '.join(ports)}, which does not fit {line}")
+        outer = [flat(node, prefix, nets) for node in nodes]
+        lines += flatten(inner_body, folder, f"{prefix}{name}_", dict(zip(ports, outer)), (*above, model.lower()))
+    return lines
 
 
 def mos(line):
@@ -109,8 +168,9 @@ def shared(label, params, fingers):
     return carried
 
 
-def merge(schematic_text, extracted_text):
+def merge(schematic_text, extracted_text, folder=None):
     name, ports, schematic_body = subcircuit(schematic_text)
+    schematic_body = flatten(schematic_body, folder, above=(name.lower(),))
     extracted_name, extracted_ports, extracted_body = subcircuit(extracted_text)
     if (name, ports) != (extracted_name, extracted_ports):
         raise ValueError(f"extraction of {extracted_name} {extracted_ports} does not fit {name} {ports}")
@@ -180,7 +240,7 @@ def main(arguments):
     schematic, extracted, output = map(Path, arguments)
     try:
         extracted_text = extracted.read_text()
-        text = merge(schematic.read_text(), extracted_text)
+        text = merge(schematic.read_text(), extracted_text, schematic.parent)
         inert = inert_count(extracted_text)
     except (OSError, ValueError) as error:
         raise SystemExit(f"merge_fingers: {error}") from None

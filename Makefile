@@ -12,7 +12,7 @@ GDS        := $(DRAWN:%=build/gds/%.gds)
 MERGED     := $(DRAWN:%=build/extracted/merged/%.spice)
 
 .PHONY: all build rtl model layout extract rules signoff results check test sizing crossings plots clean flow iip3
-.PHONY: compression detector-transfer test-noise datasheet-plots
+.PHONY: compression detector-transfer test-noise datasheet-plots lef
 
 # ---------------------------------------------------------------- main job
 all: build signoff results
@@ -93,6 +93,15 @@ rules: layout
 
 plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS)
+
+# LEF abstracts of drawn cells: pins from the port labels, OBS over the rest
+# (make lef LEF_CELLS=lna_macro for the macro once it is drawn)
+LEF_CELLS  ?= $(DRAWN)
+
+lef: $(LEF_CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/.drawn layout/write_lef.py
+	$(PYTHON_EXE) layout/write_lef.py build/gds/$*.gds $@
 
 # ---------------------------------------------------------------- tests
 test:

@@ -12,7 +12,7 @@ GDS        := $(DRAWN:%=build/gds/%.gds)
 MERGED     := $(DRAWN:%=build/extracted/merged/%.spice)
 
 .PHONY: all build rtl model layout extract rules signoff results check test sizing crossings plots clean flow iip3
-.PHONY: compression detector-transfer test-noise datasheet-plots
+.PHONY: compression detector-transfer test-noise datasheet-plots sequencer
 
 # ---------------------------------------------------------------- main job
 all: build signoff results
@@ -39,6 +39,17 @@ results:
 # ---------------------------------------------------------------- flow
 flow:
 	signoff sim signoff/nyagnss_lna.toml flow --corner tt --out build/flow-sim
+
+# routed sequencer for the chip's top level
+SEQUENCER_RUN     := build/sequencer/orfs
+SEQUENCER_RESULTS := $(SEQUENCER_RUN)/results/ihp-sg13g2/lna_sequencer/base
+
+sequencer:
+	$(PYTHON) flow/run_flow.py --work $(SEQUENCER_RUN) --abstract
+	cp $(SEQUENCER_RESULTS)/6_final.gds build/sequencer/lna_sequencer.gds
+	cp $(SEQUENCER_RESULTS)/6_final.def build/sequencer/lna_sequencer.def
+	cp $(SEQUENCER_RESULTS)/lna_sequencer.lef build/sequencer/lna_sequencer.lef
+	$(PYTHON) flow/pin_table.py build/sequencer/lna_sequencer.lef
 
 # ---------------------------------------------------------------- model sweeps
 # Each sweep runs the compiled model with the parameters that the model

@@ -32,6 +32,10 @@ export CORE_AREA          = 20 20 120 120
 export PLACE_DENSITY      = 0.60
 export MAKE_TRACKS        = $(SEQUENCER_FLOW)/make_tracks.tcl
 
+# The block sits east of the analog macro at the chip's top level, so the
+# macro's four nets leave on the west side and the chip's pins on the east.
+export IO_CONSTRAINTS     = $(SEQUENCER_FLOW)/io_pins.tcl
+
 # ---------------------------------------------------------------- clock tree
 # Liberty's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE       = 8

@@ -18,6 +18,7 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = ROOT / "flow" / "config.mk"
+BUILD    = ROOT / "build"
 PLATFORM = "ihp-sg13g2"
 DESIGN   = "lna_sequencer"
 CORNERS  = ("slow", "fast")
@@ -119,8 +120,9 @@ def figures(work):
 # ---------------------------------------------------------------- flow run
 def work_folder(given, flow_home):
     work = Path(given).resolve() if given else Path(tempfile.mkdtemp(prefix="lna_sequencer_orfs_"))
+    # A run folder inside the project must lie under build/, which git ignores.
     for guarded in (ROOT, flow_home.resolve(), Path("/opt")):
-        if work == guarded or guarded in work.parents:
+        if work == guarded or (guarded in work.parents and BUILD not in work.parents):
             raise FlowError(f"the run folder {work} lies inside {guarded}")
     for part in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / part, ignore_errors=True)
@@ -128,12 +130,12 @@ def work_folder(given, flow_home):
     return work
 
 
-def run_flow(work, flow_home):
+def run_flow(work, flow_home, targets=("finish",)):
     # Variables that the project's make passes down would reach the flow's
     # own make too, so they are dropped.
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     environment |= {"OMP_NUM_THREADS": "1", "PYTHONDONTWRITEBYTECODE": "1"}
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
+    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1", *targets]
 
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
@@ -149,8 +151,9 @@ def run_flow(work, flow_home):
 
 def main():
     parser = argparse.ArgumentParser(description="Runs ORFS on the sequencer and prints its slacks and route violations.")
-    parser.add_argument("--work", help="run folder outside the project and the flow (default: a new temporary folder)")
+    parser.add_argument("--work", help="run folder under build/ or outside the project (default: a new temporary folder)")
     parser.add_argument("--keep", action="store_true", help="keep the temporary run folder after a clean run")
+    parser.add_argument("--abstract", action="store_true", help="also write the block's abstract LEF and timing models")
     parser.add_argument("--reports-only", action="store_true", help="read the reports of an earlier run in --work")
     options = parser.parse_args()
 
@@ -164,7 +167,7 @@ def main():
                 raise FlowError("FLOW_HOME and PDK_ROOT must be set")
             flow_home = Path(os.environ["FLOW_HOME"])
             work = work_folder(options.work, flow_home)
-            run_flow(work, flow_home)
+            run_flow(work, flow_home, ("finish", "generate_abstract") if options.abstract else ("finish",))
         found = figures(work)
     except FlowError as error:
         print(f"run_flow: {error}", file=sys.stderr)

@@ -138,3 +138,31 @@ def test_missing_report_prints_no_figure(tmp_path):
     assert done.returncode != 0
     assert "=" not in done.stdout
     assert "5_route_drc.rpt is missing" in done.stderr
+
+
+# ---------------------------------------------------------------- run folder
+@pytest.mark.parametrize("inside, allowed", [
+    ("build/sequencer/orfs", True),
+    ("build", False),
+    ("flow/orfs", False),
+    ("", False),
+])
+def test_run_folder_inside_the_project_only_under_build(tmp_path, monkeypatch, inside, allowed):
+    root = tmp_path / "project"
+    monkeypatch.setattr(run_flow, "ROOT", root)
+    monkeypatch.setattr(run_flow, "BUILD", root / "build")
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    given = root / inside
+    if allowed:
+        assert run_flow.work_folder(str(given), flow_home) == given
+        assert given.is_dir()
+    else:
+        with pytest.raises(run_flow.FlowError, match="lies inside"):
+            run_flow.work_folder(str(given), flow_home)
+
+
+def test_run_folder_inside_the_flow_refused(tmp_path):
+    flow_home = tmp_path / "orfs"
+    with pytest.raises(run_flow.FlowError, match="lies inside"):
+        run_flow.work_folder(str(flow_home / "build" / "run"), flow_home)

@@ -178,6 +178,7 @@ Other targets:
 |---|---|
 | `make model` | compiles model/nyagnss_lna.va with OpenVAF into build/model |
 | `make flow` | the sequencer through the stock OpenROAD flow, slow and fast corners with a 5% derate |
+| `make sequencer` | the routed sequencer block for the top level: GDS, abstract LEF and DEF in build/sequencer, and its pin table |
 | `make logic` | the sequencer's self-checking bench around the model, and its Icarus reset test |
 | `make iip3` | two-tone intercept and IM3 slope on transistors at -40, -30 and -25 dBm per tone at tt, ss_hot and ff_cold, and on the model fitted at tt |
 | `make compression` | gain against input level on the model fitted at tt |

@@ -8,8 +8,9 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES     := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/table.md)
 
 DRAWN      := lna_core bias_replica rail_filter tone_injector ref_attenuator detector_pair comparator mode_control
-GDS        := $(DRAWN:%=build/gds/%.gds)
-MERGED     := $(DRAWN:%=build/extracted/merged/%.spice)
+LEAVES     := $(DRAWN:%=ip/%.spice)
+GDS        := $(DRAWN:%=build/gds/%.gds) build/gds/lna_macro.gds
+MERGED     := $(DRAWN:%=build/extracted/merged/%.spice) build/extracted/merged/lna_macro.spice
 
 .PHONY: all build rtl model layout extract rules signoff results check test sizing crossings plots clean flow iip3
 .PHONY: compression detector-transfer test-noise datasheet-plots lef sequencer
@@ -17,7 +18,7 @@ MERGED     := $(DRAWN:%=build/extracted/merged/%.spice)
 # ---------------------------------------------------------------- main job
 all: build signoff results
 
-build: rtl model layout extract
+build: rtl model layout extract lef
 
 include rtl/Makefile.inc
 
@@ -86,11 +87,14 @@ logic: rtl model extract
 	signoff sim signoff/nyagnss_lna.toml logic --corner tt --out build/logic-sim
 
 # ---------------------------------------------------------------- layout
-layout: build/gds/.drawn
+layout: build/gds/.drawn build/gds/lna_macro.gds
 
 build/gds/.drawn: layout/draw_core.py
 	$(PYTHON_EXE) layout/draw_core.py
 	touch $@
+
+build/gds/lna_macro.gds: build/gds/.drawn layout/draw_macro.py ip/lna_macro.spice $(LEAVES)
+	$(PYTHON_EXE) layout/draw_macro.py
 
 # Magic's netlist has a device per finger; the merge keeps its capacitors
 extract: $(MERGED)
@@ -99,17 +103,24 @@ build/extracted/merged/%.spice: build/gds/.drawn ip/%.spice layout/merge_fingers
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py ip/$*.spice build/extracted/$*.spice $@
 
+build/extracted/merged/lna_macro.spice: build/gds/lna_macro.gds ip/lna_macro.spice $(LEAVES) layout/merge_fingers.py
+	signoff extract signoff/lna_macro.toml lna_macro
+	$(PYTHON) layout/merge_fingers.py ip/lna_macro.spice build/extracted/lna_macro.spice $@
+
 rules: layout
 	$(PYTHON_EXE) layout/check_rules.py $(GDS)
 
 plots: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/plot_layout.py --no-text build/gds/lna_macro.gds
 
-# LEF abstracts of drawn cells: pins from the port labels, OBS over the rest
-# (make lef LEF_CELLS=lna_macro for the macro once it is drawn)
-LEF_CELLS  ?= $(DRAWN)
+# LEF abstract of the macro: pins from the port labels, OBS over the rest
+LEF_CELLS  ?= lna_macro
 
 lef: $(LEF_CELLS:%=build/lef/%.lef)
+
+build/lef/lna_macro.lef: build/gds/lna_macro.gds layout/write_lef.py
+	$(PYTHON_EXE) layout/write_lef.py $< $@
 
 build/lef/%.lef: build/gds/.drawn layout/write_lef.py
 	$(PYTHON_EXE) layout/write_lef.py build/gds/$*.gds $@

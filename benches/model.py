@@ -163,8 +163,8 @@ def band_of(folder, name):
     source_current = (1 - band["v(a)"]) / BOARD["r_source"]
     return band["frequency"].real, {
         "gain": band["v(rf_out)"],
-        "z_gate": band["v(xdut.g1)"] / source_current,
-        "z_dc": (band["v(rf_in)"] - band["v(xdut.g1)"]) / source_current,
+        "z_gate": band["v(xdut.xmacro.g1)"] / source_current,
+        "z_dc": (band["v(rf_in)"] - band["v(xdut.xmacro.g1)"]) / source_current,
     }
 
 
@@ -173,7 +173,7 @@ def transistor_ac(setting, test_path=True):
 * test controls, held at the reset level until the forced runs
 vforce_tone xdut.tone_on 0 dc 0
 vforce_bias xdut.bias_on 0 dc 0
-""" + ac_control(setting.vdd, "v(xdut.g1)", test_path=test_path)
+""" + ac_control(setting.vdd, "v(xdut.xmacro.g1)", test_path=test_path)
     log = runs.run(setting, "macro_ac", text)
     folder = setting.folder
     freq, high = band_of(folder, "band.raw")

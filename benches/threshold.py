@@ -31,9 +31,9 @@ def tone_on_run(setting, length_um, index):
     the reference tone alone."""
     text = runs.top_lines(setting, runs.TONE_ON) + runs.board(setting.vdd, tone=runs.TONE) + runs.MACRO + f"""
 xrcut xdut.vdd_lna rf_out 0 rppd w={CUT_WIDTH} l={length_um:.4f}u
-.ic v(xdut.xcmp.stage2)={setting.vdd}
+.ic v(xdut.xmacro.xcmp_stage2)={setting.vdd}
 .tran 25p {SETTLE} 0 25p
-.meas tran balance avg par('v(xdut.xcmp.stage1)-v(xdut.xcmp.diode)') from={SETTLE - 20e-9} to={SETTLE}
+.meas tran balance avg par('v(xdut.xmacro.xcmp_stage1)-v(xdut.xmacro.xcmp_diode)') from={SETTLE - 20e-9} to={SETTLE}
 .meas tran sampled avg v(xdut.xseq.cmp_cell) from={SETTLE - 5e-9} to={SETTLE}
 """
     found = runs.values(runs.run(setting, f"tone_on{index}", text))

@@ -104,7 +104,9 @@ def macro_transfers():
 
 
 def macro_run(sequencer):
-    leaves = sorted((ROOT / "ip").glob("*.spice"))
+    # the macro's own schematic includes its blocks
+    included = set(re.findall(r"(?im)^\.include\s+(\S+)", (ROOT / "ip/lna_macro.spice").read_text()))
+    leaves = [path for path in sorted((ROOT / "ip").glob("*.spice")) if path.name not in included]
     stdcells = MODELS.parent.parent / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     includes = [*leaves, stdcells, ROOT / "benches/common_bench.spice", sequencer]
     body = "\n".join(f".include {path}" for path in includes) + f"""
@@ -122,7 +124,7 @@ alter vrf acmag=0
 alter vtone acmag=2
 ac lin 1 {F0} {F0}
 let t_db = db(v(rf_out)/v(test_rf))
-let k_ref = mag(v(xdut.ref)/v(test_rf))
+let k_ref = mag(v(xdut.xmacro.ref)/v(test_rf))
 print t_db k_ref
 .endc"""
     return spice("macro_" + sequencer.stem, body)

@@ -34,7 +34,7 @@ LAYERS = {
     "Metal1":  (8, 0),   "Metal2":  (10, 0),  "pSD":     (14, 0),  "Via1":    (19, 0),
     "Via2":    (29, 0),  "Metal3":  (30, 0),  "NWell":   (31, 0),  "Via3":    (49, 0),
     "Metal4":  (50, 0),  "Via4":    (66, 0),  "Metal5":  (67, 0),  "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0),  "TopMetal2": (134, 0),
 }
 TEXT = 25                # port labels: datatype 25 on the metal
 
@@ -46,12 +46,13 @@ CUTS = {
     "Via3":    (0.19, 0.22, 0.01, 0.05),
     "Via4":    (0.19, 0.22, 0.01, 0.05),
     "TopVia1": (0.42, 0.42, 0.42, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50),
 }
 
 # arrays of more than this many rows and columns need the wider row space
 CROWDED = {"Cont": (4, 0.20), "Via1": (3, 0.29), "Via2": (3, 0.29), "Via3": (3, 0.29), "Via4": (3, 0.29)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
 def snap(value):
@@ -234,15 +235,19 @@ def draw_lna_core(sheet, cell):
     sheet.box(cell, "Metal2", 0.0, 5.05, row_end, 5.65)
 
     # out: M2 drains up to a Metal2 bus and out at the top edge
+    # The macro's rf_out strap lands along the whole bus, which is 2 um
+    # tall for the stage's 5.5 mA.
     middle = load + span(40) / 2
     strips(load, 40, cascode, 1, cascode + 5.05)
-    sheet.box(cell, "Metal2", load, cascode + 5.05, row_end, cascode + 5.85)
-    sheet.box(cell, "Metal2", middle - 1.0, cascode + 5.85, middle + 1.0, cascode + 7.8)
+    sheet.box(cell, "Metal2", load, cascode + 5.05, row_end, cascode + 7.05)
+    sheet.box(cell, "Metal2", middle - 1.0, cascode + 7.05, middle + 1.0, cascode + 7.8)
     sheet.label(cell, "Metal2", middle, cascode + 7.5, "out")
 
     # M2s drains up to their own Metal2 bus, taken to vdd_lna below
+    # In low gain M2s carries up to 4.4 mA (ff, cold), so the bus is 2.5 um
+    # tall and the drop to the vdd_lna port 3 um wide, under 2 mA/um.
     strips(steer, 100, cascode, 1, cascode + 5.05)
-    sheet.box(cell, "Metal2", steer, cascode + 5.05, steer + span(100), cascode + 5.85)
+    sheet.box(cell, "Metal2", steer, cascode + 5.05, steer + span(100), cascode + 7.55)
 
     # g1 leaves at the left edge and vcasc at the right, so the cascode
     # straps lie between the input gate and the output bus; vsteer leaves
@@ -283,14 +288,13 @@ def draw_lna_core(sheet, cell):
     sheet.box(cell, "Metal2", middle - 1.0, cascode + 7.8, middle + 1.0, load_y - 0.03)
     top = load_y + load_l
     sheet.via(cell, "Metal1", "Metal2", load_x + 0.02, top + 0.03, load_x + load_w - 0.02, top + 0.43)
-    sheet.box(cell, "Metal2", middle - 1.0, top + 0.43, middle + 1.0, top + 2.0)
-    sheet.label(cell, "Metal2", middle, top + 1.5, "vdd_lna")
 
-    # vdd_lna back over the ring to the M2s drain bus, left of the out
-    # column by more than 10 um
+    # vdd_lna port over the drop to the M2s drain bus, left of the out
+    # column by more than 10 um, and the load resistor's top on a thin line
     drop = steer + span(100) - 3.0
     sheet.box(cell, "Metal2", drop, top + 0.03, load_x + 0.02, top + 0.43)
-    sheet.box(cell, "Metal2", drop, cascode + 5.85, drop + 3.0, top + 0.43)
+    sheet.box(cell, "Metal2", drop, cascode + 7.55, drop + 3.0, top + 2.0)
+    sheet.label(cell, "Metal2", drop + 1.5, top + 1.5, "vdd_lna")
 
 
 # ---------------------------------------------------------------- bias_replica

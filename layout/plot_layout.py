@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # plot_layout.py    small PNG of each drawn block
 # ----------------------------------------------------------------------------
-"""Usage: plot_layout.py LAYOUT.gds [...]   (run with $PYTHON_EXE)
+"""Usage: plot_layout.py [--no-text] LAYOUT.gds [...]   (run with $PYTHON_EXE)
 
-Writes doc/plots/CELL.png from the built layout with the kit's layer colours."""
+Writes doc/plots/CELL.png from the built layout with the kit's layer colours.
+--no-text leaves out the labels, which crowd a picture of the whole macro."""
 
 import os
 import sys
@@ -17,10 +18,11 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/li
 PIXELS = 640
 
 
-def plot(path):
+def plot(path, text=True):
     view = lay.LayoutView()
     view.load_layout(str(path), False)
     view.load_layer_props(str(LAYER_PROPERTIES))
+    view.set_config("text-visible", "true" if text else "false")
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
@@ -32,7 +34,8 @@ def plot(path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
+    names = [name for name in sys.argv[1:] if name != "--no-text"]
+    if not names:
         raise SystemExit(__doc__.splitlines()[0])
-    for name in sys.argv[1:]:
-        print(plot(name))
+    for name in names:
+        print(plot(name, "--no-text" not in sys.argv[1:]))

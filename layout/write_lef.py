@@ -11,9 +11,10 @@ Writes a LEF 5.8 MACRO of CLASS BLOCK for the GDS's top cell:
   corner to 0 0. PIN and OBS shapes keep the GDS's coordinates, so the
   FOREIGN cell sits at 0 0 of the same system.
 - Every text on a metal's label datatype (25) in the top cell is a pin of
-  that name. Its PORT is the merged metal of that layer, flattened through
-  the hierarchy, that holds the label's point. Labels of one name make one
-  pin, with a PORT for each separate piece of metal.
+  that name. Its PORT is the pin shape (datatype 2) of the top cell under
+  the label's point where there is one, and otherwise the merged metal of
+  that layer, flattened through the hierarchy, that holds the point.
+  Labels of one name make one pin, with a PORT for each separate piece.
 - OBS covers every other metal of Metal1 to TopMetal2: the rest of the
   layer, with the gaps too narrow for a wire filled, but never on a pin's
   shape or within the layer's spacing of it.
@@ -40,6 +41,7 @@ METALS = [
     ("TopMetal2", 134, 2.00, 2.00),
 ]
 CONDUCTOR = (0, 2, 22)   # drawing, pin and fill datatypes: all are metal
+PIN = 2                  # a pin shape at the edge, where a label has one
 RESISTOR = 29            # a metal resistor's marker, which splits the net
 LABEL = 25               # the project's port labels
 
@@ -106,6 +108,12 @@ def metal(layout, top, number):
     return region - db.Region(top.begin_shapes_rec(index)), region
 
 
+def pin_shapes(layout, top, number):
+    """The layer's pin shapes drawn in the top cell itself, merged."""
+    index = layout.find_layer(number, PIN)
+    return db.Region(top.shapes(index)).merged() if index is not None else db.Region()
+
+
 def labels(layout, top, number):
     """(text, point) of each label in the top cell itself, in dbu."""
     index = layout.find_layer(number, LABEL)
@@ -140,6 +148,7 @@ def build(layout, top):
     count = 0
     for name, number, width, space in METALS:
         conductor, everything = metal(layout, top, number)
+        edge_pins = pin_shapes(layout, top, number)
         pinned = db.Region()
         for text, point in labels(layout, top, number):
             count += 1
@@ -156,6 +165,10 @@ def build(layout, top):
                 if other != text:
                     raise LefError(f"labels {other} and {text} are on one piece of {name} "
                                    f"at ({point.x * dbu:g}, {point.y * dbu:g})")
+            # a pin shape under the label is the pin, and the rest of its
+            # net's metal goes under OBS
+            marked = [polygon for polygon in edge_pins.interacting(probe).each() if polygon.inside(point)]
+            for polygon in marked or under:
                 pins.setdefault(text, {}).setdefault(name, db.Region()).insert(polygon)
                 pinned.insert(polygon)
         pinned.merge()

@@ -200,3 +200,25 @@ def test_unreadable_gds_fails(tmp_path):
     (tmp_path / "junk.gds").write_bytes(b"not a layout at all")
     done = run_script(tmp_path / "junk.gds", tmp_path / "junk.lef")
     assert done.returncode != 0 and "junk.gds" in done.stderr
+
+
+def test_pin_shape_at_the_edge_is_the_port(tmp_path):
+    """A label on a pin shape (datatype 2) at the end of a longer wire: the
+    port is the pin shape alone, and the rest of the wire goes under OBS."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("edge")
+    top.shapes(layout.layer(M2, 0)).insert(db.DBox(20.0, 0.0, 30.0, 1.0))
+    top.shapes(layout.layer(M2, 2)).insert(db.DBox(29.0, 0.0, 30.0, 1.0))
+    top.shapes(layout.layer(M2, TEXT)).insert(db.DText("rf_out", 29.5, 0.5))
+    gds = tmp_path / "edge.gds"
+    layout.write(str(gds))
+    done = run_script(gds, tmp_path / "edge.lef")
+    assert done.returncode == 0, done.stderr
+    lef = parse((tmp_path / "edge.lef").read_text())
+    pin = lef["pins"]["rf_out"]
+    assert (pin["direction"], pin["use"]) == ("OUTPUT", "ANALOG")
+    assert pin["ports"] == [[("Metal2", (29.0, 0.0, 30.0, 1.0))]]
+    wire = region([("Metal2", (20.0, 0.0, 29.0, 1.0))], "Metal2")
+    assert (wire - region(lef["obs"], "Metal2")).is_empty()
+    assert (region(lef["obs"], "Metal2") & region(pin["ports"][0], "Metal2")).is_empty()

@@ -1,0 +1,433 @@
+# ----------------------------------------------------------------------------
+# draw_macro.py    hard macro assembled from the drawn blocks
+# ----------------------------------------------------------------------------
+"""Run with $PYTHON_EXE after layout/draw_core.py's blocks. Writes
+build/gds/lna_macro.gds: every drawn block placed, ringed by a substrate tie
+and joined by straight metal, with the ports labelled at the edge.
+
+Every wire is checked against the placed blocks as it is drawn: on its own
+metal it may touch only the ports of its own net, and it keeps the layer's
+space from everything else, drawn wires of other nets included."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from draw_core import BLOCKS, LAYERS, ROOT, TEXT, Sheet, pya, snap   # noqa: E402
+
+SCHEMATIC = ROOT / "ip/lna_macro.spice"
+PIN = 2                  # the kit's pin datatype
+
+# space kept from foreign metal, a little over the kit's minimum
+SPACE = {"Metal1": 0.3, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0.3,
+         "TopMetal1": 1.7, "TopMetal2": 2.1}
+
+
+# ---------------------------------------------------------------- netlist
+def instances(path=SCHEMATIC):
+    """Instance name, block and {block port: macro net} of each drawn block."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    ports = {}
+    for block in BLOCKS:
+        head = re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$",
+                         re.sub(r"\n\+", " ", (path.parent / f"{block}.spice").read_text()))
+        ports[block] = head[1].split()
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in BLOCKS:
+            block = fields[-1]
+            if len(fields) - 2 != len(ports[block]):
+                raise ValueError(f"{fields[0]}: {len(fields) - 2} nodes for {block}'s {len(ports[block])} ports")
+            found[block] = (fields[0], dict(zip(ports[block], fields[1:-1])))
+    missing = set(BLOCKS) - set(found)
+    if missing:
+        raise ValueError(f"no instance of {', '.join(sorted(missing))} in {path.name}")
+    return found
+
+
+# ---------------------------------------------------------------- macro
+class Macro:
+    """The top cell, its blocks' metal and ports, and the wires drawn so far."""
+
+    def __init__(self, sheet, places):
+        self.sheet = sheet
+        self.cell = sheet.layout.create_cell("lna_macro")
+        self.nets = instances()
+        self.blocks = {}
+        self.metal = {name: pya.Region() for name in SPACE}
+        self.ports = {}
+        self.pins = {}
+        self.drawn = []
+        self.errors = []
+        dbu = sheet.layout.dbu
+        for block, (left, bottom, mirror) in places.items():
+            cell = sheet.layout.create_cell(block)
+            BLOCKS[block](sheet, cell)
+            box = cell.dbbox()
+            if mirror:
+                trans = pya.DTrans(pya.DTrans.M90, pya.DVector(left + box.right, bottom - box.bottom))
+            else:
+                trans = pya.DTrans(pya.DVector(left - box.left, bottom - box.bottom))
+            self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+            self.blocks[block] = trans * box
+            itrans = pya.DCplxTrans(trans).to_itrans(dbu)
+            for metal in SPACE:
+                layer = sheet.layer(metal)
+                local = pya.Region(cell.begin_shapes_rec(layer)).merged()
+                self.metal[metal] += local.transformed(itrans)
+                labels = cell.shapes(sheet.layer(metal, TEXT))
+                for text in labels.each():
+                    if not text.is_text():
+                        continue
+                    point = text.text.trans.disp
+                    pieces = [piece for piece in local.each() if piece.inside(point)]
+                    if not pieces:
+                        raise ValueError(f"{block}: label {text.text_string} has no {metal} under it")
+                    net = self.nets[block][1][text.text_string]
+                    region = pya.Region(pieces[0]).transformed(itrans)
+                    self.ports.setdefault((net, metal), pya.Region())
+                    self.ports[(net, metal)] += region
+                    self.pins[(block, text.text_string)] = (metal, region.bbox().to_dtype(dbu))
+        for metal in SPACE:
+            self.metal[metal].merge()
+
+    def um(self, value):
+        return round(value / self.sheet.layout.dbu)
+
+    def region(self, x1, y1, x2, y2):
+        return pya.Region(pya.Box(self.um(min(x1, x2)), self.um(min(y1, y2)),
+                                  self.um(max(x1, x2)), self.um(max(y1, y2))))
+
+    def claim(self, net, metal, x1, y1, x2, y2, where):
+        """Checks a new piece of metal against the blocks and the wires of other nets."""
+        piece = self.region(x1, y1, x2, y2)
+        own = self.ports.get((net, metal), pya.Region())
+        grown = (piece - own).sized(self.um(SPACE[metal]))
+        foreign = (grown & self.metal[metal]) - own
+        if not foreign.is_empty():
+            self.errors.append(f"{where}: {net} on {metal} meets a block at {foreign.bbox().to_dtype(0.001)}")
+        for other, other_metal, other_piece, other_where in self.drawn:
+            if other != net and other_metal == metal and not (grown & other_piece).is_empty():
+                self.errors.append(f"{where}: {net} on {metal} meets {other} of {other_where}")
+        self.drawn.append((net, metal, piece, where))
+
+    def wire(self, net, metal, x1, y1, x2, y2, where="wire"):
+        self.claim(net, metal, x1, y1, x2, y2, where)
+        self.sheet.box(self.cell, metal, x1, y1, x2, y2)
+
+    def stack(self, net, lower, upper, x1, y1, x2, y2, where="via"):
+        metals = list(SPACE)
+        for metal in metals[metals.index(lower):metals.index(upper) + 1]:
+            self.claim(net, metal, x1, y1, x2, y2, where)
+        self.sheet.via(self.cell, lower, upper, x1, y1, x2, y2)
+
+    def pin(self, net, metal, x1, y1, x2, y2):
+        """A port at the macro's edge: a wire with a pin shape and the net's
+        label on it."""
+        self.wire(net, metal, x1, y1, x2, y2, f"port {net}")
+        self.cell.shapes(self.sheet.layer(metal, PIN)).insert(
+            pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+        self.sheet.label(self.cell, metal, (x1 + x2) / 2, (y1 + y2) / 2, net)
+
+    def ring(self, block, margin=2.0, width=1.0):
+        """A substrate tie round a block, on Metal1 as vss."""
+        box = self.blocks[block]
+        left, bottom = box.left - margin - width, box.bottom - margin - width
+        right, top = box.right + margin + width, box.top + margin + width
+        sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
+                 (left, bottom, left + width, top), (right - width, bottom, right, top)]
+        for x1, y1, x2, y2 in sides:
+            self.claim("vss", "Metal1", x1, y1, x2, y2, f"ring of {block}")
+        sheet, cell = self.sheet, self.cell
+        for x1, y1, x2, y2 in sides[:2]:
+            sheet.tie(cell, "ptap", x1, y1, x2, y2)
+        for x1, y1, x2, y2 in sides[2:]:
+            sheet.box(cell, "Activ", x1, y1 + width, x2, y2 - width)
+            sheet.box(cell, "pSD", x1 - 0.03, y1, x2 + 0.03, y2)
+            sheet.cuts(cell, "Cont", x1 + 0.07, y1 + width + 0.2, x2 - 0.07, y2 - width - 0.2)
+            sheet.box(cell, "Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+        return left, bottom, right, top
+
+    def allow(self, net, metal, x, y):
+        """Block metal of a net that carries no label, found by a point on it."""
+        point = pya.Point(self.um(x), self.um(y))
+        pieces = [piece for piece in self.metal[metal].each() if piece.inside(point)]
+        if not pieces:
+            raise ValueError(f"no {metal} at ({x}, {y}) for {net}")
+        self.ports.setdefault((net, metal), pya.Region())
+        self.ports[(net, metal)] += pya.Region(pieces[0])
+
+    def port_box(self, net, metal):
+        region = self.ports.get((net, metal))
+        if region is None:
+            raise ValueError(f"no port of {net} on {metal}")
+        return region.bbox().to_dtype(self.sheet.layout.dbu)
+
+    def report(self):
+        if self.errors:
+            raise SystemExit("draw_macro: the wiring meets other metal:\n  " + "\n  ".join(self.errors))
+
+
+# ---------------------------------------------------------------- floorplan
+# left and bottom edge of each block, and whether it is mirrored in x
+PLACES = {
+    "bias_replica":   (6.0,    4.0, False),
+    "lna_core":       (12.0,  60.0, False),
+    "tone_injector":  (46.0, 109.0, True),
+    "mode_control":   (16.0, 156.0, True),
+    "rail_filter":    (6.0,  240.0, False),
+    "detector_pair":  (141.0,  4.0, False),
+    "ref_attenuator": (372.0,  4.0, True),
+    "comparator":     (312.0, 156.0, False),
+}
+
+
+# channel above the detector: Metal4 tracks, and TopMetal2 for rf_out and
+# the load rail
+TRACK = [140.5 + 1.5 * n for n in range(8)]
+WEST = {"g1": 1.0, "vcasc": 2.5, "fast_b": 4.0, "ibias_core": 5.5}
+EDGE_EAST = 478.0
+
+
+def draw(macro):
+    def h(net, metal, x1, x2, y, width=0.6):
+        macro.wire(net, metal, x1, y - width / 2, x2, y + width / 2, f"{net} at y {y:g}")
+
+    def v(net, metal, x, y1, y2, width=0.6):
+        macro.wire(net, metal, x - width / 2, y1, x + width / 2, y2, f"{net} at x {x:g}")
+
+    def via(net, lower, upper, x, y, width=0.6, height=0.6):
+        macro.stack(net, lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2,
+                    f"{net} via at ({x:g}, {y:g})")
+
+    rings = {block: macro.ring(block) for block in PLACES}
+
+    # rf_in: the coupling capacitor's top plate out to the west edge
+    macro.pin("rf_in", "TopMetal1", 0.0, 74.0, 13.0, 84.0)
+
+    # g1: the gate feed and the injector down to the coupling capacitor's
+    # bottom plate
+    macro.allow("g1", "Metal5", 30.0, 62.0)
+    macro.allow("g1", "Metal2", 12.88, 21.5)
+    via("g1", "Metal2", "Metal4", 12.88, 21.9, 0.4, 0.8)
+    h("g1", "Metal4", 0.7, 13.08, 21.9)
+    via("g1", "Metal3", "Metal4", 1.0, 21.9)
+    v("g1", "Metal3", 1.0, 21.6, 64.3)
+    via("g1", "Metal3", "Metal5", 1.0, 64.0, 0.6, 0.8)
+    h("g1", "Metal5", 0.7, 13.0, 64.0, 0.8)
+    macro.wire("g1", "TopMetal1", 46.0, 102.5, 50.0, 112.0, "g1 from the injector")
+    macro.stack("g1", "Metal5", "TopMetal1", 46.0, 102.5, 50.0, 105.0, "g1 drop")
+    macro.wire("g1", "Metal5", 46.0, 97.0, 50.0, 105.0, "g1 to the plate")
+
+    # src: the source bus down to the south edge
+    macro.allow("src", "Metal5", 100.0, 74.0)
+    macro.wire("src", "Metal5", 96.0, 0.0, 110.0, 75.5, "src")
+    macro.pin("src", "Metal5", 96.0, 0.0, 110.0, 1.0)
+
+    # rf_out: the drain bus up to TopMetal1, east to the detector's
+    # coupling capacitor, and on TopMetal2 to the east edge
+    macro.stack("rf_out", "Metal2", "TopMetal1", 108.5, 88.6, 128.4, 90.6, "rf_out bus")
+    macro.wire("rf_out", "TopMetal1", 108.5, 88.6, 142.0, 91.6, "rf_out to the detector")
+    macro.stack("rf_out", "TopMetal1", "TopMetal2", 138.0, 88.6, 141.0, 91.6, "rf_out up")
+    macro.wire("rf_out", "TopMetal2", 138.0, 88.6, 141.0, 142.0, "rf_out north")
+    macro.wire("rf_out", "TopMetal2", 138.0, 139.0, EDGE_EAST, 142.0, "rf_out east")
+    macro.pin("rf_out", "TopMetal2", EDGE_EAST - 3.0, 139.0, EDGE_EAST, 142.0)
+
+    # ref: the attenuator's top plate to the detector's reference capacitor
+    macro.wire("ref", "TopMetal1", 372.2, 4.6, 375.2, 67.0, "ref north")
+    macro.wire("ref", "TopMetal1", 364.0, 64.0, 375.2, 67.0, "ref west")
+
+    # bias and mode nets: west channel of the gate feed, then the tracks
+    # above the detector
+    via("vcasc", "Metal1", "Metal2", 9.635, 10.84, 0.41, 0.38)
+    h("vcasc", "Metal2", 2.2, 9.84, 10.84, 0.38)
+    via("vcasc", "Metal2", "Metal3", WEST["vcasc"], 10.84)
+    v("vcasc", "Metal3", WEST["vcasc"], 10.54, TRACK[0] + 0.3)
+    via("vcasc", "Metal3", "Metal4", WEST["vcasc"], TRACK[0])
+    h("vcasc", "Metal4", 2.2, 136.8, TRACK[0])
+    via("vcasc", "Metal3", "Metal4", 136.5, TRACK[0])
+    v("vcasc", "Metal3", 136.5, 84.5, TRACK[0] + 0.3)
+    macro.wire("vcasc", "Metal3", 132.3, 84.5, 136.8, 86.5, "vcasc to the core")
+    via("vcasc", "Metal3", "Metal4", 34.3, TRACK[0])
+    v("vcasc", "Metal3", 34.3, TRACK[0] - 0.3, 164.0)
+
+    v("vsteer", "Metal3", 100.0, 85.0, TRACK[1] + 0.3)
+    via("vsteer", "Metal3", "Metal4", 100.0, TRACK[1])
+    h("vsteer", "Metal4", 32.8, 100.3, TRACK[1])
+    via("vsteer", "Metal3", "Metal4", 33.1, TRACK[1])
+    v("vsteer", "Metal3", 33.1, TRACK[1] - 0.3, 169.0)
+
+    v("fast", "Metal3", 78.47, 130.0, TRACK[2] + 0.3, 0.7)
+    via("fast", "Metal3", "Metal4", 78.47, TRACK[2], 0.7)
+    h("fast", "Metal4", 25.6, 78.82, TRACK[2])
+    via("fast", "Metal3", "Metal4", 25.9, TRACK[2])
+    v("fast", "Metal3", 25.9, TRACK[2] - 0.3, 178.0)
+
+    via("fast_b", "Metal1", "Metal2", 11.6, 28.475, 0.8, 0.53)
+    h("fast_b", "Metal2", 3.7, 12.0, 28.475, 0.53)
+    via("fast_b", "Metal2", "Metal3", WEST["fast_b"], 28.475)
+    v("fast_b", "Metal3", WEST["fast_b"], 28.2, TRACK[3] + 0.3)
+    via("fast_b", "Metal3", "Metal4", WEST["fast_b"], TRACK[3])
+    h("fast_b", "Metal4", 3.7, 25.0, TRACK[3])
+    via("fast_b", "Metal3", "Metal4", 24.7, TRACK[3])
+    v("fast_b", "Metal3", 24.7, TRACK[3] - 0.3, 181.5)
+
+    via("ibias_core", "Metal1", "Metal2", 8.3, 5.06, 0.6, 0.36)
+    h("ibias_core", "Metal2", 5.2, 8.6, 5.06, 0.36)
+    via("ibias_core", "Metal2", "Metal3", WEST["ibias_core"], 5.06)
+    v("ibias_core", "Metal3", WEST["ibias_core"], 4.76, TRACK[4] + 0.3)
+    via("ibias_core", "Metal3", "Metal4", WEST["ibias_core"], TRACK[4])
+    h("ibias_core", "Metal4", 5.2, 31.0, TRACK[4])
+    via("ibias_core", "Metal3", "Metal4", 30.7, TRACK[4])
+    v("ibias_core", "Metal3", 30.7, TRACK[4] - 0.3, 176.0)
+
+    # test pins: the tone and its switches east to the sequencer's side
+    macro.stack("test_rf", "Metal1", "Metal2", 127.5, 113.98, 129.5, 114.38, "test_rf at the injector")
+    macro.stack("test_rf", "Metal2", "Metal3", 127.5, 113.98, 129.5, 115.5, "test_rf up")
+    v("test_rf", "Metal3", 128.5, 114.0, TRACK[3] + 0.3)
+    via("test_rf", "Metal3", "Metal4", 128.5, TRACK[3])
+    h("test_rf", "Metal4", 128.2, 418.0, TRACK[3])
+    via("test_rf", "Metal4", "Metal5", 417.0, TRACK[3], 2.0, 0.6)
+    v("test_rf", "Metal5", 417.0, 17.0, TRACK[3] + 0.3, 2.0)
+    macro.wire("test_rf", "Metal5", 411.0, 17.0, EDGE_EAST, 21.0, "test_rf east")
+    macro.pin("test_rf", "Metal5", EDGE_EAST - 3.0, 17.0, EDGE_EAST, 21.0)
+
+    # the sequencer's four pins together at the east edge beside the
+    # comparator, each rising on its own Metal3 line east of it
+    def to_edge(net, x, track, y):
+        h(net, "Metal4", x - 0.3, EDGE_EAST, y)
+        via(net, "Metal3", "Metal4", x, track)
+        v(net, "Metal3", x, track - 0.3, y + 0.3)
+        via(net, "Metal3", "Metal4", x, y)
+        macro.pin(net, "Metal4", EDGE_EAST - 1.0, y - 0.3, EDGE_EAST, y + 0.3)
+
+    via("tone_on", "Metal2", "Metal3", 118.25, 130.3, 0.7, 0.6)
+    v("tone_on", "Metal3", 118.25, 130.0, TRACK[4] + 0.3, 0.7)
+    via("tone_on", "Metal3", "Metal4", 118.25, TRACK[4], 0.7)
+    h("tone_on", "Metal4", 117.9, 474.3, TRACK[4])
+    to_edge("tone_on", 474.0, TRACK[4], 246.0)
+
+    v("shunt_on", "Metal3", 72.77, 130.5, TRACK[5] + 0.3, 0.7)
+    via("shunt_on", "Metal3", "Metal4", 72.77, TRACK[5], 0.7)
+    h("shunt_on", "Metal4", 72.42, 475.8, TRACK[5])
+    to_edge("shunt_on", 475.5, TRACK[5], 250.0)
+
+    # bias_on: detector, comparator and the east edge
+    via("bias_on", "Metal2", "Metal3", 148.8, 51.6, 0.6, 0.4)
+    h("bias_on", "Metal3", 140.2, 149.1, 51.6, 0.4)
+    v("bias_on", "Metal3", 140.5, 51.4, TRACK[6] + 0.3)
+    via("bias_on", "Metal3", "Metal4", 140.5, TRACK[6])
+    h("bias_on", "Metal4", 140.2, 472.8, TRACK[6])
+    via("bias_on", "Metal3", "Metal4", 465.84, 242.0)
+    h("bias_on", "Metal4", 465.54, 472.8, 242.0)
+    to_edge("bias_on", 472.5, TRACK[6], 242.0)
+
+    via("cmp", "Metal3", "Metal4", 464.24, 236.0)
+    h("cmp", "Metal4", 463.94, EDGE_EAST, 236.0)
+    macro.pin("cmp", "Metal4", EDGE_EAST - 1.0, 235.7, EDGE_EAST, 236.3)
+
+    # detector outputs up to the comparator, side by side
+    for net, x, y, trunk in [("det_p", 230.92, 266.0, 456.24), ("det_n", 275.12, 272.0, 457.84)]:
+        macro.allow(net, "Metal3", x, 100.0)
+        v(net, "Metal3", x, 101.0, y + 0.5, 1.0)
+        via(net, "Metal3", "Metal4", x, y, 1.0)
+        h(net, "Metal4", x - 0.5, trunk + 0.3, y)
+        via(net, "Metal3", "Metal4", trunk, y)
+
+    # load rail: the filter's output to the core, the mode switches and the
+    # east edge beside rf_out, on TopMetal2
+    macro.allow("vdd_lna", "Metal5", 136.0, 242.0)
+    macro.stack("vdd_lna", "Metal5", "TopMetal2", 133.5, 240.5, 138.5, 244.5, "vdd_lna at the filter")
+    macro.wire("vdd_lna", "TopMetal2", 133.5, 240.5, 254.0, 244.5, "vdd_lna east")
+    macro.wire("vdd_lna", "TopMetal2", 250.0, 144.1, 254.0, 244.5, "vdd_lna south")
+    macro.wire("vdd_lna", "TopMetal2", 102.4, 144.1, EDGE_EAST, 147.1, "vdd_lna along the channel")
+    macro.pin("vdd_lna", "TopMetal2", EDGE_EAST - 3.0, 144.1, EDGE_EAST, 147.1)
+    macro.wire("vdd_lna", "TopMetal2", 102.4, 99.1, 105.4, 147.1, "vdd_lna to the core")
+    macro.stack("vdd_lna", "Metal2", "TopMetal2", 102.4, 99.1, 105.4, 103.5, "vdd_lna down to the core")
+    via("vdd_lna", "Metal3", "Metal4", 35.5, 193.16, 0.6, 0.4)
+    h("vdd_lna", "Metal4", 35.2, 254.0, 193.26, 0.6)
+    macro.stack("vdd_lna", "Metal4", "TopMetal2", 250.0, 191.5, 254.0, 195.0, "vdd_lna at the mode switches")
+
+    # supply: the filter's input to the west edge, the mode logic, and on a
+    # spine between the filter and the comparator to the detector and the
+    # comparator
+    macro.allow("vdd", "Metal5", 119.0, 242.0)
+    macro.stack("vdd", "Metal5", "TopMetal2", 108.5, 240.5, 129.5, 244.5, "vdd at the filter")
+    macro.wire("vdd", "TopMetal2", 0.0, 240.5, 129.5, 244.5, "vdd west")
+    macro.pin("vdd", "TopMetal2", 0.0, 240.5, 3.0, 244.5)
+    macro.wire("vdd", "TopMetal2", 40.0, 189.5, 43.0, 244.5, "vdd to the mode logic")
+    macro.stack("vdd", "Metal4", "TopMetal2", 40.0, 189.5, 43.0, 192.5, "vdd at the mode logic")
+    macro.wire("vdd", "Metal4", 36.4, 191.6, 43.0, 192.5, "vdd to its trunk")
+    via("vdd", "Metal3", "Metal4", 36.7, 192.05, 0.6, 0.9)
+    macro.wire("vdd", "TopMetal2", 108.5, 240.5, 129.5, 251.0, "vdd up")
+    macro.wire("vdd", "TopMetal2", 108.5, 247.0, 303.5, 251.0, "vdd east")
+    macro.wire("vdd", "TopMetal2", 300.0, 150.1, 303.5, 302.0, "vdd spine")
+    macro.stack("vdd", "Metal4", "TopMetal2", 300.0, 150.1, 303.5, 152.1, "vdd to the detector track")
+    h("vdd", "Metal4", 139.2, 303.5, TRACK[7])
+    via("vdd", "Metal3", "Metal4", 139.5, TRACK[7])
+    v("vdd", "Metal3", 139.5, 45.0, TRACK[7] + 0.3)
+    h("vdd", "Metal3", 139.2, 143.3, 45.2, 0.4)
+    via("vdd", "Metal2", "Metal3", 143.0, 45.2, 0.6, 0.4)
+    macro.stack("vdd", "Metal4", "TopMetal2", 300.0, 298.5, 303.5, 301.5, "vdd to the comparator")
+    h("vdd", "Metal4", 300.0, 448.54, 300.0)
+    via("vdd", "Metal3", "Metal4", 448.24, 300.0)
+
+    # ground: each block's vss to its ring, the rings bridged on Metal1,
+    # and the pin at the south edge
+    def bridge(x1, y1, x2, y2):
+        macro.wire("vss", "Metal1", x1, y1, x2, y2, f"vss bridge at ({x1:g}, {y1:g})")
+
+    bias, core, injector = rings["bias_replica"], rings["lna_core"], rings["tone_injector"]
+    mode, rail, detector = rings["mode_control"], rings["rail_filter"], rings["detector_pair"]
+    attenuator, comparator = rings["ref_attenuator"], rings["comparator"]
+    bridge(bias[0] + 0.5, 14.0, 7.0, 16.0)
+    macro.allow("vss", "Metal1", 52.0, 80.0)
+    bridge(132.0, 74.0, core[2] - 0.5, 76.0)
+    bridge(128.5, injector[1] + 0.5, 129.5, 110.5)
+    v("vss", "Metal3", 37.9, mode[1] + 0.2, 157.5)
+    via("vss", "Metal1", "Metal3", 37.9, mode[1] + 0.5)
+    bridge(50.0, rail[1] + 0.5, 60.0, 240.5)
+    macro.allow("vss", "Metal1", 253.0, 125.0)
+    bridge(252.5, 133.0, 253.5, detector[3] - 0.5)
+    v("vss", "Metal3", 446.64, comparator[1] + 0.2, 157.0)
+    via("vss", "Metal1", "Metal3", 446.64, comparator[1] + 0.5)
+    bridge(373.8, 89.5, 375.4, attenuator[3] - 0.5)
+
+    bridge(20.0, bias[3] - 0.5, 22.0, core[1] + 0.5)
+    bridge(58.0, bias[3] - 0.5, 60.0, core[1] + 0.5)
+    bridge(60.0, core[3] - 0.5, 62.0, injector[1] + 0.5)
+    bridge(90.0, core[3] - 0.5, 92.0, injector[1] + 0.5)
+    bridge(core[2] - 0.5, 66.0, detector[0] + 0.5, 68.0)
+    bridge(bias[2] - 0.5, 19.0, detector[0] + 0.5, 21.0)
+    bridge(detector[2] - 0.5, 40.0, attenuator[0] + 0.5, 42.0)
+    bridge(60.0, injector[3] - 0.5, 62.0, mode[1] + 0.5)
+    bridge(200.0, detector[3] - 0.5, 202.0, mode[1] + 0.5)
+    bridge(340.0, detector[3] - 0.5, 342.0, comparator[1] + 0.5)
+    bridge(100.0, mode[3] - 0.5, 102.0, rail[1] + 0.5)
+    bridge(200.0, mode[3] - 0.5, 202.0, rail[1] + 0.5)
+    bridge(rail[2] - 0.5, 380.0, comparator[0] + 0.5, 382.0)
+    bridge(bias[2] - 0.5, bias[1], 92.0, bias[1] + 1.5)
+    macro.stack("vss", "Metal1", "TopMetal2", 75.0, 0.0, 92.0, 2.5, "vss pin")
+    macro.pin("vss", "TopMetal2", 75.0, 0.0, 92.0, 2.5)
+
+    # control pins at the west edge
+    for net, x, y in [("test_en", 27.1, 202.0), ("enable", 29.5, 204.0), ("gain_low", 28.3, 206.0),
+                      ("ibias", 31.9, 218.3)]:
+        via(net, "Metal3", "Metal4", x, y)
+        h(net, "Metal4", 0.0, x + 0.3, y)
+        macro.pin(net, "Metal4", 0.0, y - 0.3, 1.0, y + 0.3)
+
+
+def main():
+    sheet = Sheet()
+    macro = Macro(sheet, PLACES)
+    draw(macro)
+    macro.report()
+    print(sheet.write(macro.cell, ROOT / "build/gds"))
+
+
+if __name__ == "__main__":
+    main()

@@ -530,3 +530,127 @@ its earlier ten pins: vdd and vss took the places of enable and
 gain_low, and the last three terminals (test_en, vdd, vss) had no node. The sweep decks now give the
 thirteen pins of the model, with enable at vdd, gain_low at vss and
 test_en with the test tails, as the model bench drives them.
+
+39. Output and steering buses over the metal's current density
+---------------------------------------------------------------
+
+With the macro's rf_out strap landing on lna_core, the whole stage current
+reached M2's drains through the core's 0.8 um Metal2 output bus, 3.4 mA/um
+against the 2 mA/um that the kit's technology LEF gives Metal2
+(DCCURRENTDENSITY). In low gain the steering device carries most of it
+from the vdd_lna port: 4.4 mA at ff_cold, measured on the merged macro
+extraction with gain_low high (an operating point outside CI), through a
+0.4 um Metal2 line to the port and the 0.8 um steering bus, 11 and 5.5
+mA/um. The output bus is now 2 um tall with the strap landing along its
+whole length, the steering bus 2.5 um tall, and the vdd_lna port sits on
+a 3 um drop straight above that bus, so no Metal2 in either path carries
+more than 1.8 mA/um. The load resistor's end keeps its thin line, which
+carries its own few microamperes.
+
+40. Supply branch left floating
+-------------------------------
+
+The first LVS of lna_macro found the detector's PMOS bodies and sources on
+a net of their own. The vdd branch to the detector and comparator ran on
+TopMetal2 2.5 um above the via stack at the rail filter's input, and
+nothing joined them. The branch now rises from the stack itself.
+
+41. Ground bridges that missed their rings
+------------------------------------------
+
+Two devices, one in the injector and one in the comparator, reached vss
+only through the substrate (signoff's LVS, lna_macro configuration). The
+injector's bridge landed on no metal of the injector, whose ground tie
+ends at its far side, and the bridge from the detector's ring to the
+comparator's lay east of the detector's ring. The drawing script checks
+each wire against other nets' metal, not that it lands on its own net,
+so both passed it. The bridges now land on the injector's tie and inside
+both rings' spans; LVS and the planted fault comparator_ground_open cover
+a missing landing.
+
+42. Notches at the ring corners
+-------------------------------
+
+The kit's DRC deck found 32 Metal1 notches (M1.b) on the first macro.
+Each ring's sides stopped 0.02 um short of its ends' Metal1. The sides'
+Metal1 now runs over the ends.
+
+43. Logic bench without the test blocks
+---------------------------------------
+
+With the models configuration listing lna_macro in place of its leaves,
+the logic bench stopped: it runs the model bench's fit, whose detector-law
+transient places the injector, attenuator, detector pair and comparator
+alone, and ngspice knew no tone_injector. The logic and model benches now
+list the four test blocks beside the macro, each from its own merged
+extraction.
+
+44. The macro's floorplan and its supply straps
+-----------------------------------------------
+
+lna_macro is 478 by 406 um. The input sits at the west edge: rf_in leaves
+the coupling capacitor's top plate on TopMetal1, and g1 is reached only on
+the capacitor's bottom plate, from the bias replica below it and the
+injector above it. rf_out leaves the core's output bus on TopMetal1 to
+the east, into the detector's coupling capacitor and on TopMetal2 to the
+east edge, so g1's wiring stays west of x = 67 um and rf_out's east of
+x = 108 um, with the core's vdd_lna drop and the substrate rings between
+them. test_rf enters at the east edge through the attenuator and reaches
+the injector's far end on a Metal4 track 60 um from the injector's g1
+plate. The control pins (enable, gain_low, test_en, ibias) are at the
+west edge 100 um above rf_in, and the sequencer's four pins (tone_on,
+shunt_on, bias_on, cmp) together at the east edge beside the comparator.
+
+The table below gives the current and density of each supply and signal
+strap that carries the stage current, against the kit's technology LEF.
+Currents are the largest of operating points of the merged macro
+extraction at tt and ff_cold in both gains and in test mode (outside
+CI); the vss pin carries 0.1 mA or less, the core's current returning
+through src and Ls.
+
+==================================  ========  =======  ============  ==========
+strap                               current   width    density       kit limit
+==================================  ========  =======  ============  ==========
+vdd, TopMetal2 to the filter        6.0 mA    4 um     1.5 mA/um     16 mA/um
+vdd_lna, TopMetal2 from the filter  6.0 mA    3 um     2.0 mA/um     16 mA/um
+vdd_lna, Metal2 drop to M2s         4.4 mA    3 um     1.5 mA/um     2 mA/um
+rf_out, TopMetal1 to the core       5.1 mA    3 um     1.7 mA/um     15 mA/um
+rf_out, each of M2's 20 drain       0.26 mA   0.21 um  1.2 mA/um     2 mA/um
+strips (Metal2)
+src, Metal5 to the south edge       5.9 mA    14 um    0.4 mA/um     2 mA/um
+vss rings and bridges (Metal1)      0.1 mA    1 um     0.1 mA/um     1 mA/um
+==================================  ========  =======  ============  ==========
+
+The via stacks that the macro adds carry these currents through at least
+12 TopVia1 cuts (1.4 mA each) and 63 cuts of each lower via (0.4 mA each)
+per stack, and rf_out rises to TopMetal2 through one TopVia2 (10 mA).
+
+45. Planted faults that no longer built
+---------------------------------------
+
+The first CI run of the macro stopped at the bias replica's planted fault:
+dropped_substrate_tie also removes the Metal1 under the block's vss
+label, and the macro's drawing refuses a port label with no metal under
+it, so the fault's build failed, which signoff counts as no catch. The
+fault is about the block alone, so its build now draws only the blocks
+and its command runs the rule script on the bias replica (it reports
+LU.b as before). The macro's blocks were also placed by their bounding
+boxes, so the coupling capacitor a decade too narrow moved the whole
+core and its straps no longer landed; they are now placed by their
+origins, and the straps to the capacitor's plates and to the core's
+vdd_lna drop reach far enough to land on both the drawn and the slipped
+sizes. In copies with each patch applied, every fault's build passed and
+its row failed as planned (sp at tt: S11 -0.2 dB and gain 4.75 dB for
+the two decade slips, standby 107.7 uA for vcasc_switch_polarity).
+
+46. Extraction without end on a floating well
+---------------------------------------------
+
+With vcasc_switch_polarity applied, mode_control grows one bus row, its
+reference switch moves up 1.2 um, and the ibias strap, drawn at a fixed
+height on a trunk 1 um long, missed it. `signoff extract
+signoff/lna_macro.toml lna_macro` then ran Magic's ext2spice for over 20
+CPU minutes without finishing (a three-minute retry was stopped too),
+where the macro otherwise extracts in 8 s. The straps to the short
+trunks (ibias, vdd, vdd_lna and the control pins) now take their height
+from the block's port as drawn, and the faulted macro extracts in 25 s.

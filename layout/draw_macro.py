@@ -63,14 +63,11 @@ class Macro:
         self.drawn = []
         self.errors = []
         dbu = sheet.layout.dbu
-        for block, (left, bottom, mirror) in places.items():
+        for block, (x, y, mirror) in places.items():
             cell = sheet.layout.create_cell(block)
             BLOCKS[block](sheet, cell)
             box = cell.dbbox()
-            if mirror:
-                trans = pya.DTrans(pya.DTrans.M90, pya.DVector(left + box.right, bottom - box.bottom))
-            else:
-                trans = pya.DTrans(pya.DVector(left - box.left, bottom - box.bottom))
+            trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
             self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
             self.blocks[block] = trans * box
             itrans = pya.DCplxTrans(trans).to_itrans(dbu)
@@ -160,6 +157,14 @@ class Macro:
         self.ports.setdefault((net, metal), pya.Region())
         self.ports[(net, metal)] += pya.Region(pieces[0])
 
+    def on_trunk(self, block, port, y=None):
+        """A point on a block's port: its middle, or the height asked for
+        when that lies on it."""
+        box = self.pins[(block, port)][1]
+        if y is None or not box.bottom + 0.3 <= y <= box.top - 0.3:
+            y = round(box.center().y, 3)
+        return round(box.center().x, 3), y
+
     def port_box(self, net, metal):
         region = self.ports.get((net, metal))
         if region is None:
@@ -172,18 +177,19 @@ class Macro:
 
 
 # ---------------------------------------------------------------- floorplan
-# left and bottom edge of each block, and whether it is mirrored in x
+# origin of each block in the macro, and whether it is mirrored in x; the
+# straps land on ports by these origins, so a block that grows or shrinks
+# keeps its ports where the straps are
 PLACES = {
-    "bias_replica":   (6.0,    4.0, False),
-    "lna_core":       (12.0,  60.0, False),
-    "tone_injector":  (46.0, 109.0, True),
-    "mode_control":   (16.0, 156.0, True),
-    "rail_filter":    (6.0,  240.0, False),
-    "detector_pair":  (141.0,  4.0, False),
-    "ref_attenuator": (372.0,  4.0, True),
-    "comparator":     (312.0, 156.0, False),
+    "bias_replica":   (7.63,    5.63,  False),
+    "lna_core":       (54.10,  76.85,  False),
+    "tone_injector":  (129.60, 109.02, True),
+    "mode_control":   (41.20,  161.60, True),
+    "rail_filter":    (6.60,   240.00, False),
+    "detector_pair":  (188.60,  69.60, False),
+    "ref_attenuator": (407.60,   4.60, True),
+    "comparator":     (443.24, 156.03, False),
 }
-
 
 # channel above the detector: Metal4 tracks, and TopMetal2 for rf_out and
 # the load rail
@@ -205,19 +211,21 @@ def draw(macro):
 
     rings = {block: macro.ring(block) for block in PLACES}
 
-    # rf_in: the coupling capacitor's top plate out to the west edge
+    # rf_in: the coupling capacitor's top plate out to the west edge; the
+    # strap runs over the plate to its east side
+    macro.wire("rf_in", "TopMetal1", 0.0, 74.0, 47.0, 84.0, "rf_in over the plate")
     macro.pin("rf_in", "TopMetal1", 0.0, 74.0, 13.0, 84.0)
 
     # g1: the gate feed and the injector down to the coupling capacitor's
     # bottom plate
-    macro.allow("g1", "Metal5", 30.0, 62.0)
+    macro.allow("g1", "Metal5", 47.0, 62.0)
     macro.allow("g1", "Metal2", 12.88, 21.5)
     via("g1", "Metal2", "Metal4", 12.88, 21.9, 0.4, 0.8)
     h("g1", "Metal4", 0.7, 13.08, 21.9)
     via("g1", "Metal3", "Metal4", 1.0, 21.9)
     v("g1", "Metal3", 1.0, 21.6, 64.3)
     via("g1", "Metal3", "Metal5", 1.0, 64.0, 0.6, 0.8)
-    h("g1", "Metal5", 0.7, 13.0, 64.0, 0.8)
+    h("g1", "Metal5", 0.7, 47.0, 64.0, 0.8)
     macro.wire("g1", "TopMetal1", 46.0, 102.5, 50.0, 112.0, "g1 from the injector")
     macro.stack("g1", "Metal5", "TopMetal1", 46.0, 102.5, 50.0, 105.0, "g1 drop")
     macro.wire("g1", "Metal5", 46.0, 97.0, 50.0, 105.0, "g1 to the plate")
@@ -346,9 +354,11 @@ def draw(macro):
     macro.wire("vdd_lna", "TopMetal2", 102.4, 144.1, EDGE_EAST, 147.1, "vdd_lna along the channel")
     macro.pin("vdd_lna", "TopMetal2", EDGE_EAST - 3.0, 144.1, EDGE_EAST, 147.1)
     macro.wire("vdd_lna", "TopMetal2", 102.4, 99.1, 105.4, 147.1, "vdd_lna to the core")
+    macro.wire("vdd_lna", "Metal2", 102.4, 92.0, 105.4, 103.5, "vdd_lna over the core's drop")
     macro.stack("vdd_lna", "Metal2", "TopMetal2", 102.4, 99.1, 105.4, 103.5, "vdd_lna down to the core")
-    via("vdd_lna", "Metal3", "Metal4", 35.5, 193.16, 0.6, 0.4)
-    h("vdd_lna", "Metal4", 35.2, 254.0, 193.26, 0.6)
+    x, y = macro.on_trunk("mode_control", "vdd_lna")
+    via("vdd_lna", "Metal3", "Metal4", x, y, 0.6, 0.4)
+    h("vdd_lna", "Metal4", x - 0.3, 254.0, y + 0.1, 0.6)
     macro.stack("vdd_lna", "Metal4", "TopMetal2", 250.0, 191.5, 254.0, 195.0, "vdd_lna at the mode switches")
 
     # supply: the filter's input to the west edge, the mode logic, and on a
@@ -360,8 +370,9 @@ def draw(macro):
     macro.pin("vdd", "TopMetal2", 0.0, 240.5, 3.0, 244.5)
     macro.wire("vdd", "TopMetal2", 40.0, 189.5, 43.0, 244.5, "vdd to the mode logic")
     macro.stack("vdd", "Metal4", "TopMetal2", 40.0, 189.5, 43.0, 192.5, "vdd at the mode logic")
-    macro.wire("vdd", "Metal4", 36.4, 191.6, 43.0, 192.5, "vdd to its trunk")
-    via("vdd", "Metal3", "Metal4", 36.7, 192.05, 0.6, 0.9)
+    x, y = macro.on_trunk("mode_control", "vdd")
+    macro.wire("vdd", "Metal4", x - 0.3, y - 0.45, 43.0, y + 0.45, "vdd to its trunk")
+    via("vdd", "Metal3", "Metal4", x, y, 0.6, 0.9)
     macro.wire("vdd", "TopMetal2", 108.5, 240.5, 129.5, 251.0, "vdd up")
     macro.wire("vdd", "TopMetal2", 108.5, 247.0, 303.5, 251.0, "vdd east")
     macro.wire("vdd", "TopMetal2", 300.0, 150.1, 303.5, 302.0, "vdd spine")
@@ -414,8 +425,8 @@ def draw(macro):
     macro.pin("vss", "TopMetal2", 75.0, 0.0, 92.0, 2.5)
 
     # control pins at the west edge
-    for net, x, y in [("test_en", 27.1, 202.0), ("enable", 29.5, 204.0), ("gain_low", 28.3, 206.0),
-                      ("ibias", 31.9, 218.3)]:
+    for net, y in [("test_en", 202.0), ("enable", 204.0), ("gain_low", 206.0), ("ibias", None)]:
+        x, y = macro.on_trunk("mode_control", net, y)
         via(net, "Metal3", "Metal4", x, y)
         h(net, "Metal4", 0.0, x + 0.3, y)
         macro.pin(net, "Metal4", 0.0, y - 0.3, 1.0, y + 0.3)

@@ -304,7 +304,8 @@ def draw(macro):
     macro.pin("test_rf", "Metal5", EDGE_EAST - 3.0, 17.0, EDGE_EAST, 21.0)
 
     # the sequencer's four pins together at the east edge beside the
-    # comparator, each rising on its own Metal3 line east of it
+    # comparator, each rising on its own Metal3 line east of it, in the
+    # order of the sequencer's west pins from the bottom
     def to_edge(net, x, track, y):
         h(net, "Metal4", x - 0.3, EDGE_EAST, y)
         via(net, "Metal3", "Metal4", x, track)
@@ -316,12 +317,12 @@ def draw(macro):
     v("tone_on", "Metal3", 118.25, 130.0, TRACK[4] + 0.3, 0.7)
     via("tone_on", "Metal3", "Metal4", 118.25, TRACK[4], 0.7)
     h("tone_on", "Metal4", 117.9, 474.3, TRACK[4])
-    to_edge("tone_on", 474.0, TRACK[4], 246.0)
+    to_edge("tone_on", 474.0, TRACK[4], 236.0)
 
     v("shunt_on", "Metal3", 72.77, 130.5, TRACK[5] + 0.3, 0.7)
     via("shunt_on", "Metal3", "Metal4", 72.77, TRACK[5], 0.7)
     h("shunt_on", "Metal4", 72.42, 475.8, TRACK[5])
-    to_edge("shunt_on", 475.5, TRACK[5], 250.0)
+    to_edge("shunt_on", 475.5, TRACK[5], 240.0)
 
     # bias_on: detector, comparator and the east edge
     via("bias_on", "Metal2", "Metal3", 148.8, 51.6, 0.6, 0.4)
@@ -329,13 +330,13 @@ def draw(macro):
     v("bias_on", "Metal3", 140.5, 51.4, TRACK[6] + 0.3)
     via("bias_on", "Metal3", "Metal4", 140.5, TRACK[6])
     h("bias_on", "Metal4", 140.2, 472.8, TRACK[6])
-    via("bias_on", "Metal3", "Metal4", 465.84, 242.0)
-    h("bias_on", "Metal4", 465.54, 472.8, 242.0)
-    to_edge("bias_on", 472.5, TRACK[6], 242.0)
+    via("bias_on", "Metal3", "Metal4", 465.84, 244.0)
+    h("bias_on", "Metal4", 465.54, 472.8, 244.0)
+    to_edge("bias_on", 472.5, TRACK[6], 244.0)
 
-    via("cmp", "Metal3", "Metal4", 464.24, 236.0)
-    h("cmp", "Metal4", 463.94, EDGE_EAST, 236.0)
-    macro.pin("cmp", "Metal4", EDGE_EAST - 1.0, 235.7, EDGE_EAST, 236.3)
+    via("cmp", "Metal3", "Metal4", 464.24, 248.0)
+    h("cmp", "Metal4", 463.94, EDGE_EAST, 248.0)
+    macro.pin("cmp", "Metal4", EDGE_EAST - 1.0, 247.7, EDGE_EAST, 248.3)
 
     # detector outputs up to the comparator, side by side
     for net, x, y, trunk in [("det_p", 230.92, 266.0, 456.24), ("det_n", 275.12, 272.0, 457.84)]:

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # draw_macro.py    hard macro assembled from the drawn blocks
 # ----------------------------------------------------------------------------
-"""Run with $PYTHON_EXE after layout/draw_core.py's blocks. Writes
-build/gds/lna_macro.gds: every drawn block placed, ringed by a substrate tie
-and joined by straight metal, with the ports labelled at the edge.
+"""Run with $PYTHON_EXE. Writes build/gds/lna_macro.gds: the blocks of
+layout/draw_core.py placed, each ringed by a substrate tie, and joined by
+straight metal, with the ports labelled at the edge.
 
 Every wire is checked against the placed blocks as it is drawn: on its own
 metal it may touch only the ports of its own net, and it keeps the layer's
@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw_core import BLOCKS, LAYERS, ROOT, TEXT, Sheet, pya, snap   # noqa: E402
+from draw_core import BLOCKS, ROOT, TEXT, Sheet, pya, snap   # noqa: E402
 
 SCHEMATIC = ROOT / "ip/lna_macro.spice"
 PIN = 2                  # the kit's pin datatype
@@ -164,12 +164,6 @@ class Macro:
         if y is None or not box.bottom + 0.3 <= y <= box.top - 0.3:
             y = round(box.center().y, 3)
         return round(box.center().x, 3), y
-
-    def port_box(self, net, metal):
-        region = self.ports.get((net, metal))
-        if region is None:
-            raise ValueError(f"no port of {net} on {metal}")
-        return region.bbox().to_dtype(self.sheet.layout.dbu)
 
     def report(self):
         if self.errors:

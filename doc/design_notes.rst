@@ -654,3 +654,34 @@ CPU minutes without finishing (a three-minute retry was stopped too),
 where the macro otherwise extracts in 8 s. The straps to the short
 trunks (ibias, vdd, vdd_lna and the control pins) now take their height
 from the block's port as drawn, and the faulted macro extracts in 25 s.
+
+47. Flip gain over its guard at a crossed corner
+------------------------------------------------
+
+`make crossings` on the assembled macro (blocks of the CI run of commit
+ce45788) put the flip gain at ss_hot_bcs at 12.01 dB, over the 12.0 dB
+of the row flip_gain_guard, which keeps 1 dB to each edge of 9 to 13 dB.
+The wiring between the blocks raised the flip at every corner by 0.05 to
+0.09 dB (10.93 to 11.02 dB at tt): it adds 9 fF to g1, most of it the
+gate feed's 70 um run along the west channel beside vcasc, which lowers
+the share of the tone that Cinj puts on the gate. The floorplan was
+mended first: the feed now rises straight from the bias replica to the
+coupling capacitor's bottom plate on Metal4, which brought ss_hot_bcs to
+11.99 dB and ff_cold_wcs to 10.37 dB (threshold bench of
+design/crossings.toml at those corners), too close to the guard. Cinj was
+then re-centred. A first step from 19.4 to 19.6 um lowered the flip only
+0.06 dB (11.93 and 10.32 dB), less than a ratio of capacitors in
+proportion would give, because Cinj's reactance is not large against the
+gate node's impedance. At 20.0 um (about 604 fF, 6% more than 568 fF) the
+flip is 11.81 dB at ss_hot_bcs and 10.22 dB at ff_cold_wcs, 0.19 and
+0.22 dB inside the guard.
+
+48. Crossings without the blocks' benches
+-----------------------------------------
+
+The same `make crossings` could not run its rows on the detector pair, the
+comparator and the rail filter: the detector and comparator benches had
+been taken out of the macro's bench set, where no row of CI read them,
+and the rail filter was no longer a cell of the models configuration once
+the macro replaced its leaves. design/crossings.toml now holds the two
+benches and the rail filter's extracted cell itself.

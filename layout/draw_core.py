@@ -951,7 +951,7 @@ def draw_ref_attenuator(sheet, cell):
 # ---------------------------------------------------------------- tone_injector
 @block("tone_injector")
 def draw_tone_injector(sheet, cell):
-    side   = 19.4                       # Cinj, as in ip/tone_injector.spice
+    side   = 20.0                       # Cinj, as in ip/tone_injector.spice
     length = 80.0                       # DC return
     pitch  = 0.51
     base   = 5.7                        # switch active

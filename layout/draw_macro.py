@@ -188,7 +188,7 @@ PLACES = {
 # channel above the detector: Metal4 tracks, and TopMetal2 for rf_out and
 # the load rail
 TRACK = [140.5 + 1.5 * n for n in range(8)]
-WEST = {"g1": 1.0, "vcasc": 2.5, "fast_b": 4.0, "ibias_core": 5.5}
+WEST = {"vcasc": 2.5, "fast_b": 4.0, "ibias_core": 5.5}
 EDGE_EAST = 478.0
 
 
@@ -210,16 +210,14 @@ def draw(macro):
     macro.wire("rf_in", "TopMetal1", 0.0, 74.0, 47.0, 84.0, "rf_in over the plate")
     macro.pin("rf_in", "TopMetal1", 0.0, 74.0, 13.0, 84.0)
 
-    # g1: the gate feed and the injector down to the coupling capacitor's
-    # bottom plate
-    macro.allow("g1", "Metal5", 47.0, 62.0)
+    # g1: the gate feed straight up and the injector down to the coupling
+    # capacitor's bottom plate, each by the shortest way, because every fF
+    # on g1 raises the flip gain
+    macro.allow("g1", "Metal5", 13.0, 62.0)
     macro.allow("g1", "Metal2", 12.88, 21.5)
     via("g1", "Metal2", "Metal4", 12.88, 21.9, 0.4, 0.8)
-    h("g1", "Metal4", 0.7, 13.08, 21.9)
-    via("g1", "Metal3", "Metal4", 1.0, 21.9)
-    v("g1", "Metal3", 1.0, 21.6, 64.3)
-    via("g1", "Metal3", "Metal5", 1.0, 64.0, 0.6, 0.8)
-    h("g1", "Metal5", 0.7, 47.0, 64.0, 0.8)
+    v("g1", "Metal4", 12.88, 21.5, 61.0)
+    via("g1", "Metal4", "Metal5", 12.88, 60.5, 0.6, 1.0)
     macro.wire("g1", "TopMetal1", 46.0, 102.5, 50.0, 112.0, "g1 from the injector")
     macro.stack("g1", "Metal5", "TopMetal1", 46.0, 102.5, 50.0, 105.0, "g1 drop")
     macro.wire("g1", "Metal5", 46.0, 97.0, 50.0, 105.0, "g1 to the plate")

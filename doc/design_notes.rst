@@ -685,3 +685,17 @@ been taken out of the macro's bench set, where no row of CI read them,
 and the rail filter was no longer a cell of the models configuration once
 the macro replaced its leaves. design/crossings.toml now holds the two
 benches and the rail filter's extracted cell itself.
+
+49. The gate feed's landing and the narrow-capacitor fault
+-----------------------------------------------------------
+
+The second CI run after note 47 stopped at the planted fault
+coupling_cap_decade: the straight gate feed landed on the coupling
+capacitor's west end, which the capacitor drawn a decade too narrow does
+not have, so the drawing found no plate there and the fault's build
+failed. The feed now runs on Metal4 under the capacitor to its east end,
+which both sizes share, the same place where the injector's strap lands.
+In copies with each patch applied, all six faults built and failed their
+rows again (S11 -0.2 dB for the narrow capacitor). On this path the flip
+gain is 11.83 dB at ss_hot_bcs and 10.23 dB at ff_cold_wcs (threshold
+bench of design/crossings.toml).

@@ -210,14 +210,15 @@ def draw(macro):
     macro.wire("rf_in", "TopMetal1", 0.0, 74.0, 47.0, 84.0, "rf_in over the plate")
     macro.pin("rf_in", "TopMetal1", 0.0, 74.0, 13.0, 84.0)
 
-    # g1: the gate feed straight up and the injector down to the coupling
-    # capacitor's bottom plate, each by the shortest way, because every fF
-    # on g1 raises the flip gain
-    macro.allow("g1", "Metal5", 13.0, 62.0)
+    # g1: the gate feed up and the injector down to the coupling
+    # capacitor's bottom plate, each clear of other nets, because every fF
+    # on g1 raises the flip gain; both land at the plate's east end
+    macro.allow("g1", "Metal5", 47.0, 62.0)
     macro.allow("g1", "Metal2", 12.88, 21.5)
     via("g1", "Metal2", "Metal4", 12.88, 21.9, 0.4, 0.8)
-    v("g1", "Metal4", 12.88, 21.5, 61.0)
-    via("g1", "Metal4", "Metal5", 12.88, 60.5, 0.6, 1.0)
+    v("g1", "Metal4", 12.88, 21.5, 59.1)
+    h("g1", "Metal4", 12.58, 47.3, 58.8)
+    via("g1", "Metal4", "Metal5", 46.8, 59.8, 1.0, 1.6)
     macro.wire("g1", "TopMetal1", 46.0, 102.5, 50.0, 112.0, "g1 from the injector")
     macro.stack("g1", "Metal5", "TopMetal1", 46.0, 102.5, 50.0, 105.0, "g1 drop")
     macro.wire("g1", "Metal5", 46.0, 97.0, 50.0, 105.0, "g1 to the plate")

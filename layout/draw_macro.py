@@ -241,19 +241,26 @@ def draw(macro):
     macro.wire("ref", "TopMetal1", 372.2, 4.6, 375.2, 67.0, "ref north")
     macro.wire("ref", "TopMetal1", 364.0, 64.0, 375.2, 67.0, "ref west")
 
-    # bias and mode nets: west channel of the gate feed, then the tracks
-    # above the detector
-    via("vcasc", "Metal1", "Metal2", 9.635, 10.84, 0.41, 0.38)
-    h("vcasc", "Metal2", 2.2, 9.84, 10.84, 0.38)
-    via("vcasc", "Metal2", "Metal3", WEST["vcasc"], 10.84)
-    v("vcasc", "Metal3", WEST["vcasc"], 10.54, TRACK[0] + 0.3)
-    via("vcasc", "Metal3", "Metal4", WEST["vcasc"], TRACK[0])
-    h("vcasc", "Metal4", 2.2, 136.8, TRACK[0])
+    # bias and mode nets: from a pad of the bias replica west to the
+    # channel, up to a track above the detector, east along it, and up a
+    # stub to mode_control's trunk
+    def west_channel(net, pad_x, pad_y, pad_w, pad_h, track, east, stub_x, stub_top):
+        x = WEST[net]
+        via(net, "Metal1", "Metal2", pad_x, pad_y, pad_w, pad_h)
+        h(net, "Metal2", x - 0.3, pad_x + pad_w / 2, pad_y, pad_h)
+        via(net, "Metal2", "Metal3", x, pad_y)
+        v(net, "Metal3", x, pad_y - 0.3, track + 0.3)
+        via(net, "Metal3", "Metal4", x, track)
+        h(net, "Metal4", x - 0.3, east, track)
+        via(net, "Metal3", "Metal4", stub_x, track)
+        v(net, "Metal3", stub_x, track - 0.3, stub_top)
+
+    west_channel("vcasc", 9.635, 10.84, 0.41, 0.38, TRACK[0], 136.8, 34.3, 164.0)
     via("vcasc", "Metal3", "Metal4", 136.5, TRACK[0])
     v("vcasc", "Metal3", 136.5, 84.5, TRACK[0] + 0.3)
     macro.wire("vcasc", "Metal3", 132.3, 84.5, 136.8, 86.5, "vcasc to the core")
-    via("vcasc", "Metal3", "Metal4", 34.3, TRACK[0])
-    v("vcasc", "Metal3", 34.3, TRACK[0] - 0.3, 164.0)
+    west_channel("fast_b", 11.6, 28.475, 0.8, 0.53, TRACK[3], 25.0, 24.7, 181.5)
+    west_channel("ibias_core", 8.3, 5.06, 0.6, 0.36, TRACK[4], 31.0, 30.7, 176.0)
 
     v("vsteer", "Metal3", 100.0, 85.0, TRACK[1] + 0.3)
     via("vsteer", "Metal3", "Metal4", 100.0, TRACK[1])
@@ -266,24 +273,6 @@ def draw(macro):
     h("fast", "Metal4", 25.6, 78.82, TRACK[2])
     via("fast", "Metal3", "Metal4", 25.9, TRACK[2])
     v("fast", "Metal3", 25.9, TRACK[2] - 0.3, 178.0)
-
-    via("fast_b", "Metal1", "Metal2", 11.6, 28.475, 0.8, 0.53)
-    h("fast_b", "Metal2", 3.7, 12.0, 28.475, 0.53)
-    via("fast_b", "Metal2", "Metal3", WEST["fast_b"], 28.475)
-    v("fast_b", "Metal3", WEST["fast_b"], 28.2, TRACK[3] + 0.3)
-    via("fast_b", "Metal3", "Metal4", WEST["fast_b"], TRACK[3])
-    h("fast_b", "Metal4", 3.7, 25.0, TRACK[3])
-    via("fast_b", "Metal3", "Metal4", 24.7, TRACK[3])
-    v("fast_b", "Metal3", 24.7, TRACK[3] - 0.3, 181.5)
-
-    via("ibias_core", "Metal1", "Metal2", 8.3, 5.06, 0.6, 0.36)
-    h("ibias_core", "Metal2", 5.2, 8.6, 5.06, 0.36)
-    via("ibias_core", "Metal2", "Metal3", WEST["ibias_core"], 5.06)
-    v("ibias_core", "Metal3", WEST["ibias_core"], 4.76, TRACK[4] + 0.3)
-    via("ibias_core", "Metal3", "Metal4", WEST["ibias_core"], TRACK[4])
-    h("ibias_core", "Metal4", 5.2, 31.0, TRACK[4])
-    via("ibias_core", "Metal3", "Metal4", 30.7, TRACK[4])
-    v("ibias_core", "Metal3", 30.7, TRACK[4] - 0.3, 176.0)
 
     # test pins: the tone and its switches east to the sequencer's side
     macro.stack("test_rf", "Metal1", "Metal2", 127.5, 113.98, 129.5, 114.38, "test_rf at the injector")

@@ -33,7 +33,7 @@ logic, the timer and the switches.
 
 A built-in go/no-go test lets the production tester check the gain through
 a clocked pin pair, with no RF probe on the output. The tester's -20 dBm
-tone is injected into the amplifier input through a switched 568 fF
+tone is injected into the amplifier input through a switched 604 fF
 capacitor, and the amplified tone is compared with the tone itself, taken
 through a fixed capacitive attenuator, in a pair of matched square-law
 detectors. A comparator and a small sequencer turn a tone-on and a tone-off
@@ -41,8 +41,10 @@ decision into PASS and DONE. The threshold is a ratio of capacitors and
 matched devices, so nothing is trimmed.
 
 Figure 1 is the block diagram. Blocks marked (D) are drawn, and every kit
-device of the macro sits in one of them. Lg is on the board, and Ls and Ld
-are lumped Q-10 inductors outside the drawn blocks.
+device of the macro sits in one of them. They are assembled into one drawn
+cell, lna_macro (section 9.1), with the sequencer as a routed block beside
+it (section 10). Lg is on the board, and Ls and Ld are lumped Q-10
+inductors outside the macro.
 
 ::
 
@@ -51,7 +53,7 @@ are lumped Q-10 inductors outside the drawn blocks.
                                 |                       rail_filter (D): 12.7 ohm, 60 pF
     test_rf --+-- tone_injector (D) ---+ g1                   | vdd_lna
     (50 ohm)  |   (series and shunt    |                Ld 7 nH (Q 10)
-              |    switch, Cinj 568 fF)|                      |
+              |    switch, Cinj 604 fF)|                      |
               |   bias_replica (D) ----+ (rhigh feed, fast-start switches)
               |   lna_core (D): Cdc 2 pF, M1 gate g1, M2 gate vcasc,
               |                 M2s gate vsteer, Rload ------- rf_out --> 1 pF
@@ -119,12 +121,13 @@ The table below gives each figure of the specification with its worst
 value over the four corners, and the project's own row on the model's
 compression. All of them come from one sign-off run,
 `signoff run signoff/nyagnss_lna.toml` in the CI run of 2026-12-25 (`.ci/run`
-on a clean clone), in which all eight drawn blocks (lna_core,
-bias_replica, rail_filter, tone_injector, ref_attenuator, detector_pair,
-comparator, mode_control) were simulated from their merged extracted
-netlists and the Q-10 inductors and the sequencer's standard cells from
-their SPICE netlists; signoff marks such rows "met on the schematic",
-because those cells have no layout. In these benches enable is high and
+on a clean clone of commit 0fe2d15), in which the drawn macro, lna_macro,
+was simulated from its merged extracted netlist (the whole macro with the
+wiring between its eight blocks, each device's fingers merged back), the
+model bench's test blocks alone from their own merged extractions, and
+the Q-10 inductors and the sequencer's standard cells from their SPICE
+netlists; signoff marks such rows "met on the schematic", because those
+cells have no layout. In these benches enable is high and
 gain_low low, each through 50 ohm. The noise figure comes from ngspice's
 .noise analysis with a noiseless 50 ohm source, taken against 4kTR at
 290 K, and includes the losses of Lg, Ls and Ld.
@@ -141,121 +144,125 @@ gain_low low, each through 50 ohm. The noise figure comes from ngspice's
      - bench
    * - voltage gain at 1.575 GHz, Vs/2 to the loaded output
      - >= 14 dB
-     - 19.80 dB
+     - 19.79 dB
      - ff_cold
-     - extracted blocks
+     - extracted macro
      - sp, AC
    * - noise figure at 1.575 GHz, from .noise
      - <= 4.0 dB
      - 1.21 dB
      - ss_hot
-     - extracted blocks
+     - extracted macro
      - noise, .noise
    * - noise figure at tt (stretch)
      - <= 3.0 dB
-     - 1.03 dB
+     - 1.02 dB
      - tt
-     - extracted blocks
+     - extracted macro
      - noise, .noise
    * - largest S11, 1.565 to 1.585 GHz
      - <= -7 dB
-     - -20.9 dB
+     - -22.7 dB
      - ff_cold
-     - extracted blocks
+     - extracted macro
      - sp, AC
    * - signal gain less supply-pin gain
      - >= 20 dB
      - 36.6 dB
      - ff_cold
-     - extracted blocks
+     - extracted macro
      - sp, AC
    * - smallest Rollett K, 0.1 to 10 GHz
      - > 1
-     - 10.76
+     - 10.69
      - ss_hot
-     - extracted blocks
+     - extracted macro
      - sp, S-parameters
    * - largest abs(Delta), 0.1 to 10 GHz
      - < 1
-     - 0.925
+     - 0.930
      - ss_hot
-     - extracted blocks
+     - extracted macro
      - sp, S-parameters
    * - supply current, normal mode
      - <= 9 mA
      - 5.45 mA
      - tt
-     - extracted blocks
+     - extracted macro
      - current, transient
    * - whole macro gain, rippled supply, sequencer idle
      - >= 14 dB
-     - 19.63 dB
+     - 19.61 dB
      - ff_cold
-     - extracted blocks
+     - extracted macro
      - tran, transient with d_cosim
    * - clock cycles from test_start to done
      - <= 32
      - 28
      - every corner
-     - extracted blocks
+     - extracted macro
      - testmode, transient with d_cosim
    * - pass of the healthy amplifier
      - 1
      - 1
      - every corner
-     - extracted blocks
+     - extracted macro
      - testmode
    * - pass with the gain cut to 8 dB
      - 0
      - 0
      - every corner
-     - extracted blocks
+     - extracted macro
      - testmode
    * - gain of the cut amplifier
      - 7.8 to 8.0 dB
      - 7.91 to 7.92 dB
      - every corner
-     - extracted blocks
+     - extracted macro
      - testmode, AC
    * - flip gain, 16 mismatch samples
      - 9 to 13 dB
-     - 10.51 to 11.50 dB
+     - 10.39 to 11.28 dB
      - tt
-     - extracted blocks
+     - extracted macro
      - threshold
    * - standard deviation of the flip gain
      - <= 0.5 dB
-     - 0.30 dB
+     - 0.28 dB
      - tt
-     - extracted blocks
+     - extracted macro
      - threshold
    * - model gain against transistor gain at 1.575 GHz
      - <= 1 dB
-     - 0.075 dB
+     - 0.076 dB
      - ss_hot
-     - model and extracted blocks
+     - model and extracted macro
      - model
    * - model input P1dB against the transistors' (project row)
      - <= 1 dB
-     - 0.152 dB
+     - 0.146 dB
      - ss_cold
-     - model and extracted blocks
+     - model and extracted macro
      - model
    * - input IIP3 at -40 dBm per tone (stretch)
      - >= -12 dBm
-     - -0.69 dBm
+     - -0.65 dBm
      - tt
-     - extracted blocks
+     - extracted macro
      - iip3, two-tone transient
 
-Against the CI run of 2026-12-24, before the modes, the gain at tt fell
-from 21.1 to 20.3 dB, the smallest K rose from 1.18 to 10.8 and the
-intercept fell from +6.9 to -0.7 dBm. The three moved with the modes'
-changes to the signal path: the split cascode on its own gate node
-(section 1) and Lg re-centred from 20 to 18 nH. abs(S12) at 1.575 GHz is
-now -41.7 dB at tt (sp run of this sign-off run). No run separated the
-share of vcasc's local capacitor from that of the narrower M2 and the
-steering device's capacitance on the cascode node.
+Against the CI run of 2026-12-25 that simulated the eight blocks as
+separate extracted cells, with no wiring between them (commit f864594),
+the assembled macro moved the worst gain from 19.80 to 19.79 dB, the worst
+S11 from -20.9 to -22.7 dB and the smallest K from 10.76 to 10.69, and
+with Cinj re-centred for it (section 6.3) the flip gain's spread is
+0.28 dB against 0.30 dB; every margin of the plan's budgets is kept.
+The wiring between the blocks adds 48 fF to rf_out (94
+against 46 fF in the blocks' own extractions), 8 fF to g1 (143 against
+134 fF), 47 fF to test_rf, 5 fF to ref, and 39 and 29 fF to det_p and
+det_n, whose runs to the comparator differ in length (merged extraction
+of lna_macro in this run). abs(S12) at 1.575 GHz is -41.7 dB at tt (sp run
+of this sign-off run).
 
 Figure 2 shows the gain and S11 over the band at the four corners
 (doc/plots/gain_s11.png), and Figure 3 the noise figure from 1.45 to
@@ -268,16 +275,16 @@ run.
 
 The two-tone intercept of the sign-off row is taken at tt with two tones
 at 1.570 and 1.580 GHz of -40 dBm each and one set 5 dB above. `make iip3`
-of 2026-12-25 repeats it on the blocks extracted in the CI run at three
+of 2026-12-25 repeats it on the macro extracted in the CI run at three
 levels per tone and three corners; the table below gives the input
 intercept and the slope of the third-order products in dB per dB.
 
 ==================  ================  ================  ================
 level per tone      tt                ss_hot            ff_cold
 ==================  ================  ================  ================
--40 dBm             -0.69 dBm, 3.02   -3.65 dBm, 3.04   +0.42 dBm, 3.04
--30 dBm             -0.84 dBm, 3.11   -4.16 dBm, 3.47   +0.19 dBm, 3.11
--25 dBm             -1.15 dBm, 3.69   -5.42 dBm, 3.42   -0.10 dBm, 3.50
+-40 dBm             -0.65 dBm, 3.02   -3.63 dBm, 3.04   +0.45 dBm, 3.05
+-30 dBm             -0.82 dBm, 3.11   -4.14 dBm, 3.47   +0.18 dBm, 3.10
+-25 dBm             -1.12 dBm, 3.68   -5.40 dBm, 3.42   -0.08 dBm, 3.49
 ==================  ================  ================  ================
 
 At -40 dBm the products rise 3:1 at every corner; from -30 dBm up they
@@ -307,8 +314,7 @@ The project's own configuration signoff/nyagnss_lna_modes.toml holds the
 rows of the modes at the four corners of section 3 and at ff_hot. The
 table below gives each row with its worst value from
 `signoff run signoff/nyagnss_lna_modes.toml` in the CI run of 2026-12-25,
-with the eight drawn blocks simulated from their merged extracted netlists
-as in section 4. The standby and turn-off rows count the supply pin and
+with lna_macro simulated from its merged extracted netlist as in section 4. The standby and turn-off rows count the supply pin and
 the ibias pin together; the 50 uA comes from a PMOS mirror from vdd, so
 that the open pin sees a real compliance.
 
@@ -338,38 +344,38 @@ that the open pin sees a real compliance.
      - turn_on, transient with a tone
    * - gain step, high gain less low gain
      - 8.5 to 11.5 dB
-     - 10.12 to 10.62 dB
+     - 10.07 to 10.56 dB
      - ss_cold, ff_hot
      - gain_step, AC
    * - gain with test_en high, enable low and gain_low high, against high
        gain (project row)
      - <= 0.1 dB
-     - 0.00036 dB
-     - ff_hot
+     - 0.00039 dB
+     - tt
      - gain_step, AC
    * - largest S11 in low gain, 1.565 to 1.585 GHz
      - <= -7 dB
-     - -9.49 dB
+     - -9.96 dB
      - ff_hot
      - sp, AC
    * - smallest Rollett K in low gain, 0.1 to 10 GHz
      - > 1
-     - 13.90
+     - 13.63
      - ss_cold
      - sp, S-parameters
    * - largest abs(Delta) in low gain, 0.1 to 10 GHz
      - < 1
-     - 0.921
+     - 0.926
      - ss_cold
      - sp, S-parameters
    * - noise figure in low gain, from .noise
      - <= 6 dB
-     - 4.07 dB
+     - 4.04 dB
      - ff_hot
      - noise, .noise
    * - model gain against transistors in low gain
      - <= 1 dB
-     - 0.070 dB
+     - 0.073 dB
      - ss_hot
      - model_low_gain, AC
 
@@ -384,7 +390,7 @@ would take 1.05 us at tt and 1.78 us at ss_cold to bring M1's current
 within 5% of its final value, so two PMOS switches short both feed
 resistors for the length of a pulse from the timer in mode_control
 (an rhigh resistor and a cap_cmim, 174 to 271 ns over tt, ss_hot and
-ff_cold, section 9). The table below gives the three figures at every
+ff_cold, section 9.2). The table below gives the three figures at every
 corner of the modes configuration, from the same run.
 
 ===========  ============  ===================  ============
@@ -423,8 +429,8 @@ limit of the turn-on row.
 gain_low high turns the steering device M2s on: its gate goes from vss to
 vcasc, and it takes about five sevenths of the signal current from the
 cascode node to vdd_lna. M1 and the bias stay as they are, so the
-current does not change. The input match does move, from -20.9 dB or
-better in high gain to -9.5 dB or better in low gain, because the cascode
+current does not change. The input match does move, from -22.7 dB or
+better in high gain to -10.0 dB or better in low gain, because the cascode
 node's load changes with the steering device on, and M1's gate-drain
 capacitance couples that node back to g1; Lg is centred for high gain,
 the mode of the specification. The table below gives the low-gain
@@ -436,11 +442,11 @@ benches, all from the same run.
 corner       high gain   low gain    step (dB)   S11 (dB)  K         NF (dB)
              (dB)        (dB)
 ===========  ==========  ==========  ==========  ========  ========  ==========
-tt           20.27       9.87        10.41       -11.4     14.61     3.38
-ss_hot       20.68       10.52       10.16       -11.9     14.02     3.69
-ss_cold      21.23       11.11       10.12       -13.8     13.90     2.59
-ff_cold      19.80       9.31        10.49       -11.2     16.11     2.95
-ff_hot       19.53       8.91        10.62       -9.5      16.64     4.07
+tt           20.26       9.91        10.35       -12.0     14.38     3.36
+ss_hot       20.66       10.57       10.10       -12.5     13.81     3.67
+ss_cold      21.21       11.15       10.07       -14.7     13.63     2.58
+ff_cold      19.79       9.35        10.44       -11.8     15.90     2.93
+ff_hot       19.53       8.96        10.56       -10.0     16.42     4.04
 ===========  ==========  ==========  ==========  ========  ========  ==========
 
 The noise figure rises in low gain because the noise of the load and of
@@ -507,33 +513,35 @@ amplifier on (section 5.1).
 The gain at which pass turns from 0 to 1 (the flip gain) is set by Cinj
 against the gate node and by the attenuator's ratio. The table below gives
 it without mismatch at every locked corner and at the crossed corners
-(`make crossings`, doc/crossings.rst, run of 2026-12-25 on the blocks
-extracted in the CI run of section 4).
+(`make crossings`, doc/crossings.rst, run of 2026-12-25 on the macro
+extracted in the CI run of section 4). Cinj was re-centred for the
+assembled macro (design note 47), so that the extremes lie 0.23 and
+0.17 dB inside 10 to 12 dB.
 
 ===========  ==============
 corner       flip gain (dB)
 ===========  ==============
-tt           10.93
-ss_hot       11.63
-ss_cold      10.89
-ff_cold      10.61
-ff_hot_low   11.62
-ss_hot_bcs   11.96
-ff_cold_wcs  10.35
-sf           10.89
-fs           11.00
+tt           10.79
+ss_hot       11.54
+ss_cold      10.79
+ff_cold      10.43
+ff_hot_low   11.49
+ss_hot_bcs   11.83
+ff_cold_wcs  10.23
+sf           10.74
+fs           10.86
 ===========  ==============
 
-With mismatch, 16 fixed-seed samples at tt gave flips from 10.51 to
-11.50 dB with a standard deviation of 0.30 dB (sign-off rows
+With mismatch, 16 fixed-seed samples at tt gave flips from 10.39 to
+11.28 dB with a standard deviation of 0.28 dB (sign-off rows
 test_threshold and test_threshold_spread of section 4, Figure 6, extracted
-blocks). The threshold bench holds the tone-on state and reads the
+macro). The threshold bench holds the tone-on state and reads the
 decision at the sequencer's sampling time; near the flip the full
 sequence and this bench differ by up to 0.5 dB, because the comparator's
 gain stage is still switching at the deciding sample. The tester's guard
 band takes the corner spread, 3 sigma of mismatch and that 0.5 dB together:
-a part reads pass = 1 only if its gain is above 8.9 dB (10.35 dB less
-3 sigma and 0.5 dB), and every part with a gain above 13.4 dB (11.96 dB
+a part reads pass = 1 only if its gain is above 8.9 dB (10.23 dB less
+3 sigma and 0.5 dB), and every part with a gain above 13.2 dB (11.83 dB
 plus 3 sigma and 0.5 dB) reads pass = 1. A part that meets the
 specification (at least 14 dB) therefore always passes, and a part under
 8.9 dB, such as the part cut to 8 dB of the sign-off row test_flags_cut,
@@ -553,7 +561,7 @@ that stage's gain (14.1) and integrated from 1 kHz to 10 GHz, is
 comparator extracted). Near the flip the detector difference moves about
 2.1 mV per dB of gain (the model's detector transfer at tt, section 7.2),
 so this noise moves the flip gain by about 0.07 dB rms, small against the
-0.30 dB sigma of mismatch. The amplifier's own output noise, folded down
+0.28 dB sigma of mismatch. The amplifier's own output noise, folded down
 by the tone in the square-law detector, adds about 2 nV per root hertz at
 the detector difference by hand (2 k_det A_out times the 2.4 nV per root
 hertz at rf_out of the noise run of section 4), some 5 uV over the
@@ -613,42 +621,42 @@ tone, both). The rail filter is held at the schematic's values (12.7 ohm,
 compression compared with the transistors' at 1.575 GHz (rows
 model_gain_agreement and model_compression). The table below gives the
 fitted parameters at each corner from the model runs of the sign-off run
-of section 4 (extracted blocks).
+of section 4 (extracted macro).
 
 ========================================  ========  ========  ========  ========
 parameter                                 tt        ss_hot    ss_cold   ff_cold
 ========================================  ========  ========  ========  ========
-transistor gain (dB)                      20.27     20.68     21.23     19.8
-model gain (dB)                           20.2      20.6      21.16     19.73
-gain error (dB)                           0.07027   0.07538   0.07131   0.06383
-noise figure, both (dB)                   1.023     1.206     0.7624    0.8086
-model flip gain, fitted law (dB)          10.71     11.04     10.54     10.59
-transistor input P1dB (dBm)               -12.52    -15.32    -15.64    -11.24
-model input P1dB (dBm)                    -12.47    -15.22    -15.49    -11.28
-c_dc (fF)                                 2026      2228      2227      1825
-r_in (ohm)                                42.43     41.24     43.77     44.26
+transistor gain (dB)                      20.26     20.66     21.21     19.79
+model gain (dB)                           20.19     20.59     21.14     19.73
+gain error (dB)                           0.0709    0.07599   0.07203   0.06451
+noise figure, both (dB)                   1.019     1.201     0.7601    0.8055
+model flip gain, fitted law (dB)          10.58     10.94     10.43     10.42
+transistor input P1dB (dBm)               -12.51    -15.3     -15.61    -11.22
+model input P1dB (dBm)                    -12.46    -15.2     -15.46    -11.26
+c_dc (fF)                                 2035      2237      2235      1832
+r_in (ohm)                                41.56     40.41     42.88     43.34
 l_in (nH)                                 0         0         0         0
-c_in (fF)                                 758.6     749.5     773.1     779.6
-gm (mS)                                   59.62     55.89     63.31     64.88
-v_sat (mV)                                283.8     211       192.2     314.1
-r_load (ohm)                              67.06     73.14     72.82     61.14
-l_load (nH)                               7.448     7.478     7.481     7.425
-c_load (fF)                               323.7     317.5     297.8     325.1
-g_det (mS)                                0.5453    0.315     0.4505    0.8349
-c_det (fF)                                33.77     4.347     42.94     85.36
-en (nV/rtHz)                              0.4539    0.5467    0.3057    0.3279
-r_term (ohm)                              49.07     53.38     53.23     44.96
-c_pin (fF)                                208.1     213.3     210.8     204.5
-c_inj (fF)                                517.5     510.8     534.8     490.3
-k_det (1/V)                               16.71     12.13     23.26     22.77
-k_ref                                     0.857     0.8628    0.8431    0.832
-det_offset (mV)                           1.464     0.7469    1.437     2.031
+c_in (fF)                                 768.7     759.6     783.2     789.7
+gm (mS)                                   59.8      56.09     63.48     65.04
+v_sat (mV)                                283.4     210.5     191.9     314.1
+r_load (ohm)                              66.97     73.02     72.72     61.07
+l_load (nH)                               7.494     7.523     7.518     7.468
+c_load (fF)                               365.2     359.1     341.1     367.2
+g_det (mS)                                0.5053    0.2784    0.4197    0.7974
+c_det (fF)                                32.54     3.906     42.52     83.34
+en (nV/rtHz)                              0.4504    0.5421    0.3029    0.3253
+r_term (ohm)                              49.07     53.39     53.24     44.97
+c_pin (fF)                                257.9     263.2     260.7     254.2
+c_inj (fF)                                538.8     527.8     555       514.3
+k_det (1/V)                               16.7      12.12     23.26     22.77
+k_ref                                     0.8573    0.8633    0.8432    0.8319
+det_offset (mV)                           1.467     0.7517    1.438     2.029
 tau_det (ns)                              42.99     44.29     42.98     42.91
 i_leak (nA)                               7.263     25.17     0.1493    6.511
-transistor compression at -16 dBm (dB)    -0.2749   -0.7589   -0.8553   -0.1959
-transistor compression at -13 dBm (dB)    -0.7931   -1.823    -2.055    -0.5454
-transistor compression at -10 dBm (dB)    -2.098    -3.695    -4.052    -1.319
-transistor compression at -7 dBm (dB)     -4.242    -6.102    -6.483    -2.954
+transistor compression at -16 dBm (dB)    -0.273    -0.7549   -0.8459   -0.1939
+transistor compression at -13 dBm (dB)    -0.7874   -1.806    -2.031    -0.5421
+transistor compression at -10 dBm (dB)    -2.08     -3.662    -4.014    -1.312
+transistor compression at -7 dBm (dB)     -4.221    -6.059    -6.438    -2.946
 ========================================  ========  ========  ========  ========
 
 The model's flip gain is taken where its tone-on detector difference
@@ -659,7 +667,7 @@ bench's own operating point at that corner.
 
 The modes configuration fits the model in low gain at each of its five
 corners by the same bench (model_low_gain, `signoff run
-signoff/nyagnss_lna_modes.toml` of the same CI run, extracted blocks), and
+signoff/nyagnss_lna_modes.toml` of the same CI run, extracted macro), and
 compares its gain with the transistors' in low gain (row
 model_gain_low_gain of section 5.1). The table below gives the low-gain
 parameters; the others are those of the table above, and at ff_hot they
@@ -668,15 +676,15 @@ come from the same fit.
 ========================================  ========  ========  ========  ========  ========
 parameter                                 tt        ss_hot    ss_cold   ff_cold   ff_hot
 ========================================  ========  ========  ========  ========  ========
-transistor gain, low gain (dB)            9.866     10.52     11.11     9.307     8.911
-model gain, low gain (dB)                 9.801     10.45     11.04     9.249     8.853
-gain error, low gain (dB)                 0.06474   0.06974   0.06867   0.05885   0.05709
-noise figure, low gain, both (dB)         3.377     3.68      2.583     2.951     4.066
-r_in, low gain (ohm)                      44.05     43.08     45.98     45.96     44.75
+transistor gain, low gain (dB)            9.91      10.57     11.15     9.349     8.962
+model gain, low gain (dB)                 9.842     10.49     11.07     9.288     8.903
+gain error, low gain (dB)                 0.06758   0.0731    0.07172   0.06118   0.05961
+noise figure, low gain, both (dB)         3.358     3.662     2.572     2.932     4.037
+r_in, low gain (ohm)                      42.79     41.83     44.69     44.68     43.45
 l_in, low gain (nH)                       0         0         0         0         0
-c_in, low gain (fF)                       656.4     645.1     666.4     675.3     646.6
-gm, low gain (mS)                         16.34     15.67     17.71     17.65     16.2
-en, low gain (nV/rtHz)                    1.358     1.501     1.078     1.162     1.562
+c_in, low gain (fF)                       666       654.7     675.8     684.9     656.3
+gm, low gain (mS)                         16.39     15.72     17.75     17.68     16.24
+en, low gain (nV/rtHz)                    1.356     1.499     1.077     1.16      1.56
 ========================================  ========  ========  ========  ========  ========
 
 7.1 Compression
@@ -684,11 +692,11 @@ en, low gain (nV/rtHz)                    1.358     1.501     1.078     1.162   
 
 `make compression` sweeps a single tone from -40 to 0 dBm on the model
 fitted at tt. Figure 7 shows the model's gain with the transistors' levels
-of the fit. The model's input 1 dB compression point is -12.48 dBm
+of the fit. The model's input 1 dB compression point is -12.46 dBm
 (single tone, 2 dB steps, `make compression` of 2026-12-25, on a fit of
-the blocks extracted in the CI run of section 4) against the transistors'
--12.52 dBm at tt (table above), and the transistors' gain has fallen
-0.27, 0.79, 2.10 and 4.24 dB at -16, -13, -10 and -7 dBm. The model's
+the macro extracted in the CI run of section 4) against the transistors'
+-12.51 dBm at tt (table above), and the transistors' gain has fallen
+0.27, 0.79, 2.08 and 4.22 dB at -16, -13, -10 and -7 dBm. The model's
 curve lies above the transistors' beyond -10 dBm, because its single
 tanh law is set by the 1 dB point.
 
@@ -699,10 +707,10 @@ tanh law is set by the 1 dB point.
 
 `make detector-transfer` runs the model with the tone injected and the
 output level set through gm, at the tt, ss_hot and ff_cold fits (Figure 8).
-The difference crosses zero at 10.52, 10.82 and 10.40 dB of normal-mode
+The difference crosses zero at 10.39, 10.74 and 10.21 dB of normal-mode
 gain at tt, ss_hot and ff_cold (`make detector-transfer` of 2026-12-25, on
-fits of the blocks extracted in the CI run of section 4), against 10.71,
-11.04 and 10.59 dB from the fitted law. The model's law is square at every
+fits of the macro extracted in the CI run of section 4), against 10.58,
+10.94 and 10.42 dB from the fitted law. The model's law is square at every
 level, while the transistor detectors compress, so at the healthy output
 the model gives a larger difference than the transistors. The decision only needs the sign
 near the flip, where the law was fitted.
@@ -714,7 +722,7 @@ near the flip, where the law was fitted.
 
 `make iip3` also runs two tones of -30 dBm on the model fitted at tt. It
 gives -3.4 dBm, as the tanh law predicts from the fitted v_sat
-(-3.6 dBm), against -0.7 dBm on transistors at -40 dBm per tone and
+(-3.5 dBm), against -0.6 dBm on transistors at -40 dBm per tone and
 -0.8 dBm at -30 dBm. The model's single third-order term is set by the
 1 dB point, where the transistors' products already rise faster than
 3:1, so it overstates their third-order term at low levels by about
@@ -745,16 +753,16 @@ sign-off run of section 4.
      - 39.0 ns
      - flow bench, stock OpenROAD flow (flow/run_flow.py)
    * - worst hold slack, slow and fast corners, 5% derate
-     - 0.123 ns
+     - 0.116 ns
      - flow bench
    * - violations after detailed routing
      - 0
      - flow bench
 
 The bench's cases are: the healthy part (done after 28 cycles, pass = 1),
-the gain cut to 8 dB, 1 dB on each side of the model's flip gain (10.71 dB),
+the gain cut to 8 dB, 1 dB on each side of the model's flip gain (10.58 dB),
 a dead tone, a comparator stuck high, a second test after a pass with the
-gain cut to 7.95 dB (done and pass clear at the detected edge and the
+gain cut to 7.96 dB (done and pass clear at the detected edge and the
 second result is 0), test_en dropped in the tone phase, in the shunt phase
 and after a pass (switches open and outputs fall 0.5 ns after test_en), a
 test_start held high through reset release (no test starts) and a 27 ns
@@ -768,10 +776,71 @@ and held (ignored, pass = 1); and an amplifier cut to 8 dB started out of
 power-down two cycles after test_en (pass = 0). The RTL did not change
 for the modes, which are analog; the reset test runs on it as before.
 The flow places the sequencer in a 100 by 100 um core of a 140 by 140 um
-die; its run took 72 s in the CI run of section 4.
+die, with the macro's four nets on its west edge and the chip's pins on
+its east edge (section 10.2); its run took 62 s in the CI run of
+section 4.
 
 9. Layout
 ---------
+
+9.1 The macro
+~~~~~~~~~~~~~
+
+The macro is delivered as one drawn cell, lna_macro, of 478 by 406 um
+(0.194 mm2). layout/draw_macro.py places the eight blocks of section 9.2,
+rings each with a substrate tie, and joins them with straight metal;
+`make` writes build/gds/lna_macro.gds and its abstract
+build/lef/lna_macro.lef (layout/write_lef.py), and neither is committed.
+Figure 9 is drawn from the built GDS. The input sits at the west edge:
+rf_in leaves the coupling capacitor's top plate on TopMetal1, and g1 is
+reached only on the capacitor's bottom plate, from the bias replica
+below it and the injector above it. rf_out leaves the core's output bus
+on TopMetal1, enters the output detector's coupling capacitor, and runs
+on TopMetal2 to the east edge beside vdd_lna, the other end of Ld. g1's
+wiring stays west of x = 67 um and rf_out's east of x = 108 um, with the
+core's vdd_lna drop and the substrate rings between them. test_rf enters
+at the east edge through the attenuator and reaches the injector on a
+Metal4 track 60 um from g1. The wires between the blocks run in a channel
+above the detector on Metal4 tracks, with rf_out and vdd_lna over them on
+TopMetal2, and in a channel at the west edge on Metal3. The rings are
+bridged on Metal1 to one ground, with the vss pin at the south edge
+beside src. The supply and stage-current straps keep under the kit's
+current density (design note 44).
+
+.. image:: plots/lna_macro.png
+
+Figure 9. lna_macro from build/gds/lna_macro.gds (`make plots`).
+
+lna_macro has a configuration of its own, signoff/lna_macro.toml, with
+DRC, LVS, the abstract's check and one row at tt, ss_hot and ff_cold. The
+table below gives its results from the CI run of section 4.
+
+==============================================  ======================================================================
+check                                           result
+==============================================  ======================================================================
+DRC, kit deck                                   no violation
+LVS, Magic and netgen                           121 devices and 15 ports match
+abstract (lef check)                            size 478 by 405.95 um, 15 pins, no metal outside a PIN or OBS
+wiring capacitance of Magic's extraction        4030 fF
+own rule script (LU.b, wide-metal spacing)      no violation (make rules, same CI run)
+gain at 1.575 GHz, whole macro extracted        17.30 to 17.73 dB (ff_cold to ss_hot), limit >= 14 dB, Magic's netlist
+planted fault comparator_ground_open            caught by LVS
+==============================================  ======================================================================
+
+The row simulates Magic's netlist of the macro as signoff extracts it,
+with each finger a device of its own. It reads about 2.5 dB under the
+gain of section 4, which the benches of the models configuration take
+from the same extraction with each device's fingers merged back
+(layout/merge_fingers.py, which flattens the macro's schematic to find
+each finger's device). signoff's own notes give the kit's RF transistors,
+simulated finger by finger, up to 20% more gate capacitance and less gate
+resistance; no run separated that from other causes of the difference. The planted
+fault leaves out the two bridges that join the comparator's ring to its
+neighbours'; LVS then finds a comparator device that reaches vss only
+through the substrate.
+
+9.2 Blocks
+~~~~~~~~~~
 
 Eight blocks are drawn by layout/draw_core.py from the kit's PCells and
 straight metal, and checked by signoff with the kit's DRC deck, Magic and
@@ -784,7 +853,7 @@ block           size                LVS                         DRC
 lna_core        120.8 x 41.1 um     5 devices, 8 ports match    no violation
 bias_replica    57.8 x 48.2 um      7 devices, 5 ports match    no violation
 rail_filter     292.8 x 162.9 um    9 devices, 3 ports match    no violation
-tone_injector   83.6 x 22.0 um      6 devices, 6 ports match    no violation
+tone_injector   83.6 x 22.6 um      6 devices, 6 ports match    no violation
 ref_attenuator  39.6 x 85.8 um      2 devices, 3 ports match    no violation
 detector_pair   224.0 x 132.5 um    33 devices, 7 ports match   no violation
 comparator      155.8 x 188.6 um    26 devices, 6 ports match   no violation
@@ -805,10 +874,10 @@ SIGNOFF PASS in the same CI run; the table below gives those rows.
 ==============  ==============================================  ================  ==============
 block           row                                             worst             limit
 ==============  ==============================================  ================  ==============
-lna_core        macro gain with this block extracted            18.54 dB          >= 14 dB
+lna_core        core gain in its own bench                      18.54 dB          >= 14 dB
 bias_replica    core current                                    5.42 to 5.77 mA   4.5 to 6.5 mA
 rail_filter     attenuation from vdd to vdd_lna at 1.575 GHz    16.12 dB          >= 12 dB
-tone_injector   tone at g1, test mode over normal mode          43.60 dB          >= 40 dB
+tone_injector   tone at g1, test mode over normal mode          43.71 dB          >= 40 dB
 ref_attenuator  ratio k_ref                                     0.786 to 0.857    0.77 to 0.87
 detector_pair   difference at equal tones, 170 degrees apart    -0.090 mV         -0.14 to 0.14 mV
 comparator      decision offset                                 -0.066 mV         -0.3 to 0.3 mV
@@ -816,7 +885,8 @@ mode_control    fast-start pulse after enable rises             174 to 271 ns   
 ==============  ==============================================  ================  ==============
 
 The project's own rule script (layout/check_rules.py) measures the kit's
-LU.b and wide-metal spacing rules on every block and found no violation.
+LU.b and wide-metal spacing rules on every block and on the macro, and
+found no violation.
 In the merged netlists that the benches simulate, the 36 matching dummies
 whose four terminals share one rail (32 in the comparator, 4 in the
 detector pair) are left out, as they carry no current and no charge;
@@ -829,30 +899,133 @@ signoff's LVS runs on its own extraction, not on the merged netlists.
 .. image:: plots/detector_pair.png
 .. image:: plots/mode_control.png
 
-10. Open and waived items
+10. Integration
+---------------
+
+10.1 Pins of the macro
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives each pin of lna_macro with its metal, side and the
+centre of its pin shape from the macro's lower-left corner, as
+flow/pin_table.py reads them from build/lef/lna_macro.lef (`make`, then
+`python3 flow/pin_table.py build/lef/lna_macro.lef`). Ld goes between
+vdd_lna and rf_out, and Ls from src to the board's ground, each through
+a pad of the chip; Lg is on the board in front of rf_in. The abstract
+covers every other metal of the macro with OBS, so top-level wires must
+reach the pins from outside the edge.
+
+========  =========  =========  =====  =======  =======  ===============
+pin       direction  layer      side    x (um)   y (um)  size (um)
+========  =========  =========  =====  =======  =======  ===============
+vdd       inout      TopMetal2  west     1.500  242.500  3.000 x 4.000
+ibias     input      Metal4     west     0.500  218.320  1.000 x 0.600
+gain_low  input      Metal4     west     0.500  206.000  1.000 x 0.600
+enable    input      Metal4     west     0.500  204.000  1.000 x 0.600
+test_en   input      Metal4     west     0.500  202.000  1.000 x 0.600
+rf_in     input      TopMetal1  west     6.500   79.000  13.000 x 10.000
+cmp       output     Metal4     east   477.500  248.000  1.000 x 0.600
+bias_on   input      Metal4     east   477.500  244.000  1.000 x 0.600
+shunt_on  input      Metal4     east   477.500  240.000  1.000 x 0.600
+tone_on   input      Metal4     east   477.500  236.000  1.000 x 0.600
+vdd_lna   inout      TopMetal2  east   476.500  145.600  3.000 x 3.000
+rf_out    output     TopMetal2  east   476.500  140.500  3.000 x 3.000
+test_rf   input      Metal5     east   476.500   19.000  3.000 x 4.000
+vss       inout      TopMetal2  south   83.500    1.250  17.000 x 2.500
+src       inout      Metal5     south  103.000    0.500  14.000 x 1.000
+========  =========  =========  =====  =======  =======  ===============
+
+The sequencer's four nets (tone_on, shunt_on, bias_on, cmp) leave the
+east edge in the order of the sequencer's own pins, 4 um apart. The RF
+pins, test_rf, rf_in, src and vdd_lna need pads with the chip's ESD
+protection, which the macro does not hold (section 11).
+
+10.2 Sequencer block
+~~~~~~~~~~~~~~~~~~~~
+
+The sequencer is delivered as rtl/lna_sequencer.sv and as a routed block
+of 140 by 140 um from the kit's stock OpenROAD flow, kept out of the
+macro's GDS. `make sequencer` runs the flow of flow/ and writes the
+block's GDS, abstract LEF and DEF to build/sequencer (none is committed).
+Its four nets to the macro leave the block's west edge and the chip's
+pins its east edge, all on Metal3. VDD and VSS are the block's two 5 um
+rings on TopMetal1 and TopMetal2, VDD outside VSS. The table below gives
+its pins from the run of `make sequencer` of 2026-12-25, which routed
+the block with no violation, at the centre of each pin shape from the
+block's lower-left corner; every signal pin is a 0.72 by 0.20 um shape at
+the edge.
+
+==========  =========  ====================  =====  ===============  ===============  ==============================
+pin         direction  layer                 side   x (um)           y (um)           top-level net
+==========  =========  ====================  =====  ===============  ===============  ==============================
+tone_on     output     Metal3                west   0.36             85.26            tone_on of lna_macro
+shunt_on    output     Metal3                west   0.36             86.10            shunt_on of lna_macro
+bias_on     output     Metal3                west   0.36             86.94            bias_on of lna_macro
+cmp         input      Metal3                west   0.36             87.78            cmp of lna_macro
+clk         input      Metal3                east   139.64           44.10            clk chip pin
+test_en     input      Metal3                east   139.64           81.06            test_en chip pin and lna_macro
+test_start  input      Metal3                east   139.64           85.26            test_start chip pin
+done        output     Metal3                east   139.64           86.94            done chip pin
+pass        output     Metal3                east   139.64           94.50            pass chip pin
+VDD         inout      TopMetal1, TopMetal2  ring   3.66 to 136.50   6.18 to 133.68   vdd of lna_macro
+VSS         inout      TopMetal1, TopMetal2  ring   10.66 to 129.50  13.18 to 126.68  vss of lna_macro
+==========  =========  ====================  =====  ===============  ===============  ==============================
+
+10.3 Placement
+~~~~~~~~~~~~~~
+
+The block is placed east of the macro, with its west edge 20 um from the
+macro's east edge and its lower edge 150 um above the macro's, so that its
+four west pins (y 235.3 to 237.8 um in the macro's frame) lie level with
+the macro's tone_on to cmp (y 236 to 248 um) in the same order. Seven
+nets join the two: the four test nets run across the gap with one jog
+each, test_en comes from the chip's pin to the macro's west edge and the
+block's east edge, and vdd and vss join the block's rings to the macro's
+vdd pin (west edge) and vss pin (south edge) through the chip's supply
+straps. The flow leaves 10 ns of the 50 ns clock period outside the
+block's outputs, and cmp enters a two-flop synchroniser, so these wires
+are not timing-critical. The abstract LEF of the block marks every
+routing layer over it as blocked, so no top-level wire crosses it.
+
+The pins that need the chip's own pads and protection are clk, test_en,
+test_start, pass and done at the sequencer, enable, gain_low, test_en
+and the reference input ibias at the macro's west edge, and vdd and vss.
+
+11. Open and waived items
 -------------------------
 
 Every row of the specification and every row of the modes was met in the
-CI run of section 4, whose last line was SIGNOFF PASS for all eleven
-configurations (the macro, the modes and one per drawn block), and
-signoff/pending is empty. The items below were not run or are estimates,
-and are stated as such.
+CI run of section 4, whose last line was SIGNOFF PASS for all twelve
+configurations (the macro's benches, the modes, the drawn macro and one
+per drawn block), and signoff/pending is empty. The items below were not
+run or are estimates, and are stated as such.
 
 * The noise of the test path (section 6.4) is an estimate from .noise with
   the tones off and a hand figure for the folded amplifier noise, because
   ngspice has no periodic noise analysis.
 * The Q-10 inductors Ls and Ld are lumped models outside the drawn
-  blocks, and the sequencer's standard cells are simulated from their
+  macro, and the sequencer's standard cells are simulated from their
   SPICE netlists; the sequencer's routed layout is not extracted.
 * The flow's `make lvs` fails as installed and was not run; the
   sequencer's layout is judged by the flow's routing and timing reports.
-* Antenna and density rules were not run on the drawn blocks.
+  The macro and the sequencer were not drawn or checked together at a
+  chip's top level.
+* rf_in and test_rf have no ESD protection in the macro, and the benches
+  have no bondpad capacitance at any pin; an integrator's pads and
+  protection at those pins detune the input match.
+* Antenna and density rules were not run on the drawn blocks or the
+  macro.
+* The macro's extraction is capacitance only, so the resistance of its
+  straps is not simulated; design note 44 gives their current density.
+* det_p carries 10 fF more wiring than det_n (183 against 173 fF in the
+  merged extraction), because its run to the comparator is longer; the
+  threshold and testmode benches simulate it.
 * The modes were run at the five corners of their configuration only;
   the crossed corners of doc/crossings.rst run the benches of the
   specification in high gain.
 * The turn-off bench has no tone, so its figure and Figure 5 give the
   current after enable falls, not the gain.
-* The five planted faults (coupling_cap_decade, load_resistor_decade,
-  dropped_substrate_tie, pass_without_tone_off and vcasc_switch_polarity,
-  the last a vcasc switch driven from the wrong polarity of the power
-  state, caught by the standby row) were each caught in the same CI run.
+* The six planted faults (coupling_cap_decade, load_resistor_decade,
+  dropped_substrate_tie, pass_without_tone_off, vcasc_switch_polarity and
+  comparator_ground_open) were each caught in the same CI run. The last
+  leaves the comparator's ground to the substrate in the macro and is
+  caught by the macro's LVS.

@@ -662,13 +662,14 @@ from the block's port as drawn, and the faulted macro extracts in 25 s.
 ce45788) put the flip gain at ss_hot_bcs at 12.01 dB, over the 12.0 dB
 of the row flip_gain_guard, which keeps 1 dB to each edge of 9 to 13 dB.
 The wiring between the blocks raised the flip at every corner by 0.05 to
-0.09 dB (10.93 to 11.02 dB at tt): it adds 9 fF to g1, most of it the
-gate feed's 70 um run along the west channel beside vcasc, which lowers
-the share of the tone that Cinj puts on the gate. The floorplan was
-mended first: the feed now rises straight from the bias replica to the
-coupling capacitor's bottom plate on Metal4, which brought ss_hot_bcs to
-11.99 dB and ff_cold_wcs to 10.37 dB (threshold bench of
-design/crossings.toml at those corners), too close to the guard. Cinj was
+0.09 dB (10.93 to 11.02 dB at tt): it adds 9 fF to g1, from the gate
+feed's 70 um run along the west channel beside vcasc and the injector's
+strap, which lowers the share of the tone that Cinj puts on the gate. The
+floorplan was mended first: the feed was taken out of the channel and
+raised straight from the bias replica to the coupling capacitor's bottom
+plate on Metal4, which brought ss_hot_bcs to 11.99 dB and ff_cold_wcs to
+10.37 dB (threshold bench of design/crossings.toml at those corners), too
+close to the guard. Cinj was
 then re-centred. A first step from 19.4 to 19.6 um lowered the flip only
 0.06 dB (11.93 and 10.32 dB), less than a ratio of capacitors in
 proportion would give, because Cinj's reactance is not large against the
@@ -696,6 +697,8 @@ not have, so the drawing found no plate there and the fault's build
 failed. The feed now runs on Metal4 under the capacitor to its east end,
 which both sizes share, the same place where the injector's strap lands.
 In copies with each patch applied, all six faults built and failed their
-rows again (S11 -0.2 dB for the narrow capacitor). On this path the flip
-gain is 11.83 dB at ss_hot_bcs and 10.23 dB at ff_cold_wcs (threshold
-bench of design/crossings.toml).
+rows again (S11 -0.2 dB for the narrow capacitor). On this path g1
+carries 8.3 fF more than in the blocks' own extractions (merged
+extraction of the CI run of commit 0fe2d15), and the flip gain is 11.83 dB
+at ss_hot_bcs and 10.23 dB at ff_cold_wcs (threshold bench of
+design/crossings.toml).

@@ -338,3 +338,74 @@ model's test_en no longer forcing high gain        2 failures of 46 checks: test
 =================================================  ==========================================
 
 The early_start case was not run against a slip of its own.
+
+4. Cases found in assembling the macro
+--------------------------------------
+
+Assembling the blocks into lna_macro brought up the cases below. Each is
+covered by a run of the CI run of datasheet section 4 unless its row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - MA-1
+     - Current density in lna_core. With the macro's rf_out strap on the
+       core, the stage current reached M2's drains through a 0.8 um Metal2
+       bus (3.4 mA/um), and in low gain the steering current (4.4 mA at
+       ff_cold) through a 0.4 um line to the vdd_lna port (11 mA/um),
+       against the kit's 2 mA/um for Metal2.
+     - serious
+     - Output bus 2 um tall with the strap landing along it, steering bus
+       2.5 um, vdd_lna port on a 3 um drop above it (design note 39).
+     - lna_core and lna_macro configurations (DRC, LVS); currents from
+       operating points of the merged macro extraction, outside CI
+   * - MA-2
+     - Magic's ext2spice ran for over 20 CPU minutes without finishing on
+       the macro with vcasc_switch_polarity applied, where the ibias strap
+       missed its 1 um trunk and left a well floating; in CI the planted
+       fault would have timed out, which counts as no catch.
+     - serious
+     - Straps to short trunks take their height from the port as drawn
+       (design note 46).
+     - planted fault vcasc_switch_polarity in the modes configuration
+   * - MA-3
+     - The gain row of the lna_macro configuration reads 17.30 to 17.73 dB
+       on Magic's netlist, a device per finger, against 20.3 dB at tt on
+       the same extraction with the fingers merged, which every bench of
+       the models configuration simulates. A reader comparing the two
+       would take 2.5 dB for a fault of the assembly.
+     - minor
+     - Both figures are given with their netlists (datasheet section
+       9.1); no run separated the share of each finger's gate capacitance
+       and gate resistance in the kit's RF model.
+     - lna_macro configuration, macro_gain row; sp bench of the models
+       configuration
+   * - MA-4
+     - The macro's drawing placed each block by its bounding box, so a
+       planted fault that resized a block moved the whole block and the
+       straps no longer landed, and a fault that removed the metal under
+       a port label stopped the drawing; both builds failed, which counts
+       as no catch.
+     - minor
+     - Blocks placed by their origins, straps that reach both sizes, and
+       the bias replica's fault judged on the block alone (design notes
+       45 and 49).
+     - planted faults of the macro, bias replica and modes configurations
+   * - MA-5
+     - Flip gain without mismatch at ss_hot_bcs 12.01 dB on the assembled
+       macro, over the 12.0 dB guard that keeps 1 dB to the 13 dB edge;
+       the wiring between the blocks raised the flip 0.05 to 0.09 dB at
+       every corner, most of it from 9 fF more on g1.
+     - serious
+     - Gate feed rerouted clear of the west channel's tracks to the
+       coupling capacitor's plate, then Cinj re-centred from 19.4 to
+       20.0 um (design notes 47 and 49).
+     - make crossings (flip_gain_guard at all nine corners, outside CI);
+       threshold bench in the models configuration

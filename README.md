@@ -18,9 +18,11 @@ output; test_en forces the amplifier on and in high gain for the test.
 
 ## 1. Block diagram
 
-Blocks marked (D) are drawn by layout/draw_core.py; every kit device of the
+Blocks marked (D) are drawn by layout/draw_core.py, and layout/draw_macro.py
+assembles them into one drawn cell, lna_macro; every kit device of the
 macro sits in one of them. Ls and Ld are lumped Q-10 models outside the
-drawn blocks, and Lg (18 nH, Q 30) is on the board.
+macro, Lg (18 nH, Q 30) is on the board, and the sequencer is a routed
+block placed beside the macro.
 
 ```
  50 ohm    Lg 18 nH (board, Q 30)                     vdd pin (1 nH, 0.5 ohm package)
@@ -43,94 +45,112 @@ drawn blocks, and Lg (18 nH, Q 30) is on the board.
 
 ## 2. Results
 
+The macro is one drawn cell, lna_macro, of 478 by 406 um (0.194 mm2). The
+picture below is made from the GDS that `make` builds (layout/plot_layout.py,
+`make plots`); no GDS or LEF is committed. The input is at the west edge,
+rf_out and vdd_lna (the two ends of Ld) at the east edge, src and vss at
+the south edge, and the sequencer's four nets at the east edge beside the
+comparator (doc/datasheet.rst, sections 9 and 10).
+
+![lna_macro](doc/plots/lna_macro.png)
+
 The figures below come from the last CI run (`.ci/run` on a clean clone,
-2026-12-25), which ran `signoff run` on every configuration in signoff/. All
-eight drawn blocks were simulated from their extracted netlists (Magic's
-extraction with each device's fingers merged back, every wiring capacitance
-and Magic's pre_layout=0 kept, and the matching dummies whose four
-terminals share one rail left out), the Q-10 inductors and the sequencer's
-standard cells from their SPICE netlists; because of those cells signoff
-marks the rows "met on the schematic". Worst is taken over the four corners
-tt, ss_hot, ss_cold and ff_cold unless the row names one corner. In these
-rows enable is high and gain_low low.
+2026-12-25, commit 0fe2d15), which ran `signoff run` on every configuration in
+signoff/. Every bench of the macro simulated lna_macro from its extracted netlist:
+Magic's extraction of the whole macro, with each device's fingers merged
+back, every wiring capacitance and Magic's pre_layout=0 kept, and the
+matching dummies whose four terminals share one rail left out ("extracted
+macro" below). The model bench's detector fit places the four test blocks
+alone, each from its own merged extraction. The Q-10 inductors and the
+sequencer's standard cells are simulated from their SPICE netlists;
+because of those cells signoff marks the rows "met on the schematic".
+Worst is taken over the four corners tt, ss_hot, ss_cold and ff_cold
+unless the row names one corner. In these rows enable is high and
+gain_low low.
 
 | row | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| voltage gain at 1.575 GHz, Vs/2 to the 1 pF loaded output | >= 14 dB | 19.80 dB | ff_cold | extracted blocks | sp, AC |
-| noise figure at 1.575 GHz, from .noise | <= 4.0 dB | 1.21 dB | ss_hot | extracted blocks | noise, .noise |
-| largest S11, 1.565 to 1.585 GHz | <= -7 dB | -20.9 dB | ff_cold | extracted blocks | sp, AC |
-| signal gain less supply-pin gain | >= 20 dB | 36.6 dB | ff_cold | extracted blocks | sp, AC |
-| smallest Rollett K, 0.1 to 10 GHz | > 1 | 10.76 | ss_hot | extracted blocks | sp, S-parameters |
-| largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.925 | ss_hot | extracted blocks | sp, S-parameters |
-| supply current, normal mode | <= 9 mA | 5.45 mA | tt | extracted blocks | current, transient |
-| whole macro gain, rippled supply, sequencer idle | >= 14 dB | 19.63 dB | ff_cold | extracted blocks | tran, transient with d_cosim |
-| clock cycles from test_start to DONE | <= 32 | 28 | every corner | extracted blocks | testmode, transient with d_cosim |
-| PASS of the healthy amplifier | 1 | 1 | every corner | extracted blocks | testmode, transient with d_cosim |
-| PASS with the gain cut to 8 dB | 0 | 0 | every corner | extracted blocks | testmode, transient with d_cosim |
-| gain of the cut amplifier | 7.8 to 8.0 dB | 7.91 to 7.92 dB | every corner | extracted blocks | testmode, AC |
-| flip gain, 16 mismatch samples | 9 to 13 dB | 10.51 to 11.50 dB | tt | extracted blocks | threshold, transient and AC |
-| standard deviation of the flip gain | <= 0.5 dB | 0.30 dB | tt | extracted blocks | threshold, 16 samples |
-| model gain against transistors at 1.575 GHz | <= 1 dB | 0.075 dB | ss_hot | model and extracted blocks | model, AC |
-| model input P1dB against transistors (project row) | <= 1 dB | 0.152 dB | ss_cold | model and extracted blocks | model, transients |
+| voltage gain at 1.575 GHz, Vs/2 to the 1 pF loaded output | >= 14 dB | 19.79 dB | ff_cold | extracted macro | sp, AC |
+| noise figure at 1.575 GHz, from .noise | <= 4.0 dB | 1.21 dB | ss_hot | extracted macro | noise, .noise |
+| largest S11, 1.565 to 1.585 GHz | <= -7 dB | -22.7 dB | ff_cold | extracted macro | sp, AC |
+| signal gain less supply-pin gain | >= 20 dB | 36.6 dB | ff_cold | extracted macro | sp, AC |
+| smallest Rollett K, 0.1 to 10 GHz | > 1 | 10.69 | ss_hot | extracted macro | sp, S-parameters |
+| largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.930 | ss_hot | extracted macro | sp, S-parameters |
+| supply current, normal mode | <= 9 mA | 5.45 mA | tt | extracted macro | current, transient |
+| whole macro gain, rippled supply, sequencer idle | >= 14 dB | 19.61 dB | ff_cold | extracted macro | tran, transient with d_cosim |
+| clock cycles from test_start to DONE | <= 32 | 28 | every corner | extracted macro | testmode, transient with d_cosim |
+| PASS of the healthy amplifier | 1 | 1 | every corner | extracted macro | testmode, transient with d_cosim |
+| PASS with the gain cut to 8 dB | 0 | 0 | every corner | extracted macro | testmode, transient with d_cosim |
+| gain of the cut amplifier | 7.8 to 8.0 dB | 7.91 to 7.92 dB | every corner | extracted macro | testmode, AC |
+| flip gain, 16 mismatch samples | 9 to 13 dB | 10.39 to 11.28 dB | tt | extracted macro | threshold, transient and AC |
+| standard deviation of the flip gain | <= 0.5 dB | 0.28 dB | tt | extracted macro | threshold, 16 samples |
+| model gain against transistors at 1.575 GHz | <= 1 dB | 0.076 dB | ss_hot | model and extracted macro | model, AC |
+| model input P1dB against transistors (project row) | <= 1 dB | 0.146 dB | ss_cold | model and extracted macro | model, transients |
 | failed checks of the sequencer bench around the model (46 checks) | 0 | 0 | tt fit | model, d_cosim | logic |
 | outputs unknown after reset | 0 | 0 | | RTL, Icarus | logic |
-| worst setup / hold slack, slow and fast, 5% derate | >= 0 ns | 39.0 / 0.123 ns | | routed sequencer | flow, stock OpenROAD flow |
+| worst setup / hold slack, slow and fast, 5% derate | >= 0 ns | 39.0 / 0.116 ns | | routed sequencer | flow, stock OpenROAD flow |
 | violations after detailed routing | 0 | 0 | | routed sequencer | flow |
-| IIP3 at -40 dBm per tone (stretch) | >= -12 dBm | -0.69 dBm | tt | extracted blocks | iip3, two-tone transient |
-| noise figure at typical (stretch) | <= 3.0 dB | 1.03 dB | tt | extracted blocks | noise, .noise |
+| IIP3 at -40 dBm per tone (stretch) | >= -12 dBm | -0.65 dBm | tt | extracted macro | iip3, two-tone transient |
+| noise figure at typical (stretch) | <= 3.0 dB | 1.02 dB | tt | extracted macro | noise, .noise |
 
 The modes are the project's own rows, in signoff/nyagnss_lna_modes.toml, at
 the four corners above and at ff_hot (ff, 1.32 V, 85 C, bcs), where leakage
-peaks. They come from the same CI run, on the same extracted blocks; the
+peaks. They come from the same CI run, on the same extracted macro; the
 standby and turn-off rows count the supply and the ibias pin together, with
 the 50 uA from a PMOS mirror.
 
 | row | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| supply and ibias pin current, enable low | <= 1 uA | 0.517 uA | ff_hot | extracted blocks | power_down, operating point |
-| supply and ibias pin current 1 us after enable falls | <= 1 uA | 0.528 uA | ff_hot | extracted blocks | power_down, transient |
-| gain within 0.5 dB of its final value, after enable rises | <= 1 us | 0.371 us | ss_cold | extracted blocks | turn_on, transient with a tone |
-| gain step, high gain less low gain | 8.5 to 11.5 dB | 10.12 to 10.62 dB | ss_cold, ff_hot | extracted blocks | gain_step, AC |
-| gain with test_en high, enable low, gain_low high, against high gain | <= 0.1 dB | 0.00036 dB | ff_hot | extracted blocks | gain_step, AC |
-| S11 in low gain, 1.565 to 1.585 GHz | <= -7 dB | -9.49 dB | ff_hot | extracted blocks | sp, AC |
-| Rollett K in low gain, 0.1 to 10 GHz | > 1 | 13.90 | ss_cold | extracted blocks | sp, S-parameters |
-| \|Delta\| in low gain, 0.1 to 10 GHz | < 1 | 0.921 | ss_cold | extracted blocks | sp, S-parameters |
-| noise figure in low gain | <= 6 dB | 4.07 dB | ff_hot | extracted blocks | noise, .noise |
-| model gain against transistors in low gain | <= 1 dB | 0.070 dB | ss_hot | model and extracted blocks | model_low_gain, AC |
+| supply and ibias pin current, enable low | <= 1 uA | 0.517 uA | ff_hot | extracted macro | power_down, operating point |
+| supply and ibias pin current 1 us after enable falls | <= 1 uA | 0.528 uA | ff_hot | extracted macro | power_down, transient |
+| gain within 0.5 dB of its final value, after enable rises | <= 1 us | 0.371 us | ss_cold | extracted macro | turn_on, transient with a tone |
+| gain step, high gain less low gain | 8.5 to 11.5 dB | 10.07 to 10.56 dB | ss_cold, ff_hot | extracted macro | gain_step, AC |
+| gain with test_en high, enable low, gain_low high, against high gain | <= 0.1 dB | 0.00039 dB | tt | extracted macro | gain_step, AC |
+| S11 in low gain, 1.565 to 1.585 GHz | <= -7 dB | -9.96 dB | ff_hot | extracted macro | sp, AC |
+| Rollett K in low gain, 0.1 to 10 GHz | > 1 | 13.63 | ss_cold | extracted macro | sp, S-parameters |
+| \|Delta\| in low gain, 0.1 to 10 GHz | < 1 | 0.926 | ss_cold | extracted macro | sp, S-parameters |
+| noise figure in low gain | <= 6 dB | 4.04 dB | ff_hot | extracted macro | noise, .noise |
+| model gain against transistors in low gain | <= 1 dB | 0.073 dB | ss_hot | model and extracted macro | model_low_gain, AC |
 
 The last line of every configuration's run is `SIGNOFF PASS`, and
-signoff/pending is empty. The five planted faults (a coupling capacitor and
+signoff/pending is empty. The six planted faults (a coupling capacitor and
 a load resistor a decade off, each patched into the schematic and the
-layout script and re-extracted, a dropped substrate tie, PASS formed from
-the tone-on decision alone, and the vcasc switch driven from the wrong
-polarity of the power state) were each caught. The datasheet,
+layout script and re-extracted with the macro, a dropped substrate tie,
+PASS formed from the tone-on decision alone, the vcasc switch driven from
+the wrong polarity of the power state, and the comparator's ground bridges
+left out of the macro) were each caught. The datasheet,
 doc/datasheet.rst, gives every figure with its run, the modes with their
 turn-on and turn-off curves, the tester procedure and thresholds, the
 model's fitted parameters at each corner in both gains and its sweeps.
 The crossed corners (fast and hot at low supply, slow and hot with bcs
 passives, fast and cold with wcs passives, and the skewed sf and fs) and
 the flip gain without mismatch at all nine corners are in doc/crossings.rst,
-made by `make crossings` (run of 2026-12-25 on the blocks extracted in the
+made by `make crossings` (run of 2026-12-25 on the macro extracted in the
 same CI run, outside CI, in high gain); every row there is met. There S11
-is at most -16.31 dB (ss_hot_bcs), K at least 8.81 (ff_cold_wcs), and the
-flip gain without mismatch lies from 10.35 dB (ff_cold_wcs) to 11.96 dB
+is at most -17.32 dB (ss_hot_bcs), K at least 8.75 (ff_cold_wcs), and the
+flip gain without mismatch lies from 10.23 dB (ff_cold_wcs) to 11.83 dB
 (ss_hot_bcs).
 
-Each drawn block has a configuration of its own with DRC, LVS and one row at
-tt, ss_hot and ff_cold. In the same CI run all eight gave `SIGNOFF PASS`:
+The drawn macro and each drawn block have a configuration of their own
+with DRC, LVS and one row at tt, ss_hot and ff_cold, the macro's with its
+LEF abstract checked too. In the same CI run all nine gave `SIGNOFF PASS`.
+These rows simulate Magic's netlist of the cell, a device per finger, so
+the macro's gain row reads about 2.5 dB under the merged netlist of the
+rows above (doc/datasheet.rst, section 9.1):
 
-| block | size | LVS | DRC | row | worst | limit |
+| cell | size | LVS | DRC | row | worst | limit |
 |---|---|---|---|---|---|---|
-| lna_core | 120.8 x 41.1 um | 5 devices, 8 ports match | no violation | macro gain with this block extracted | 18.54 dB | >= 14 dB |
+| lna_macro | 478.0 x 406.0 um | 121 devices, 15 ports match; LEF: 15 pins, all metal under PIN or OBS | no violation | gain at 1.575 GHz, whole macro extracted | 17.30 dB | >= 14 dB |
+| lna_core | 120.8 x 41.1 um | 5 devices, 8 ports match | no violation | core gain in its own bench | 18.54 dB | >= 14 dB |
 | bias_replica | 57.8 x 48.2 um | 7 devices, 5 ports match | no violation | core current | 5.42 to 5.77 mA | 4.5 to 6.5 mA |
 | rail_filter | 292.8 x 162.9 um | 9 devices, 3 ports match | no violation | attenuation from vdd to vdd_lna at 1.575 GHz | 16.12 dB | >= 12 dB |
-| tone_injector | 83.6 x 22.0 um | 6 devices, 6 ports match | no violation | tone at g1, test mode over normal mode | 43.60 dB | >= 40 dB |
+| tone_injector | 83.6 x 22.6 um | 6 devices, 6 ports match | no violation | tone at g1, test mode over normal mode | 43.71 dB | >= 40 dB |
 | ref_attenuator | 39.6 x 85.8 um | 2 devices, 3 ports match | no violation | ratio k_ref | 0.786 to 0.857 | 0.77 to 0.87 |
 | detector_pair | 224.0 x 132.5 um | 33 devices, 7 ports match | no violation | detector difference at equal tones, 170 degrees apart | -0.090 mV | -0.14 to 0.14 mV |
 | comparator | 155.8 x 188.6 um | 26 devices, 6 ports match | no violation | decision offset | -0.066 mV | -0.3 to 0.3 mV |
 | mode_control | 208.0 x 71.9 um | 33 devices, 12 ports match | no violation | fast-start pulse after enable rises | 174 to 271 ns | 120 to 400 ns |
 
-The layout pictures below are made by layout/plot_layout.py (`make plots`)
+The block pictures below are made by layout/plot_layout.py (`make plots`)
 from the GDS that `make layout` draws; no GDS is committed.
 
 | lna_core | bias_replica | tone_injector |
@@ -142,16 +162,15 @@ from the GDS that `make layout` draws; no GDS is committed.
 | ![comparator](doc/plots/comparator.png) | ![mode_control](doc/plots/mode_control.png) | |
 
 CI (`.ci/run` on a clean clone of this repository, 8 cores, with an empty
-HOME) took 20.5 minutes of wall time and 116.5 CPU minutes in all in its
+HOME) took 19.2 minutes of wall time and 105.5 CPU minutes in all in its
 last run (user and system time of the run, from /usr/bin/time), against
-the limits of 30 minutes and 150 CPU minutes. The run before it, the same
-day on the same benches, gave the same figures in every table and took
-21.9 minutes and 121.2 CPU minutes; the last run before the modes took
-20.1 minutes and 115.1 CPU minutes on the same machine. The threshold
-and testmode benches take most of it, then the whole-macro transients and
-the model fits at four corners; the modes configuration's benches took
-138 s of its run and its planted fault 26 s. On 2 cores the run would
-take about an hour; that is an estimate from the CPU time, not a run.
+the limits of 30 minutes and 150 CPU minutes. The run before the macro
+was assembled took 20.5 minutes and 116.5 CPU minutes on the same
+machine. The threshold and testmode benches take most of it, then the
+whole-macro transients and the model fits at four corners; the drawn
+macro's configuration takes under a minute, its planted fault included.
+On 2 cores the run would take about an hour; that is an estimate from the
+CPU time, not a run.
 
 The model (model/nyagnss_lna.va, compiled with OpenVAF) is fitted at each
 corner by benches/model.py from AC, .noise and short transients of the
@@ -163,8 +182,9 @@ flow/run_flow.py (`make flow`).
 ## 3. Set-up
 
 Two commands are needed. The first builds the sequencer's co-simulation
-library, draws and extracts the eight blocks, runs the sign-off of every
-configuration and prints the tables of results. The second also runs the
+library, draws and extracts the eight blocks and the macro, writes the
+macro's LEF abstract, runs the sign-off of every configuration and prints
+the tables of results. The second also runs the
 project's own tests and its layout rule script before the sign-off.
 
 ```
@@ -185,7 +205,8 @@ Other targets:
 | `make detector-transfer` | detector difference against output level on the model at the tt, ss_hot and ff_cold fits |
 | `make test-noise` | noise of the test path at the comparator input, from .noise |
 | `make crossings` | the crossed-corner table doc/crossings.rst (outside CI) |
-| `make layout`, `make extract` | the eight drawn blocks in build/gds, their merged extracted netlists |
+| `make layout`, `make extract` | the eight drawn blocks and lna_macro in build/gds, their merged extracted netlists |
+| `make lef` | the macro's LEF abstract build/lef/lna_macro.lef (layout/write_lef.py) |
 | `make rules` | the project's own LU.b and wide-metal spacing check |
 | `make plots`, `make datasheet-plots` | layout pictures, and the datasheet's curves from the last sign-off run and sweeps |
 | `make sizing` | the sizing table doc/sizing.rst |
@@ -209,13 +230,13 @@ The project is laid out as follows.
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit per leaf block, top level nyagnss_lna.spice |
+| ip/ | one hand-written SPICE subcircuit per leaf block, the drawn macro lna_macro.spice (instances only), top level nyagnss_lna.spice |
 | rtl/ | sequencer in SystemVerilog and its ngspice co-simulation wrapper |
 | model/ | Verilog-A model (nyagnss_lna.va), its view with the macro's pins, the fit (lna_fit.py) and the model sweeps |
-| flow/ | the stock OpenROAD flow of the sequencer: configuration, constraints and run_flow.py |
-| layout/ | draw_core.py (the eight drawn blocks), merge_fingers.py (extracted fingers back into schematic devices), check_rules.py (LU.b and wide-metal spacing), plot_layout.py |
-| benches/ | ngspice decks, command benches, the measurement module, the macro's shared bench set (macro.toml) and the drawn cells' extracted netlists (cells.toml) |
+| flow/ | the stock OpenROAD flow of the sequencer: configuration, constraints, pin sides, run_flow.py, and pin_table.py for the pin tables of the datasheet |
+| layout/ | draw_core.py (the eight drawn blocks), draw_macro.py (lna_macro from the blocks), merge_fingers.py (extracted fingers back into schematic devices, through the macro's hierarchy), write_lef.py (LEF abstract), check_rules.py (LU.b and wide-metal spacing), plot_layout.py |
+| benches/ | ngspice decks, command benches, the measurement module, the macro's shared bench set (macro.toml) and the macro's and test blocks' extracted netlists (cells.toml) |
 | design/ | sizing script of the signal path, crossed-corner configuration and its table writer, datasheet plots |
-| signoff/ | macro configuration, modes configuration, one configuration per drawn block, copy of the specification limits, pending list |
+| signoff/ | macro configuration, modes configuration, the drawn macro's configuration, one configuration per drawn block, copy of the specification limits, pending list |
 | tests/ | pytest tests, project inputs in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, sizing table, crossed corners, plots |

@@ -115,15 +115,10 @@ plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py --no-text build/gds/lna_macro.gds
 
 # LEF abstract of the macro: pins from the port labels, OBS over the rest
-LEF_CELLS  ?= lna_macro
-
-lef: $(LEF_CELLS:%=build/lef/%.lef)
+lef: build/lef/lna_macro.lef
 
 build/lef/lna_macro.lef: build/gds/lna_macro.gds layout/write_lef.py
 	$(PYTHON_EXE) layout/write_lef.py $< $@
-
-build/lef/%.lef: build/gds/.drawn layout/write_lef.py
-	$(PYTHON_EXE) layout/write_lef.py build/gds/$*.gds $@
 
 # ---------------------------------------------------------------- tests
 test:

@@ -8,12 +8,13 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES     := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/table.md)
 
 DRAWN      := lna_core bias_replica rail_filter tone_injector ref_attenuator detector_pair comparator mode_control
-LEAVES     := $(DRAWN:%=ip/%.spice)
-GDS        := $(DRAWN:%=build/gds/%.gds) build/gds/lna_macro.gds
-MERGED     := $(DRAWN:%=build/extracted/merged/%.spice) build/extracted/merged/lna_macro.spice
+LEAVES     := $(DRAWN:%=ip/%.spice) ip/rf_esd.spice
+GDS        := $(DRAWN:%=build/gds/%.gds) build/gds/rf_esd.gds build/gds/lna_macro.gds
+MERGED     := $(DRAWN:%=build/extracted/merged/%.spice) build/extracted/rf_esd.spice build/extracted/merged/lna_macro.spice
 
 .PHONY: all build rtl model layout extract rules signoff results check test sizing crossings plots clean flow iip3
-.PHONY: compression detector-transfer test-noise datasheet-plots lef sequencer
+.PHONY: compression detector-transfer test-noise datasheet-plots lef sequencer blocker
+.PHONY: pad-sweep tone-sweep
 
 # ---------------------------------------------------------------- main job
 all: build signoff results
@@ -78,8 +79,30 @@ datasheet-plots:
 # intercept and IM3 slope on transistors at three levels per tone, each
 # level with one 5 dB above it, then on the model fitted at tt
 iip3: rtl extract build/sweeps/fit-tt.done
-	signoff sim signoff/nyagnss_lna.toml iip3 --corner tt,ss_hot,ff_cold --at pin_dbm=-40,-30,-25 --out build/iip3
+	signoff sim signoff/nyagnss_lna.toml iip3 --corner tt,ss_hot,ff_cold --at pin_dbm=-45,-40,-35,-30,-25 \
+		--out build/iip3
 	$(PYTHON) model/sweeps.py iip3 tt
+
+# ---------------------------------------------------------------- integration sweeps
+# S11 and noise figure at tt against the chip pad and the board's Lg
+# within its tolerance; the flip gain against the tester's tone level
+PAD_SWEEP := --corner tt --at cpad=30f,60f,72f,100f
+LG_SWEEP  := --corner tt --at lg_tol=0.95,1,1.05
+
+pad-sweep: rtl extract
+	signoff sim signoff/nyagnss_lna.toml sp $(PAD_SWEEP) --out build/pad-sweep/sp
+	signoff sim signoff/nyagnss_lna.toml noise $(PAD_SWEEP) --out build/pad-sweep/noise
+	signoff sim signoff/nyagnss_lna.toml sp $(LG_SWEEP) --out build/pad-sweep/lg-sp
+	signoff sim signoff/nyagnss_lna.toml noise $(LG_SWEEP) --out build/pad-sweep/lg-noise
+
+tone-sweep: rtl extract
+	signoff sim signoff/nyagnss_lna.toml threshold --corner tt --samples 0 --at tone_dbm=-26,-23,-20,-17,-14 \
+		--out build/tone-sweep
+
+# ---------------------------------------------------------------- blocker
+# wanted carrier at -50 dBm under a 1.71 GHz blocker from -40 to 12 dBm
+blocker: rtl extract
+	signoff sim signoff/nyagnss_lna.toml blocker --corner tt,ss_hot,ff_cold --out build/blocker
 
 # ---------------------------------------------------------------- sequencer bench
 .PHONY: logic
@@ -103,15 +126,30 @@ build/extracted/merged/%.spice: build/gds/.drawn ip/%.spice layout/merge_fingers
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py ip/$*.spice build/extracted/$*.spice $@
 
-build/extracted/merged/lna_macro.spice: build/gds/lna_macro.gds ip/lna_macro.spice $(LEAVES) layout/merge_fingers.py
-	signoff extract signoff/lna_macro.toml lna_macro
-	$(PYTHON) layout/merge_fingers.py ip/lna_macro.spice build/extracted/lna_macro.spice $@
+# Magic draws no device for the kit's ESD diodes: rf_esd gets its own
+# netlist, and the macro is extracted without its two pairs, which are put
+# back after the merge (per-finger netlist for lna_macro's own row)
+build/extracted/rf_esd.spice: build/gds/.drawn ip/rf_esd.spice layout/esd_netlist.py
+	$(PYTHON) layout/esd_netlist.py cell build/gds/rf_esd.gds ip/rf_esd.spice $@
+
+build/extracted/bare/lna_macro_bare.spice: ip/lna_macro.spice layout/esd_netlist.py
+	$(PYTHON) layout/esd_netlist.py bare $< $@
+
+BARE := build/extracted/lna_macro_bare.spice
+
+build/extracted/merged/lna_macro.spice: build/gds/lna_macro.gds build/extracted/bare/lna_macro_bare.spice \
+		build/extracted/rf_esd.spice $(LEAVES) layout/merge_fingers.py layout/esd_netlist.py layout/macro_bare.toml
+	signoff extract layout/macro_bare.toml lna_macro_bare
+	$(PYTHON) layout/merge_fingers.py build/extracted/bare/lna_macro_bare.spice $(BARE) build/extracted/merged/lna_macro_bare.spice
+	$(PYTHON) layout/esd_netlist.py join $(BARE) build/extracted/rf_esd.spice ip/lna_macro.spice build/extracted/lna_macro.spice
+	$(PYTHON) layout/esd_netlist.py join build/extracted/merged/lna_macro_bare.spice build/extracted/rf_esd.spice \
+		ip/lna_macro.spice $@
 
 rules: layout
 	$(PYTHON_EXE) layout/check_rules.py $(GDS)
 
 plots: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/plot_layout.py $(DRAWN:%=build/gds/%.gds) build/gds/rf_esd.gds
 	$(PYTHON_EXE) layout/plot_layout.py --no-text build/gds/lna_macro.gds
 
 # LEF abstract of the macro: pins from the port labels, OBS over the rest

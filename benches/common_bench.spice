@@ -3,12 +3,22 @@
 * ----------------------------------------------------------------------------
 
 * gate inductor
-* off-chip, Q 30 at 1.575 GHz; 18 nH, a catalogue value, centres the match
-* on the extracted macro with its split cascode over the four corners
-.subckt board_lg a b l=18n
-L1    a    mid    {l}
-R1    mid  b      {2*3.14159265*1.575e9*l/30}
+* off-chip, Q 30 at 1.575 GHz; 15 nH, a catalogue value, centres the match
+* on the extracted macro with the chip pad and the ESD pair at rf_in over
+* the four corners
+* tol scales the part within its tolerance, at the same Q
+.subckt board_lg a b l=15n tol=1
+L1    a    mid    {l*tol}
+R1    mid  b      {2*3.14159265*1.575e9*l*tol/30}
 .ends board_lg
+
+* chip pad
+* the chip's pad at each RF pin, the kit's 80 um octagon from TopMetal2
+* down to Metal3: 5,300 um2 at 12.0 aF/um2 and 265 um of edge at
+* 31.4 aF/um over the substrate
+.subckt chip_pad pad vss cpad=72f
+C1    pad  vss    {cpad}
+.ends chip_pad
 
 * supply package
 * 1 nH and 0.5 ohm between the board pin and the die

@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
 
 * ------------------------------------------------------------ board
 * the 50 uA reference is drawn from the same pin, so it is counted
@@ -18,11 +19,13 @@ ibias vpin   ibias  dc 0 pwl(0 0 100n 50u)
 * RF input terminated
 rsrc  a      0      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * clock running, test pins low, all through 50 ohm with 1 ns edges
 vclk  clkp   0      pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk  clkp   clk    50
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 ren   test_en 0     50
 rst   test_start 0  50
 

@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
 .param low=0 forced=0
 
 * ------------------------------------------------------------ board
@@ -18,9 +19,11 @@ ibias vpin   ibias  dc 50u
 vrf   src    0      dc 0 ac 2
 rsrc  src    a      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 rclk  clk    0      50
 vten  tenp   0      dc {forced*vdd}
 rten  tenp   test_en 50

@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
 .param pin_dbm=-40
 .csparam pin_low_dbm={pin_dbm}
 .csparam pin_high_dbm={pin_dbm+5}
@@ -21,9 +22,11 @@ vtone1 src1  0      dc 0 sin(0 0 1.570e9)
 vtone2 src   src1   dc 0 sin(0 0 1.580e9)
 rsrc  src    a      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 rclk  clk    0      50
 ren   test_en 0     50
 rst   test_start 0  50

@@ -21,7 +21,7 @@ xbias ibias  g1     vdd vdd 0     bias_replica
 
 * ------------------------------------------------------------ core and loads
 xcore rf_in  g1     src out vdd 0 vload 0  lna_core
-xls   src    0      inductor_q10  l=0.7n
+xls   src    0      inductor_q10  l=1.2n
 xld   vload  out    inductor_q10  l=7n
 xmix  out    0      mixer_load
 

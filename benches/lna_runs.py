@@ -8,6 +8,7 @@ signoff sets SIGNOFF_HEADER (models, seed, temperature, vdd), SIGNOFF_NETLIST
 parts and the sequencer view are added here.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -52,6 +53,12 @@ MACRO = "xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low
 TONE = "dc 0 sin(0 63.2m 1.575e9 0)"
 
 
+def tone_at(level_dbm):
+    """The tester's tone at another available level, in dBm."""
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (float(level_dbm) / 10))
+    return f"dc 0 sin(0 {emf * 1e3:.4g}m 1.575e9 0)"
+
+
 def board(vdd, rf="dc 0", tone="dc 0", pins=True, modes=True):
     """Supply through the package, the 50 uA reference, the RF source and
     the tester's tone each through 50 ohm, and the mixer load. rf and tone
@@ -65,8 +72,10 @@ ibias vpin   ibias  dc 50u
 vrf   src    0      {rf}
 rsrc  src    a      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad
 vtone tsrc   0      {tone}
 rtone tsrc   test_rf 50
+xpdt  test_rf 0     chip_pad
 xmix  rf_out 0      mixer_load
 """
     if modes:

@@ -26,9 +26,9 @@ F0 = 1.575e9
 BAND = (1.45e9, 1.70e9, 13)                 # 1.575 GHz is the middle point
 OSDI = runs.ROOT / "build/model/nyagnss_lna.osdi"
 
-# board of benches/common_bench.spice
-BOARD = {"r_source": 50.0, "l_gate": 18e-9, "r_gate": 2 * math.pi * F0 * 18e-9 / 30,
-         "r_package": 0.5, "l_package": 1e-9}
+# board of benches/common_bench.spice, with the bondpad at each RF pin
+BOARD = {"r_source": 50.0, "l_gate": 15e-9, "r_gate": 2 * math.pi * F0 * 15e-9 / 30,
+         "r_package": 0.5, "l_package": 1e-9, "c_pad": 72e-15}
 C_MIXER = 1e-12
 
 # load rail filter of the schematic, held at its typical values
@@ -51,10 +51,10 @@ PHASE_STARTS = (350e-9, 600e-9, 850e-9, 1100e-9)
 PHASE_AVERAGE = 60e-9
 OUT_EMF = 28e-3
 
-PARAMETERS = ("c_dc", "r_in", "l_in", "c_in", "r_in_low", "l_in_low", "c_in_low", "gm", "gm_low", "v_sat",
-              "r_load", "l_load", "c_load", "g_det", "c_det", "r_rail", "c_rail", "en", "en_low",
+PARAMETERS = ("c_esd", "c_dc", "r_in", "l_in", "c_in", "r_in_low", "l_in_low", "c_in_low", "gm", "gm_low",
+              "v_sat", "r_load", "l_load", "c_load", "g_det", "c_det", "r_rail", "c_rail", "en", "en_low",
               "r_term", "c_pin", "c_inj", "k_det", "k_ref", "det_offset", "tau_det", "i_leak")
-SMALL_SIGNAL = ("c_dc", "r_in", "l_in", "c_in", "r_in_low", "l_in_low", "c_in_low", "gm", "gm_low",
+SMALL_SIGNAL = ("c_esd", "c_dc", "r_in", "l_in", "c_in", "r_in_low", "l_in_low", "c_in_low", "gm", "gm_low",
                 "r_load", "l_load", "c_load", "r_rail", "c_rail", "en", "en_low")
 EN_TRIAL = 1e-9
 
@@ -63,7 +63,8 @@ BENCH_PARAMETERS = ("tau_on",)
 
 # printed name and scale of each parameter
 PRINTED = {
-    "c_dc": ("c_dc_ff", 1e-15), "r_in": ("r_in_ohm", 1.0), "r_in_low": ("r_in_low_ohm", 1.0),
+    "c_esd": ("c_esd_ff", 1e-15), "c_dc": ("c_dc_ff", 1e-15), "r_in": ("r_in_ohm", 1.0),
+    "r_in_low": ("r_in_low_ohm", 1.0),
     "l_in": ("l_in_nh", 1e-9), "l_in_low": ("l_in_low_nh", 1e-9), "c_in": ("c_in_ff", 1e-15),
     "c_in_low": ("c_in_low_ff", 1e-15), "gm": ("gm_ms", 1e-3), "gm_low": ("gm_low_ms", 1e-3),
     "v_sat": ("v_sat_mv", 1e-3), "r_load": ("r_load_ohm", 1.0), "l_load": ("l_load_nh", 1e-9),
@@ -91,8 +92,10 @@ ibias vpin   ibias  dc 50u
 vrf   src    0      dc 0 ac 1
 rsrc  src    a      50 noisy=0
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad
 vtone tsrc   0      dc 0 ac 0
 rtone tsrc   test_rf 50
+xpdt  test_rf 0     chip_pad
 xmix  rf_out 0      mixer_load
 iout  0      rf_out dc 0 ac 0
 rclk  clk    0      50
@@ -158,22 +161,32 @@ write {prefix}forced_output.raw v(rf_out)
 
 # ---------------------------------------------------------------- transistor runs
 def band_of(folder, name):
-    """Gain, gate impedance and coupling impedance over the band."""
+    """Gain, gate impedance and coupling impedance over the band. The
+    coupling capacitor takes the source current less the bondpad's and the
+    ESD pair's, the latter measured on a copy of the pair beside the macro."""
     band = measure.read_raw(folder / name)
-    source_current = (1 - band["v(a)"]) / BOARD["r_source"]
+    omega = 2 * math.pi * band["frequency"].real
+    pin = band["v(rf_in)"] * (1j * omega * BOARD["c_pad"] - band["i(vesdp)"])
+    source_current = (1 - band["v(a)"]) / BOARD["r_source"] - pin
     return band["frequency"].real, {
         "gain": band["v(rf_out)"],
         "z_gate": band["v(xdut.xmacro.g1)"] / source_current,
         "z_dc": (band["v(rf_in)"] - band["v(xdut.xmacro.g1)"]) / source_current,
+        "y_esd": -band["i(vesdp)"],
     }
 
 
 def transistor_ac(setting, test_path=True):
-    text = runs.top_lines(setting, runs.COSIM) + ac_board(setting.vdd) + runs.MACRO + """
+    text = runs.top_lines(setting, runs.COSIM) + ac_board(setting.vdd) + runs.MACRO + f"""
 * test controls, held at the reset level until the forced runs
 vforce_tone xdut.tone_on 0 dc 0
 vforce_bias xdut.bias_on 0 dc 0
-""" + ac_control(setting.vdd, "v(xdut.xmacro.g1)", test_path=test_path)
+
+* a copy of the input's ESD pair, alone at 0 V with a unit drive
+vesdv esd_vdd 0     dc {setting.vdd}
+vesdp esd_pad 0     dc 0 ac 1
+xesdp esd_pad esd_vdd 0  rf_esd
+""" + ac_control(setting.vdd, "v(xdut.xmacro.g1) i(vesdp)", test_path=test_path)
     log = runs.run(setting, "macro_ac", text)
     folder = setting.folder
     freq, high = band_of(folder, "band.raw")
@@ -209,7 +222,9 @@ xpkg  pkg    vdd    package
 xref  ibias  vpin   reference_mirror
 rsrc  a      0      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad
 rtone test_rf 0     50
+xpdt  test_rf 0     chip_pad
 xmix  rf_out 0      mixer_load
 rclk  clk    0      50
 ren   test_en 0     50
@@ -364,6 +379,7 @@ def fit_small_signal(macro):
     gain."""
     freq = macro["freq"]
     params = dict(RAIL)
+    params["c_esd"] = float(macro["y_esd"][carrier_index(freq)].imag / (2 * math.pi * F0))
     params["c_dc"] = equations.series_capacitance(freq, macro["z_dc"])
     params["r_in"], params["l_in"], params["c_in"] = equations.series_rlc(freq, macro["z_gate"])
     params["r_in_low"], params["l_in_low"], params["c_in_low"] = equations.series_rlc(freq, macro["z_gate_low"])
@@ -423,7 +439,7 @@ def fit(setting):
     params["g_det"], params["c_det"] = equations.detector_load(F0, macro["z_out"][at_f0], macro["forced_output"])
 
     # test pin and injection
-    tone_admittance = (1 - macro["pin"]) / 50 / macro["pin"]
+    tone_admittance = (1 - macro["pin"]) / 50 / macro["pin"] - 2j * math.pi * F0 * BOARD["c_pad"]
     params["r_term"], params["c_pin"] = equations.pin_admittance(F0, tone_admittance)
     # tone at c_in per signal at c_in, output networks divided out
     ratio = abs(macro["forced_tone"] / macro["gain"][at_f0] * macro["z_out"][at_f0] / macro["forced_output"])

@@ -213,6 +213,69 @@ def iip3(folder):
     }
 
 
+# blocker desensitisation
+BLOCKER = 1.71e9
+BLOCKER_WINDOW = (100e-9, 100e-9 + 3 / 45e6)
+DESENSE_DB = 1.0
+
+
+def printed_levels(folder):
+    """The wanted level and each run's blocker level from the deck's log."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise ValueError(f"{log} is missing")
+    wanted, runs = None, {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if equals and name == "wanted_level_dbm":
+            wanted = float(value)
+        elif equals and name.startswith("blocker_dbm_"):
+            runs[int(name.removeprefix("blocker_dbm_"))] = float(value)
+    if wanted is None or not runs:
+        raise ValueError(f"{log} gives no wanted level or no blocker level")
+    if sorted(runs) != list(range(len(runs))):
+        raise ValueError(f"{log} lacks a blocker run among {sorted(runs)}")
+    return wanted, [runs[index] for index in range(len(runs))]
+
+
+def desense_level(levels, gains_db, drop_db=DESENSE_DB):
+    """Blocker level at which the wanted gain has fallen drop_db below its
+    value at the lowest level, by straight lines between levels."""
+    if len(levels) < 2 or len(levels) != len(gains_db):
+        raise ValueError("desensitisation needs two or more levels, each with a gain")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ValueError(f"blocker levels {levels} do not rise")
+    drops = [gains_db[0] - gain for gain in gains_db]
+    if drops[1] >= drop_db:
+        raise ValueError(f"the wanted gain fell {drops[1]:.2f} dB at the second level already")
+    for index in range(1, len(levels)):
+        if drops[index] >= drop_db:
+            fraction = (drop_db - drops[index - 1]) / (drops[index] - drops[index - 1])
+            return levels[index - 1] + fraction * (levels[index] - levels[index - 1])
+    raise ValueError(f"the wanted gain fell {max(drops):.2f} dB at most, under {drop_db:g} dB")
+
+
+def blocker(folder):
+    wanted_dbm, levels = printed_levels(folder)
+    available = math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (wanted_dbm / 10))
+    start, stop = BLOCKER_WINDOW
+    for frequency in (F0, BLOCKER):
+        cycles = frequency * (stop - start)
+        if abs(cycles - round(cycles)) > 1e-3:
+            raise ValueError(f"the window holds {cycles:.4f} cycles of {frequency:g} Hz")
+    gains = []
+    for index in range(len(levels)):
+        wave = measure.read_raw(folder / f"blocker{index}.raw")
+        for vector in ("time", "v(rf_out)"):
+            if vector not in wave:
+                raise ValueError(f"blocker{index}.raw lacks {vector}")
+        wanted = measure.tone_amplitude(wave["time"], wave["v(rf_out)"].real, F0, start, stop)
+        gains.append(decibels(wanted / available))
+    return {"gain_db": gains[0], "desense_dbm": desense_level(levels, gains),
+            "drop_at_top_db": gains[0] - gains[-1]}
+
+
 # test path noise
 def test_noise(folder):
     """Noise at the comparator's first stage, referred to the detector
@@ -232,7 +295,7 @@ def test_noise(folder):
 
 
 BENCHES = {"sp": sp, "noise": noise, "tran": tran, "iip3": iip3, "test_noise": test_noise,
-           "turn_on": turn_on}
+           "turn_on": turn_on, "blocker": blocker}
 
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:

@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
 
 * ------------------------------------------------------------ board
 * supply pin and ibias pin currents are read through vidd and vib
@@ -18,9 +19,11 @@ vib   mirror ibias  dc 0
 * RF input terminated
 rsrc  a      0      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 rclk  clk    0      50
 ren   test_en 0     50
 rst   test_start 0  50

@@ -6,6 +6,8 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
+.param lg_tol=1
 .param gain_low=0
 
 * ------------------------------------------------------------ board
@@ -15,10 +17,12 @@ ibias vpin   ibias  dc 50u
 
 * RF source and its gate inductor
 vrf   a      0      dc 0 ac 2 portnum 1 z0 50
-xlg   a      rf_in  board_lg
+xlg   a      rf_in  board_lg tol={lg_tol}
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 rclk  clk    0      50
 ren   test_en 0     50
 rst   test_start 0  50

@@ -8,6 +8,7 @@ output, as the sequencer's input cell sees it, changes its decision. The flip
 gain is the normal-mode AC gain at the cut where the decision changes."""
 
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -29,7 +30,9 @@ def tone_on_run(setting, length_um, index):
     mid-supply, where the sequencer's bridge samples it. The gain stage
     starts at its fail side, where the sequencer's warm-up leaves it with
     the reference tone alone."""
-    text = runs.top_lines(setting, runs.TONE_ON) + runs.board(setting.vdd, tone=runs.TONE) + runs.MACRO + f"""
+    # a run with --at tone_dbm=L takes the tester's tone at L dBm
+    tone = runs.tone_at(os.environ["SIGNOFF_TONE_DBM"]) if "SIGNOFF_TONE_DBM" in os.environ else runs.TONE
+    text = runs.top_lines(setting, runs.TONE_ON) + runs.board(setting.vdd, tone=tone) + runs.MACRO + f"""
 xrcut xdut.vdd_lna rf_out 0 rppd w={CUT_WIDTH} l={length_um:.4f}u
 .ic v(xdut.xmacro.xcmp_stage2)={setting.vdd}
 .tran 25p {SETTLE} 0 25p

@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
 
 * ------------------------------------------------------------ board
 * supply ramp with digital ripple: 20 MHz switching edges and a seeded
@@ -23,11 +24,13 @@ ibias vpin   ibias  dc 0 pwl(0 0 100n 50u)
 vrf   src    0      dc 0 sin(0 10m 1.575e9 1.0u)
 rsrc  src    a      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * clock running, test pins low, all through 50 ohm with 1 ns edges
 vclk  clkp   0      pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk  clkp   clk    50
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 ren   test_en 0     50
 rst   test_start 0  50
 

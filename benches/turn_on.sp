@@ -6,6 +6,7 @@
 .include ../rtl/lna_sequencer.spice
 
 .param vdd=1.2
+.param cpad=72f
 .param tone_emf=2m
 
 * ------------------------------------------------------------ board
@@ -19,9 +20,11 @@ xref  ibias  vpin   reference_mirror
 vrf   src    0      dc 0 sin(0 {tone_emf} 1.575e9 0)
 rsrc  src    a      50
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad cpad={cpad}
 
 * test pins idle, each through its source resistance
 rtrf  test_rf 0     50
+xpdt  test_rf 0     chip_pad cpad={cpad}
 rclk  clk    0      50
 ren   test_en 0     50
 rst   test_start 0  50

@@ -12,6 +12,7 @@
 .include ref_attenuator.spice
 .include detector_pair.spice
 .include comparator.spice
+.include rf_esd.spice
 
 .subckt lna_macro rf_in rf_out src vdd_lna test_rf ibias enable gain_low test_en
 + tone_on shunt_on bias_on cmp vdd vss
@@ -24,6 +25,10 @@ xbias ibias_core g1 vcasc fast_b vss                              bias_replica
 xmode enable gain_low test_en ibias ibias_core vcasc vsteer fast fast_b vdd vdd_lna vss
 +     mode_control
 xfilt vdd vdd_lna vss                                             rail_filter
+
+* pad protection
+xesd_in   rf_in vdd vss                                           rf_esd
+xesd_test test_rf vdd vss                                         rf_esd
 
 * built-in test
 xinj  test_rf g1 tone_on shunt_on fast vss                        tone_injector

@@ -10,7 +10,9 @@ xmacro rf_in rf_out src vdd_lna test_rf ibias enable gain_low test_en
 +      tone_on shunt_on bias_on cmp vdd vss                       lna_macro
 
 * inductors on the board
-xls    src vss                                                    inductor_q10  l=0.7n
+* Ls 1.2 nH restores the input's real part, which the chip pad and the ESD
+* pair at rf_in pull below 50 ohm
+xls    src vss                                                    inductor_q10  l=1.2n
 xld    vdd_lna rf_out                                             inductor_q10  l=7n
 
 * test sequencer beside the macro

@@ -14,10 +14,10 @@ xm1   test_rf tone_on inj vss  sg13_lv_nmos  w=20u l=0.13u ng=4
 +     as=3.8p ad=5.3p ps=21.52u pd=32.12u
 
 * injection capacitor
-* about 604 fF, re-centred on the assembled macro so that the flip gain lies
+* about 685 fF, re-centred on the assembled macro so that the flip gain lies
 * mid-way between its extremes over the corners and crossings. g1 takes the
 * top plate, which keeps the bottom plate's substrate capacitance off the gate
-xc1   g1   inj    cap_cmim  w=20u l=20u
+xc1   g1   inj    cap_cmim  w=21.3u l=21.3u
 
 * shunt switch
 * holds the inner node in the tone-off phase, with vss on the outer strips

@@ -951,7 +951,7 @@ def draw_ref_attenuator(sheet, cell):
 # ---------------------------------------------------------------- tone_injector
 @block("tone_injector")
 def draw_tone_injector(sheet, cell):
-    side   = 20.0                       # Cinj, as in ip/tone_injector.spice
+    side   = 21.3                       # Cinj, as in ip/tone_injector.spice
     length = 80.0                       # DC return
     pitch  = 0.51
     base   = 5.7                        # switch active
@@ -981,8 +981,10 @@ def draw_tone_injector(sheet, cell):
     ret_x, ret_y = 1.0, 0.68
     sheet.device(cell, "rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0}, ret_x, ret_y, rotation=3)
 
-    # Cinj at the right edge, g1 on the top plate
-    cap_x, cap_y = ret_x + length + 1.0 - side, 2.0
+    # Cinj at the right edge, g1 on the top plate; its left edge stays where
+    # the switches and the macro's straps expect it, so a larger Cinj grows
+    # to the right and up
+    cap_x, cap_y = ret_x + length + 1.0 - 20.0, 2.0
     plate = cap_x - 0.6
     edge_top = cap_y + side + 0.6
     edge_right = cap_x + side + 1.6
@@ -1106,6 +1108,52 @@ def draw_mode_control(sheet, cell):
         y_cap += 5.5
 
     rows.trunks(PORTS)
+
+
+# ---------------------------------------------------------------- rf_esd
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+
+def kit_cell(sheet, name):
+    """A fixed cell of the kit's device library, copied in once."""
+    if sheet.layout.has_cell(name):
+        return sheet.layout.cell(name)
+    library = pya.Layout()
+    library.read(str(KIT_CELLS))
+    cell = sheet.layout.create_cell(name)
+    cell.copy_tree(library.cell(name))
+    return cell
+
+
+@block("rf_esd")
+def draw_rf_esd(sheet, cell):
+    # The pair stands side by side with the pad combs facing, so one Metal2
+    # spine joins them; the supply straps cross the ends on Metal3.
+    width  = 9.72               # kit cell, 37.05 um tall
+    gap    = 3.0                # rings apart, pad spines overlap
+    offset = width + gap        # diodevss origin
+    top    = 37.05
+
+    up = kit_cell(sheet, "diodevdd_2kv")
+    down = kit_cell(sheet, "diodevss_2kv")
+    cell.insert(pya.DCellInstArray(up.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(width, 0.0))))
+    cell.insert(pya.DCellInstArray(down.cell_index(), pya.DTrans(offset, 0.0)))
+
+    # pad: the two comb spines
+    sheet.box(cell, "Metal2", width - 1.48, 7.76, offset + 1.52, 29.30)
+    sheet.label(cell, "Metal2", offset - 1.5, 18.5, "pad")
+
+    # vdd: diodevdd's comb and diodevss's well ring, across the top
+    sheet.box(cell, "Metal3", -1.22, 31.0, offset + width, top)
+    sheet.via(cell, "Metal2", "Metal3", -1.22, 31.0, 2.38, 33.30)
+    sheet.via(cell, "Metal1", "Metal3", offset + 0.3, 35.75, offset + width - 0.3, top - 0.05)
+    sheet.label(cell, "Metal3", offset + width / 2, 34.0, "vdd")
+
+    # vss: diodevdd's substrate ring and diodevss's comb, across the bottom
+    sheet.box(cell, "Metal3", 0.0, 0.0, offset + 10.98, 5.5)
+    sheet.via(cell, "Metal1", "Metal3", 0.3, 0.05, width - 0.3, 1.30)
+    sheet.via(cell, "Metal2", "Metal3", offset + 7.38, 3.73, offset + 10.98, 5.5)
+    sheet.label(cell, "Metal3", width / 2, 3.0, "vss")
 
 
 # ---------------------------------------------------------------- main

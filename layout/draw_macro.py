@@ -27,24 +27,30 @@ SPACE = {"Metal1": 0.3, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0
 
 # ---------------------------------------------------------------- netlist
 def instances(path=SCHEMATIC):
-    """Instance name, block and {block port: macro net} of each drawn block."""
+    """Instance name, block and {block port: macro net} of each drawn
+    block, keyed by the block's name, or by the instance's name where the
+    block is placed more than once."""
     text = re.sub(r"\n\+", " ", path.read_text())
     ports = {}
     for block in BLOCKS:
         head = re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$",
                          re.sub(r"\n\+", " ", (path.parent / f"{block}.spice").read_text()))
         ports[block] = head[1].split()
-    found = {}
+    placed = {}
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and fields[-1] in BLOCKS:
             block = fields[-1]
             if len(fields) - 2 != len(ports[block]):
                 raise ValueError(f"{fields[0]}: {len(fields) - 2} nodes for {block}'s {len(ports[block])} ports")
-            found[block] = (fields[0], dict(zip(ports[block], fields[1:-1])))
-    missing = set(BLOCKS) - set(found)
+            placed.setdefault(block, []).append((fields[0], dict(zip(ports[block], fields[1:-1]))))
+    missing = set(BLOCKS) - set(placed)
     if missing:
         raise ValueError(f"no instance of {', '.join(sorted(missing))} in {path.name}")
+    found = {}
+    for block, each in placed.items():
+        for name, nets in each:
+            found[block if len(each) == 1 else name] = (name, block, nets)
     return found
 
 
@@ -63,9 +69,13 @@ class Macro:
         self.drawn = []
         self.errors = []
         dbu = sheet.layout.dbu
+        cells = {}
         for block, (x, y, mirror) in places.items():
-            cell = sheet.layout.create_cell(block)
-            BLOCKS[block](sheet, cell)
+            kind = self.nets[block][1]
+            if kind not in cells:
+                cells[kind] = sheet.layout.create_cell(kind)
+                BLOCKS[kind](sheet, cells[kind])
+            cell = cells[kind]
             box = cell.dbbox()
             trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
             self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -83,7 +93,7 @@ class Macro:
                     pieces = [piece for piece in local.each() if piece.inside(point)]
                     if not pieces:
                         raise ValueError(f"{block}: label {text.text_string} has no {metal} under it")
-                    net = self.nets[block][1][text.text_string]
+                    net = self.nets[block][2][text.text_string]
                     region = pya.Region(pieces[0]).transformed(itrans)
                     self.ports.setdefault((net, metal), pya.Region())
                     self.ports[(net, metal)] += region
@@ -183,6 +193,8 @@ PLACES = {
     "detector_pair":  (188.60,  69.60, False),
     "ref_attenuator": (407.60,   4.60, True),
     "comparator":     (443.24, 156.03, False),
+    "xesd_in":        (-27.70,  60.50, False),
+    "xesd_test":      (440.00,  30.00, False),
 }
 
 # channel above the detector: Metal4 tracks, and TopMetal2 for rf_out and
@@ -190,6 +202,7 @@ PLACES = {
 TRACK = [140.5 + 1.5 * n for n in range(8)]
 WEST = {"vcasc": 2.5, "fast_b": 4.0, "ibias_core": 5.5}
 EDGE_EAST = 478.0
+EDGE_WEST = -33.0        # the input's ESD pair stands west of the blocks
 
 
 def draw(macro):
@@ -207,8 +220,35 @@ def draw(macro):
 
     # rf_in: the coupling capacitor's top plate out to the west edge; the
     # strap runs over the plate to its east side
-    macro.wire("rf_in", "TopMetal1", 0.0, 74.0, 47.0, 84.0, "rf_in over the plate")
-    macro.pin("rf_in", "TopMetal1", 0.0, 74.0, 13.0, 84.0)
+    macro.wire("rf_in", "TopMetal1", EDGE_WEST, 74.0, 47.0, 84.0, "rf_in over the plate")
+    macro.pin("rf_in", "TopMetal1", EDGE_WEST, 74.0, EDGE_WEST + 13.0, 84.0)
+
+    # ESD pairs: the pad spine up to the pin's metal, vdd and vss on
+    # TopMetal2 to the package-side rails, and each ring tied to vss
+    def esd_pair(key, pad_metal, pad_y, vdd_x, vss_x):
+        x, y, _ = PLACES[key]
+        macro.stack(macro.nets[key][2]["pad"], "Metal2", pad_metal, x + 8.5, y + pad_y - 5.0,
+                    x + 14.0, y + pad_y + 5.0, f"pad of {key}")
+        macro.stack("vdd", "Metal3", "TopMetal1", vdd_x, y + 31.0, vdd_x + 6.0, y + 37.05, f"vdd of {key}")
+        macro.stack("vss", "Metal3", "TopMetal2", vss_x, y, vss_x + 6.0, y + 5.5, f"vss of {key}")
+        ring = rings[key]
+        macro.wire("vss", "Metal3", x + 2.0, ring[1], x + 8.0, y + 5.5, f"vss ring of {key}")
+        macro.stack("vss", "Metal1", "Metal3", x + 2.0, ring[1], x + 8.0, ring[1] + 1.0, f"vss ring of {key}")
+
+    esd_pair("xesd_in", "TopMetal1", 18.5, -28.9, -27.7)
+    macro.stack("vdd", "TopMetal1", "TopMetal2", -28.9, 91.5, -22.9, 97.55, "vdd of xesd_in up")
+    macro.wire("vdd", "TopMetal2", -28.9, 91.5, -22.9, 244.5, "vdd of xesd_in north")
+    macro.wire("vss", "TopMetal2", -27.7, 0.0, -21.7, 66.0, "vss of xesd_in south")
+
+    esd_pair("xesd_test", "Metal5", 18.5, 456.0, 440.0)
+    macro.wire("test_rf", "Metal5", 448.5, 17.0, 454.0, 53.5, "test_rf to its ESD pair")
+    macro.wire("vdd", "TopMetal1", 456.0, 61.0, 462.0, 153.5, "vdd of xesd_test north")
+    macro.stack("vdd", "TopMetal1", "TopMetal2", 456.0, 149.5, 462.0, 153.5, "vdd of xesd_test up")
+    macro.wire("vdd", "TopMetal2", 300.0, 149.5, 462.0, 153.5, "vdd of xesd_test west")
+    macro.wire("vss", "TopMetal2", 440.0, 0.0, 446.0, 35.5, "vss of xesd_test south")
+
+    # ground bus along the south edge, from pair to pair through the pin
+    macro.wire("vss", "TopMetal2", -27.7, 0.0, 446.0, 5.0, "vss along the south edge")
 
     # g1: the gate feed up and the injector down to the coupling
     # capacitor's bottom plate, each clear of other nets, because every fF
@@ -349,8 +389,8 @@ def draw(macro):
     # comparator
     macro.allow("vdd", "Metal5", 119.0, 242.0)
     macro.stack("vdd", "Metal5", "TopMetal2", 108.5, 240.5, 129.5, 244.5, "vdd at the filter")
-    macro.wire("vdd", "TopMetal2", 0.0, 240.5, 129.5, 244.5, "vdd west")
-    macro.pin("vdd", "TopMetal2", 0.0, 240.5, 3.0, 244.5)
+    macro.wire("vdd", "TopMetal2", EDGE_WEST, 240.5, 129.5, 244.5, "vdd west")
+    macro.pin("vdd", "TopMetal2", EDGE_WEST, 240.5, EDGE_WEST + 3.0, 244.5)
     macro.wire("vdd", "TopMetal2", 40.0, 189.5, 43.0, 244.5, "vdd to the mode logic")
     macro.stack("vdd", "Metal4", "TopMetal2", 40.0, 189.5, 43.0, 192.5, "vdd at the mode logic")
     x, y = macro.on_trunk("mode_control", "vdd")
@@ -411,8 +451,19 @@ def draw(macro):
     for net, y in [("test_en", 202.0), ("enable", 204.0), ("gain_low", 206.0), ("ibias", None)]:
         x, y = macro.on_trunk("mode_control", net, y)
         via(net, "Metal3", "Metal4", x, y)
-        h(net, "Metal4", 0.0, x + 0.3, y)
-        macro.pin(net, "Metal4", 0.0, y - 0.3, 1.0, y + 0.3)
+        h(net, "Metal4", EDGE_WEST, x + 0.3, y)
+        macro.pin(net, "Metal4", EDGE_WEST, y - 0.3, EDGE_WEST + 1.0, y + 0.3)
+
+
+def bare(sheet, cell):
+    """The macro without its ESD pairs, which Magic cannot extract; the
+    wires that land on them stay."""
+    copy = sheet.layout.create_cell(f"{cell.name}_bare")
+    copy.copy_shapes(cell)
+    for placed in cell.each_inst():
+        if placed.cell.name != "rf_esd":
+            copy.insert(placed.cell_inst)
+    return copy
 
 
 def main():
@@ -420,7 +471,9 @@ def main():
     macro = Macro(sheet, PLACES)
     draw(macro)
     macro.report()
+    macro.cell.transform(pya.DTrans(-EDGE_WEST, 0.0))
     print(sheet.write(macro.cell, ROOT / "build/gds"))
+    print(sheet.write(bare(sheet, macro.cell), ROOT / "build/gds"))
 
 
 if __name__ == "__main__":

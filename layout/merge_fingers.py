@@ -25,7 +25,8 @@ add up raises an error.
 A hierarchical schematic, whose subcircuit instantiates other subcircuits of
 the project (X lines whose model is not a kit device), is first flattened as
 the flat extraction names it: each subcircuit is read from NAME.spice next to
-the schematic, recursively; its inner net n in instance x1 becomes x1_n (and
+the schematic, or from the file of that name that the schematic includes,
+recursively; its inner net n in instance x1 becomes x1_n (and
 x1_x2_n a level further down), a port becomes the net that it is connected
 to, and each device is named x1_xm1. The merge then runs on the flat devices.
 A subcircuit with no file of its own, or an instance with parameters, raises
@@ -103,9 +104,10 @@ def renamed(line, prefix, nets):
     return " ".join([prefix + fields[0], *nodes, *fields[1 + count:]])
 
 
-def flatten(body, folder, prefix="", nets=None, above=()):
+def flatten(body, folder, prefix="", nets=None, above=(), included=None):
     """Body lines with every subcircuit instance replaced by the flat devices of NAME.spice in folder."""
     nets = nets or {}
+    included = included or {}
     lines = []
     for line in body:
         found = instance(line)
@@ -114,6 +116,8 @@ def flatten(body, folder, prefix="", nets=None, above=()):
             continue
         name, nodes, model = found
         path = Path(folder or "") / f"{model}.spice"
+        if not path.is_file() and model.lower() in included:
+            path = included[model.lower()]
         if folder is None or not path.is_file():
             raise ValueError(f"{prefix}{name}: no {path.name} next to the schematic for {model}")
         if model.lower() in above:
@@ -122,7 +126,8 @@ def flatten(body, folder, prefix="", nets=None, above=()):
         if inner.lower() != model.lower() or len(ports) != len(nodes):
             raise ValueError(f"{prefix}{name}: {path.name} holds {inner} {' '.join(ports)}, which does not fit {line}")
         outer = [flat(node, prefix, nets) for node in nodes]
-        lines += flatten(inner_body, folder, f"{prefix}{name}_", dict(zip(ports, outer)), (*above, model.lower()))
+        lines += flatten(inner_body, folder, f"{prefix}{name}_", dict(zip(ports, outer)), (*above, model.lower()),
+                         included)
     return lines
 
 
@@ -170,7 +175,9 @@ def shared(label, params, fingers):
 
 def merge(schematic_text, extracted_text, folder=None):
     name, ports, schematic_body = subcircuit(schematic_text)
-    schematic_body = flatten(schematic_body, folder, above=(name.lower(),))
+    included = {Path(line.split()[1]).stem.lower(): Path(folder or "") / line.split()[1]
+                for line in logical_lines(schematic_text) if line.lower().startswith(".include")}
+    schematic_body = flatten(schematic_body, folder, above=(name.lower(),), included=included)
     extracted_name, extracted_ports, extracted_body = subcircuit(extracted_text)
     if (name, ports) != (extracted_name, extracted_ports):
         raise ValueError(f"extraction of {extracted_name} {extracted_ports} does not fit {name} {ports}")

@@ -73,16 +73,24 @@ def gate_branch(freq, params):
     return params["r_in"] + 1j * omega * params["l_in"] + capacitor, capacitor
 
 
-def source_side(freq, params, board):
-    """Board and coupling capacitor, seen from the gate."""
+def pin_divider(freq, params, board):
+    """rf_in per volt of source EMF with the gate side open: the board
+    against the bondpad and the ESD pair at the pin."""
     omega = 2 * math.pi * np.asarray(freq)
-    return board_impedance(freq, board) + 1 / (1j * omega * params["c_dc"])
+    shunt = 1j * omega * (board.get("c_pad", 0.0) + params.get("c_esd", 0.0))
+    return 1 / (1 + board_impedance(freq, board) * shunt)
+
+
+def source_side(freq, params, board):
+    """Board, pin shunt and coupling capacitor, seen from the gate."""
+    omega = 2 * math.pi * np.asarray(freq)
+    return board_impedance(freq, board) * pin_divider(freq, params, board) + 1 / (1j * omega * params["c_dc"])
 
 
 def input_transfer(freq, params, board):
     """Voltage across c_in per volt of source EMF."""
     branch, capacitor = gate_branch(freq, params)
-    return capacitor / (source_side(freq, params, board) + branch)
+    return capacitor * pin_divider(freq, params, board) / (source_side(freq, params, board) + branch)
 
 
 def rail_impedance(freq, params, board):
@@ -148,7 +156,7 @@ def forced_transfers(freq, params, board, c_inj, r_switch, r_tone=50.0):
     omega = 2 * math.pi * freq
     y_switch = 1 / r_switch
     y_inj = 1j * omega * c_inj
-    y_pin = 1 / params["r_term"] + 1j * omega * params["c_pin"]
+    y_pin = 1 / params["r_term"] + 1j * omega * (params["c_pin"] + board.get("c_pad", 0.0))
     branch, capacitor = gate_branch(freq, params)
     source = source_side(freq, params, board)
     matrix = np.array([
@@ -156,7 +164,7 @@ def forced_transfers(freq, params, board, c_inj, r_switch, r_tone=50.0):
         [-y_switch,                     y_switch + y_inj, -y_inj],
         [0,                             -y_inj,           y_inj + 1 / branch + 1 / source],
     ])
-    signal = np.linalg.solve(matrix, np.array([0, 0, 1 / source]))
+    signal = np.linalg.solve(matrix, np.array([0, 0, pin_divider(freq, params, board) / source]))
     tone = np.linalg.solve(matrix, np.array([1 / r_tone, 0, 0]))
     across = capacitor / branch
     return signal[2] * across, tone[2] * across, tone[0]

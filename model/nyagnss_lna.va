@@ -14,6 +14,7 @@ module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, 
   branch (rail, rf_out)  load_coil;
 
   // ------------------------------------------------------------ input match
+  parameter real c_esd      = 0      from [0:inf);     // F, ESD pair at rf_in
   parameter real c_dc       = 2e-12  from (0:inf);     // F, coupling to the gate
   parameter real r_in       = 50     from (0:inf);     // ohm, gate branch real part
   parameter real l_in       = 1e-9   from [0:inf);     // H
@@ -97,6 +98,7 @@ module nyagnss_lna_va (rf_in, rf_out, test_rf, tone_on, shunt_on, bias_on, cmp, 
     // coupling capacitor and series RLC gate branch
     // The values move with gain_low, so the coil and capacitor are written
     // as flux and charge; a ddt() times a varying value stalled a transient.
+    I(rf_in, vss)   <+ c_esd * ddt(V(rf_in, vss));
     I(rf_in, gate)  <+ c_dc * ddt(V(rf_in, gate));
     I(gate, vss)    <+ V(gate, vss) / r_feed;
     I(gate, mid)    <+ V(gate, mid) / r_gate;

@@ -32,6 +32,14 @@ def test_run_refuses_without_signoff():
 
 
 # ---------------------------------------------------------------- carrier point
+def test_tone_level_known_answer():
+    assert lna_runs.tone_at(-20) == lna_runs.TONE.replace("63.2m", "63.25m")
+    # 6 dB more is twice the EMF
+    assert lna_runs.tone_at(-14) == "dc 0 sin(0 126.2m 1.575e9 0)"
+    with pytest.raises(ValueError):
+        lna_runs.tone_at("loud")
+
+
 def test_at_carrier_picks_the_carrier():
     freq = np.array([1.574e9, 1.575e9, 1.576e9])
     values = np.array([1.0, 2.0, 3.0])

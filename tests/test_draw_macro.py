@@ -31,7 +31,7 @@ macro = dm.Macro(dm.Sheet(), dm.PLACES)
 macro.wire("vcasc", "Metal4", 200.0, 145.0, 210.0, 145.6, "first")
 macro.wire("vsteer", "Metal4", 205.0, 145.0, 206.0, 150.0, "second")
 found["two_nets"] = macro.errors
-found["nets"] = {block: nets for block, (instance, nets) in dm.instances().items()}
+found["nets"] = {key: nets for key, (instance, block, nets) in dm.instances().items()}
 print(json.dumps(found))
 """
 
@@ -65,7 +65,9 @@ def test_block_ports_map_to_the_schematic_nets(guard):
     assert nets["lna_core"]["out"] == "rf_out"
     assert nets["bias_replica"]["ibias"] == "ibias_core"
     assert nets["comparator"]["inp"] == "det_p" and nets["comparator"]["inn"] == "det_n"
-    assert len(nets) == 8
+    assert nets["xesd_in"]["pad"] == "rf_in" and nets["xesd_test"]["pad"] == "test_rf"
+    assert nets["xesd_in"]["vdd"] == "vdd" and nets["xesd_test"]["vss"] == "vss"
+    assert len(nets) == 10
 
 
 def test_missing_instance_fails(tmp_path):

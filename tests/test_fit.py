@@ -47,6 +47,32 @@ def test_series_capacitance_known_answer():
     assert fit.series_capacitance(FREQ, 0.05 - 1j / (omega * 2e-12)) == pytest.approx(2e-12, rel=1e-9)
 
 
+def nodal_transfer(freq, params, board):
+    """Voltage across c_in per volt of EMF, by nodal analysis of source,
+    pin shunt, coupling capacitor and gate branch."""
+    omega = 2 * math.pi * freq
+    y_board = 1 / (board["r_source"] + board["r_gate"] + 1j * omega * board["l_gate"])
+    y_shunt = 1j * omega * (board.get("c_pad", 0.0) + params.get("c_esd", 0.0))
+    y_dc = 1j * omega * params["c_dc"]
+    y_gate = 1 / (params["r_in"] + 1j * omega * params["l_in"] + 1 / (1j * omega * params["c_in"]))
+    matrix = np.array([[y_board + y_shunt + y_dc, -y_dc], [-y_dc, y_dc + y_gate]])
+    pin, gate = np.linalg.solve(matrix, np.array([y_board, 0]))
+    return gate * y_gate / (1j * omega * params["c_in"])
+
+
+def test_input_transfer_with_the_pin_shunt_known_answer():
+    board = dict(BOARD, c_pad=72e-15)
+    params = dict(PARAMS, c_esd=81e-15)
+    expected = nodal_transfer(F0, params, board)
+    assert fit.input_transfer(F0, params, board) == pytest.approx(expected, rel=1e-9)
+    # the shunt moves the transfer by far more than the tolerance
+    assert abs(fit.input_transfer(F0, PARAMS, BOARD) - expected) > 0.05 * abs(expected)
+
+
+def test_input_transfer_without_shunt_is_the_series_loop():
+    assert fit.input_transfer(F0, PARAMS, BOARD) == pytest.approx(nodal_transfer(F0, PARAMS, BOARD), rel=1e-9)
+
+
 def test_tank_fit_recovers_the_tank_behind_its_rail():
     impedance = fit.output_impedance(FREQ, PARAMS, BOARD, c_extra=1e-12)
     r, l, c = fit.tank_rlc(FREQ, impedance, PARAMS, BOARD, c_extra=1e-12)
@@ -226,9 +252,11 @@ def test_board_matches_the_bench_board():
     text = (ROOT / "benches/common_bench.spice").read_text()
     inductance = re.search(r"\.subckt board_lg a b l=([\d.]+)n", text)
     assert inductance and float(inductance.group(1)) * 1e-9 == pytest.approx(bench.BOARD["l_gate"])
-    assert "{2*3.14159265*1.575e9*l/30}" in text
+    assert "{2*3.14159265*1.575e9*l*tol/30}" in text
     assert bench.BOARD["r_gate"] == pytest.approx(2 * math.pi * 1.575e9 * bench.BOARD["l_gate"] / 30)
     assert re.search(r"L1\s+pin\s+mid\s+1n", text) and re.search(r"R1\s+mid\s+die\s+0\.5", text)
+    pad = re.search(r"\.subckt chip_pad pad vss cpad=([\d.]+)f", text)
+    assert pad and float(pad.group(1)) * 1e-15 == pytest.approx(bench.BOARD["c_pad"])
 
 
 def test_every_fitted_parameter_is_a_model_parameter():

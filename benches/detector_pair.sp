@@ -7,7 +7,7 @@
 .param freq   = 1.575e9
 .param amp    = 27.6m
 .param t_step = 400n
-.param lag    = 170
+.param lead   = 175.4
 
 * ------------------------------------------------------------ supply and enable
 vsup  vdd     0       dc {vdd}
@@ -18,14 +18,17 @@ rbias en_src  bias_on 200
 * The amplifier output sits near vdd and the attenuator output at ground.
 * Both come from 50 ohm, so equal source tones reach the pins equally
 * only if the two inputs match. The output tone steps up by 1 dB at
-* t_step, after the offset has been taken. In the macro the output lags
-* the reference by 167 to 174 degrees at 1.575 GHz over the corners (AC of
-* the extracted macro in the tone-on state). The two detectors couple
-* through their supply and substrate, so the offset is taken at that phase.
+* t_step, after the offset has been taken. In the macro the output leads
+* the reference by 175.4 degrees at 1.575 GHz at tt, and by 170.4 to 177.5
+* degrees over the four locked corners (AC of the extracted macro in the
+* tone-on state). The two detectors couple through their supply and
+* substrate, so the offset is taken at the tt angle. The SIN phase term
+* advances its source, so the reference gets the angle with a minus sign.
+* Both pins lag their sources alike, which keeps the angle at the pins.
 vup   up      0       dc 0 pwl(0 0 {t_step} 0 {t_step+1n} 1)
 bout  out_src 0       v = {vdd-0.06} + {amp}*(1 + 0.122018*v(up))*sin(2*pi*{freq}*time)
 rout  out_src out_in  50
-vref  ref_src 0       dc 0 sin(0 {amp} {freq} 0 0 {lag})
+vref  ref_src 0       dc 0 sin(0 {amp} {freq} 0 0 {-lead})
 rref  ref_src ref_in  50
 
 * ------------------------------------------------------------ block and its comparator

@@ -326,14 +326,16 @@ crossings` gives the resulting table (doc/crossings.rst).
 --------------------------------------------
 
 The detector block bench drove its two tones in phase, while in the
-extracted macro the output lags the reference by 167 to 174 degrees at the
-four locked corners (AC in the tone-on state). The two detectors couple
+extracted macro the output leads the reference by 167 to 174 degrees at
+the four locked corners (AC in the tone-on state). The two detectors couple
 through their supply and substrate, so the offset depends on the phase:
 with the tones in quadrature it was -0.214, -0.145 and -0.295 mV at tt,
 ss_hot and ff_cold, outside the block's 0.14 mV row, and in phase it was
 -0.001, 0.020 and -0.025 mV (block bench on the extracted pair). The bench
-now drives the reference 170 degrees ahead, and the offset is -0.009 to
--0.072 mV over the three corners (`signoff run signoff/detector_pair.toml`).
+was then set to drive the reference 170 degrees ahead of the output, which
+is the macro's angle with its sign reversed (note 50), and the offset was
+-0.009 to -0.072 mV over the three corners (`signoff run
+signoff/detector_pair.toml`).
 
 24. Model compressed 1.5 dB early
 ---------------------------------
@@ -702,3 +704,22 @@ carries 8.3 fF more than in the blocks' own extractions (merged
 extraction of the CI run of commit 0fe2d15), and the flip gain is 11.83 dB
 at ss_hot_bcs and 10.23 dB at ff_cold_wcs (threshold bench of
 design/crossings.toml).
+
+50. Detector bench phase of the wrong sign
+------------------------------------------
+
+The detector bench drove the reference 170 degrees ahead of the output,
+but the SIN source's phase term advances its wave (a transient of
+sin(0 1 1G 0 0 90) starts at its peak), and in the macro the output leads
+the reference. The extracted macro's AC in the tone-on state (phase of
+rf_out over that of ref at 1.575 GHz) gives 175.4 degrees at tt, 172.3 at
+ss_hot, 170.4 at ss_cold and 177.5 at ff_cold, with 179.8 at ss_hot_bcs
+and 169.8 at ff_cold_wcs. A 150 ns transient of the macro at tt with the
+-20 dBm tone agrees (175.1 degrees between the fundamentals, 176 degrees
+between the zero crossings). The bench now drives the reference at
+-175.4 degrees, the tt angle. Both detector pins lag their 50 ohm sources
+by 10.7 degrees at tt, so the pins keep the sources' angle within
+0.01 degree. With the comparator as it then was, the offset moved from
+-0.012, -0.090 and -0.023 mV to 0.042, -0.048 and 0.044 mV at tt, ss_hot
+and ff_cold. Driven at each corner's own angle, ss_hot gave -0.039 mV and
+ff_cold 0.034 mV, so one angle serves the three corners.

@@ -11,10 +11,12 @@ ibias vdd    ibias  dc 50u
 * ------------------------------------------------------------ replica and core
 xbias ibias  g1     vdd    vdd    0      bias_replica
 
-* the core pair as kit devices in high gain, source through the
-* degeneration loss
-xm1   mid    g1     src    0      sg13_lv_nmos  w=480u l=0.13u ng=120
-+     as=92.4p ad=91.2p ps=534.2u pd=525.6u
+* the core pair as kit devices in high gain, M1 as its two halves, source
+* through the degeneration loss
+xm1a  mid    g1     src    0      sg13_lv_nmos  w=240u l=0.13u ng=60
++     as=46.2p ad=45.6p ps=267.1u pd=262.8u
+xm1b  mid    g1     src    0      sg13_lv_nmos  w=240u l=0.13u ng=60
++     as=46.2p ad=45.6p ps=267.1u pd=262.8u
 xm2   drn    vdd    mid    0      sg13_lv_nmos  w=160u l=0.13u ng=40
 +     as=31.6p ad=30.4p ps=183.8u pd=175.2u
 xm2s  vdd    0      mid    0      sg13_lv_nmos  w=400u l=0.13u ng=100

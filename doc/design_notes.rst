@@ -723,3 +723,39 @@ by 10.7 degrees at tt, so the pins keep the sources' angle within
 -0.012, -0.090 and -0.023 mV to 0.042, -0.048 and 0.044 mV at tt, ss_hot
 and ff_cold. Driven at each corner's own angle, ss_hot gave -0.039 mV and
 ff_cold 0.034 mV, so one angle serves the three corners.
+
+51. Devices beyond the kit's PCell ranges
+-----------------------------------------
+
+The comparator's mirror and gain device were 12.5 um long and M1 had 120
+fingers, while the kit's PCells stop at 10 um and 100 fingers. The PSP
+card is not binned in length, so ngspice extrapolated without a warning.
+Each 12.5 um device is now two of 6.25 um in series, with a middle node of
+its own (diode_mid, stage1_mid and stage2_mid). They are drawn as series
+fingers whose middle strips are stacked up to Metal3 straps above the
+rows' buses, and the mirror's straps meet on two trunks outside the port
+trunks, so the ports and the block's height are unchanged and the macro's
+straps land as before. M1 is two devices of 60 fingers on the same nodes.
+Its drawing of 120 fingers is unchanged, and the merge gives each half 60
+of them in order.
+
+The split moved the comparator's decision offset. On the schematic at tt
+the series mirror alone gave -0.92 mV and the series gain device alone
++0.93 mV, and the two together +0.031 mV against -0.037 mV before
+(+0.110 against +0.023 mV at ss_hot). The gain stage's load was lengthened
+from 7.7 to 7.8 um, which moves the offset by about -0.08 mV, and the
+decision offset is now -0.048, -0.009 and -0.064 mV at tt, ss_hot and
+ff_cold (`signoff run signoff/comparator.toml`), against -0.037, 0.023 and
+-0.066 mV before the split.
+
+The detector offset at ss_hot_bcs then read 0.156 mV against the 0.14 mV
+row (detector bench of design/crossings.toml), where the old comparator
+gave 0.136 mV at the new phase. About 0.007 mV of the rise comes from the
+series devices themselves (schematic comparator in the same deck) and the
+rest from the drawn block, of which the capacitance of the three middle
+nodes makes 0.006 mV. The neutralisation capacitors were widened from
+5.5 to 5.85 um (46 to 52 fF), which lowers the offset by about 0.03 mV
+per 0.2 um of side at ss_hot_bcs and leaves the decision offset as it
+was. The detector offset is now -0.069 to 0.041 mV at the block's three
+corners (`signoff run signoff/detector_pair.toml`) and -0.006 to
+0.099 mV at the five crossings.

@@ -11,9 +11,13 @@ xcdc  rf_in g1    cap_cmim      w=36.5u l=36.5u
 
 * input device
 * W from the power-constrained noise optimum (design/size_lna.py), 120 fingers
-* of 4 um keep the gate resistance under 2 ohm
-xm1   mid  g1     src  vss  sg13_lv_nmos  w=480u l=0.13u ng=120
-+     as=92.4p ad=91.2p ps=534.2u pd=525.6u
+* of 4 um keep the gate resistance under 2 ohm. The kit's PCells stop at 100
+* fingers, so M1 is two halves of 60 on the same nodes; the drawn array of
+* 120 is split between them in order.
+xm1a  mid  g1     src  vss  sg13_lv_nmos  w=240u l=0.13u ng=60
++     as=46.2p ad=45.6p ps=267.1u pd=262.8u
+xm1b  mid  g1     src  vss  sg13_lv_nmos  w=240u l=0.13u ng=60
++     as=46.2p ad=45.6p ps=267.1u pd=262.8u
 
 * cascode, load side
 * In high gain it carries the whole current. Its width against the

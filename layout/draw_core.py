@@ -538,14 +538,59 @@ def draw_comparator(sheet, cell):
     rows = Rows(sheet, cell, NETS)
     fingers, resistor, row = rows.fingers, rows.resistor, rows.row
 
-    def paired(pairs, source):
+    def paired(pairs, source, series=False):
         """Strips and gates of a row of finger pairs that share a drain, with
-        a dummy at each end whose gate, source and drain are all the source."""
+        a dummy at each end whose gate, source and drain are all the source.
+        In series, each finger is two gates with a middle strip named after
+        the drain."""
         strips, gates = [source, source], [None]
         for gate, drain in pairs:
-            strips += [drain, source]
-            gates += [gate, gate]
+            if series:
+                strips += [f"{drain}_mid", drain, f"{drain}_mid", source]
+                gates += [gate] * 4
+            else:
+                strips += [drain, source]
+                gates += [gate, gate]
         return strips + [source], gates + [None]
+
+    # middle strips of the series devices
+    # Each middle strip is stacked up to Metal3 just above the row's strip
+    # buses, at one of two heights, and a Metal3 strap per net and row joins
+    # them. The mirror's straps meet on a trunk per net, diode_mid east of
+    # the rows and stage1_mid west of them, so neither crosses the other's
+    # trunk and the port trunks keep their places.
+    straps = {}
+
+    def strapped(part, levels):
+        place, width = part
+
+        def placed(x, y):
+            below, above, top = place(x, y)
+            kept = []
+            for centre, y_pin, net in below:
+                if net not in levels:
+                    kept.append((centre, y_pin, net))
+                    continue
+                left, right = centre - rows.STUB / 2, centre + rows.STUB / 2
+                if levels[net] == 0:
+                    sheet.via(cell, "Metal1", "Metal3", left, y - 0.55, right, y + 0.1)
+                    low = y - 0.55
+                else:
+                    sheet.via(cell, "Metal1", "Metal2", left, y - 0.55, right, y + 0.1)
+                    sheet.box(cell, "Metal2", left, y - 0.55, right, y + 1.3)
+                    sheet.via(cell, "Metal2", "Metal3", left, y + 0.7, right, y + 1.3)
+                    low = y + 0.7
+                straps.setdefault((net, low), []).append(centre)
+            return kept, above, top
+        return placed, width
+
+    def strap_trunks(trunk_x):
+        for (net, low), centres in straps.items():
+            ends = centres + ([trunk_x[net]] if net in trunk_x else [])
+            sheet.box(cell, "Metal3", min(ends) - 0.3, low, max(ends) + 0.3, low + 0.6)
+        for net, x in trunk_x.items():
+            lows = [low for name, low in straps if name == net]
+            sheet.box(cell, "Metal3", x - 0.3, min(lows), x + 0.3, max(lows) + 0.6)
 
     # resistors and the NMOS at the bottom
     y = 0.0
@@ -556,20 +601,21 @@ def draw_comparator(sheet, cell):
     mirror_d, mirror_o = ("diode", "diode"), ("diode", "stage1")
     for index in range(8):
         order = [mirror_d, mirror_o, mirror_o, mirror_d]
-        strips, gates = paired(order if index % 2 == 0 else order[::-1], "vss")
-        y = row(y, [fingers("nmos", 0.5, 12.5, gates, strips)],
-                ["diode", "stage1"], ["diode"], "ptap", "vss") + 1.0
-    y_mirror = y
+        strips, gates = paired(order if index % 2 == 0 else order[::-1], "vss", series=True)
+        part = strapped(fingers("nmos", 0.5, 6.25, gates, strips), {"diode_mid": 0, "stage1_mid": 1})
+        y = row(y, [part], ["diode", "stage1"], ["diode"], "ptap", "vss") + 1.0
+    y_mirror, mirror_start = y, rows.row_end - part[1]
 
     # gain stage, enable and output inverter
-    y = row(y, [fingers("nmos", 0.5, 12.5, ["stage1"] * 4, ["vss", "stage2"] * 2 + ["vss"]),
+    gain = ["vss", "stage2_mid", "stage2", "stage2_mid"] * 2 + ["vss"]
+    y = row(y, [strapped(fingers("nmos", 0.5, 6.25, ["stage1"] * 8, gain), {"stage2_mid": 0}),
                 fingers("nmos", 0.3, 0.13, ["stage2"], ["vss", "cmp"]),
                 fingers("nmos", 1.0, 0.13, ["bias_on"], ["vss", "en_b"]),
                 fingers("nmos", 2.0, 0.13, ["en_b"], ["vss", "en_d"]),
                 fingers("nmos", 2.0, 0.13, ["bias_on"], ["vss", "bias_low"])],
             ["stage2", "en_b", "cmp", "en_d", "bias_low"], ["stage1", "bias_on", "stage2", "en_b"],
             "ptap", "vss") + 3.0
-    y = row(y, [fingers("pmos", 0.5, 7.7, ["pbias"] * 4, ["vdd", "stage2"] * 2 + ["vdd"]),
+    y = row(y, [fingers("pmos", 0.5, 7.8, ["pbias"] * 4, ["vdd", "stage2"] * 2 + ["vdd"]),
                 fingers("pmos", 1.0, 0.13, ["bias_on"], ["vdd", "stage2"]),
                 fingers("pmos", 0.6, 0.13, ["stage2"], ["vdd", "cmp"]),
                 fingers("pmos", 2.0, 0.13, ["bias_on"], ["vdd", "en_b"]),
@@ -596,11 +642,12 @@ def draw_comparator(sheet, cell):
     # every MIM pass under the next ones' plates and clear their vias.
     x_cap, y_cap = -130.0, y_mirror + 0.6
     for side, top_net, bottom_net in [(31.0, "en_b", "pbias"), (22.5, "en_d", "diode"),
-                                      (5.5, "stage1", "inp"), (5.5, "diode", "inn")]:
+                                      (5.85, "stage1", "inp"), (5.85, "diode", "inn")]:
         x_cap = rows.capacitor(side, top_net, bottom_net, x_cap, y_cap)
         y_cap += 5.5
 
     rows.trunks(PORTS)
+    strap_trunks({"diode_mid": rows.row_end + 2.5, "stage1_mid": mirror_start - 1.5})
 
 
 # ---------------------------------------------------------------- detector_pair

@@ -759,3 +759,12 @@ per 0.2 um of side at ss_hot_bcs and leaves the decision offset as it
 was. The detector offset is now -0.069 to 0.041 mV at the block's three
 corners (`signoff run signoff/detector_pair.toml`) and -0.006 to
 0.099 mV at the five crossings.
+
+52. Degeneration loss of an old Ls in the replica bench
+-------------------------------------------------------
+
+The bias replica's bench kept the series loss of the 0.6 nH Ls
+(0.594 ohm at Q 10) after Ls became 0.7 nH (0.693 ohm). The bench now
+computes the loss from Ls, and the core current is 5.482, 5.389 and
+5.722 mA at tt, ss_hot and ff_cold, against 5.521, 5.425 and 5.766 mA
+with the old loss (`signoff run signoff/bias_replica.toml`).

@@ -326,14 +326,16 @@ crossings` gives the resulting table (doc/crossings.rst).
 --------------------------------------------
 
 The detector block bench drove its two tones in phase, while in the
-extracted macro the output lags the reference by 167 to 174 degrees at the
-four locked corners (AC in the tone-on state). The two detectors couple
+extracted macro the output leads the reference by 167 to 174 degrees at
+the four locked corners (AC in the tone-on state). The two detectors couple
 through their supply and substrate, so the offset depends on the phase:
 with the tones in quadrature it was -0.214, -0.145 and -0.295 mV at tt,
 ss_hot and ff_cold, outside the block's 0.14 mV row, and in phase it was
 -0.001, 0.020 and -0.025 mV (block bench on the extracted pair). The bench
-now drives the reference 170 degrees ahead, and the offset is -0.009 to
--0.072 mV over the three corners (`signoff run signoff/detector_pair.toml`).
+was then set to drive the reference 170 degrees ahead of the output, which
+is the macro's angle with its sign reversed (note 50), and the offset was
+-0.009 to -0.072 mV over the three corners (`signoff run
+signoff/detector_pair.toml`).
 
 24. Model compressed 1.5 dB early
 ---------------------------------
@@ -702,3 +704,67 @@ carries 8.3 fF more than in the blocks' own extractions (merged
 extraction of the CI run of commit 0fe2d15), and the flip gain is 11.83 dB
 at ss_hot_bcs and 10.23 dB at ff_cold_wcs (threshold bench of
 design/crossings.toml).
+
+50. Detector bench phase of the wrong sign
+------------------------------------------
+
+The detector bench drove the reference 170 degrees ahead of the output,
+but the SIN source's phase term advances its wave (a transient of
+sin(0 1 1G 0 0 90) starts at its peak), and in the macro the output leads
+the reference. The extracted macro's AC in the tone-on state (phase of
+rf_out over that of ref at 1.575 GHz) gives 175.4 degrees at tt, 172.3 at
+ss_hot, 170.4 at ss_cold and 177.5 at ff_cold, with 179.8 at ss_hot_bcs
+and 169.8 at ff_cold_wcs. A 150 ns transient of the macro at tt with the
+-20 dBm tone agrees (175.1 degrees between the fundamentals, 176 degrees
+between the zero crossings). The bench now drives the reference at
+-175.4 degrees, the tt angle. Both detector pins lag their 50 ohm sources
+by 10.7 degrees at tt, so the pins keep the sources' angle within
+0.01 degree. With the comparator as it then was, the offset moved from
+-0.012, -0.090 and -0.023 mV to 0.042, -0.048 and 0.044 mV at tt, ss_hot
+and ff_cold. Driven at each corner's own angle, ss_hot gave -0.039 mV and
+ff_cold 0.034 mV, so one angle serves the three corners.
+
+51. Devices beyond the kit's PCell ranges
+-----------------------------------------
+
+The comparator's mirror and gain device were 12.5 um long and M1 had 120
+fingers, while the kit's PCells stop at 10 um and 100 fingers. The PSP
+card is not binned in length, so ngspice extrapolated without a warning.
+Each 12.5 um device is now two of 6.25 um in series, with a middle node of
+its own (diode_mid, stage1_mid and stage2_mid). They are drawn as series
+fingers whose middle strips are stacked up to Metal3 straps above the
+rows' buses, and the mirror's straps meet on two trunks outside the port
+trunks, so the ports and the block's height are unchanged and the macro's
+straps land as before. M1 is two devices of 60 fingers on the same nodes.
+Its drawing of 120 fingers is unchanged, and the merge gives each half 60
+of them in order.
+
+The split moved the comparator's decision offset. On the schematic at tt
+the series mirror alone gave -0.92 mV and the series gain device alone
++0.93 mV, and the two together +0.031 mV against -0.037 mV before
+(+0.110 against +0.023 mV at ss_hot). The gain stage's load was lengthened
+from 7.7 to 7.8 um, which moves the offset by about -0.08 mV, and the
+decision offset is now -0.048, -0.009 and -0.064 mV at tt, ss_hot and
+ff_cold (`signoff run signoff/comparator.toml`), against -0.037, 0.023 and
+-0.066 mV before the split.
+
+The detector offset at ss_hot_bcs then read 0.156 mV against the 0.14 mV
+row (detector bench of design/crossings.toml), where the old comparator
+gave 0.136 mV at the new phase. About 0.007 mV of the rise comes from the
+series devices themselves (schematic comparator in the same deck) and the
+rest from the drawn block, of which the capacitance of the three middle
+nodes makes 0.006 mV. The neutralisation capacitors were widened from
+5.5 to 5.85 um (46 to 52 fF), which lowers the offset by about 0.03 mV
+per 0.2 um of side at ss_hot_bcs and leaves the decision offset as it
+was. The detector offset is now -0.069 to 0.041 mV at the block's three
+corners (`signoff run signoff/detector_pair.toml`) and -0.006 to
+0.099 mV at the five crossings.
+
+52. Degeneration loss of an old Ls in the replica bench
+-------------------------------------------------------
+
+The bias replica's bench kept the series loss of the 0.6 nH Ls
+(0.594 ohm at Q 10) after Ls became 0.7 nH (0.693 ohm). The bench now
+computes the loss from Ls, and the core current is 5.482, 5.389 and
+5.722 mA at tt, ss_hot and ff_cold, against 5.521, 5.425 and 5.766 mA
+with the old loss (`signoff run signoff/bias_replica.toml`).

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 
 .param vdd=1.2
-.param ls=0.7n
+.param ls=1.2n
 
 * ------------------------------------------------------------ board
 * the 50 uA reference is taken from the supply, as on the macro
@@ -22,7 +22,7 @@ xm2   drn    vdd    mid    0      sg13_lv_nmos  w=160u l=0.13u ng=40
 +     as=31.6p ad=30.4p ps=183.8u pd=175.2u
 xm2s  vdd    0      mid    0      sg13_lv_nmos  w=400u l=0.13u ng=100
 +     as=77.2p ad=76.0p ps=446.6u pd=438.0u
-* loss of Ls (0.7 nH in ip/nyagnss_lna.spice) at Q 10, as
+* loss of Ls (1.2 nH in ip/nyagnss_lna.spice) at Q 10, as
 * ip/inductor_q10.spice takes it
 rls   src    0      {2*3.14159265*1.575e9*ls/10}
 vdrn  vdd    drn    dc 0

@@ -7,7 +7,7 @@
 .param freq   = 1.575e9
 .param amp    = 27.6m
 .param t_step = 400n
-.param lead   = 175.4
+.param lead   = 160.4
 
 * ------------------------------------------------------------ supply and enable
 vsup  vdd     0       dc {vdd}
@@ -19,9 +19,9 @@ rbias en_src  bias_on 200
 * Both come from 50 ohm, so equal source tones reach the pins equally
 * only if the two inputs match. The output tone steps up by 1 dB at
 * t_step, after the offset has been taken. In the macro the output leads
-* the reference by 175.4 degrees at 1.575 GHz at tt, and by 170.4 to 177.5
-* degrees over the four locked corners (AC of the extracted macro in the
-* tone-on state). The two detectors couple through their supply and
+* the reference by 160.4 degrees at 1.575 GHz at tt, and by 156.2 to 161.9
+* degrees over the four locked corners (AC of the extracted macro with its
+* pads in the tone-on state). The two detectors couple through their supply and
 * substrate, so the offset is taken at the tt angle. The SIN phase term
 * advances its source, so the reference gets the angle with a minus sign.
 * Both pins lag their sources alike, which keeps the angle at the pins.

@@ -409,3 +409,78 @@ otherwise.
        20.0 um (design notes 47 and 49).
      - make crossings (flip_gain_guard at all nine corners, outside CI);
        threshold bench in the models configuration
+
+5. Cases of the assembled macro's pins and blocks
+--------------------------------------------------
+
+A reading of the assembled macro (netlists, layout script, benches and a
+clean-clone CI run's folders), with reruns of its sp and noise decks,
+brought up the cases below. Each is covered by a run of the CI run of
+datasheet section 4 unless its row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - R5-3
+     - rf_in and test_rf are pads of the chip but had no ESD protection,
+       and the input match was centred without it. The sp and noise decks
+       rerun on the extracted blocks with the kit's diodevdd_2kv and
+       diodevss_2kv and a 60 fF pad at rf_in gave S11 in the band of
+       -7.81 dB at tt and -7.18 dB at ss_hot against the -7 dB limit,
+       1.0 dB less gain, 0.05 to 0.07 dB more noise and about 5 dB less
+       supply margin.
+     - serious
+     - rf_esd, the kit's 2 kV pair with its own configuration, drawn at
+       rf_in and at test_rf with the diode to vdd on the package-side
+       rail; the chip pad (72 fF) in every bench of the macro; Lg 15 nH
+       and Ls 1.2 nH re-centre the match, and Cinj 21.3 um the flip gain;
+       compression, intercept and a 1.71 GHz blocker taken again
+       (design notes 53 to 55).
+     - every row of the models and modes configurations with the pads
+       and pairs in place; rf_esd configuration; make crossings, iip3,
+       blocker, pad-sweep and tone-sweep (outside CI)
+   * - R5-4
+     - The detector block's bench drove the reference 170 degrees ahead
+       of the output, while in the macro the output leads the reference
+       (ngspice's SIN phase term advances its wave), which moved the
+       offset by up to 0.05 mV.
+     - minor
+     - The bench drives the reference at minus the macro's angle, taken
+       from the macro's AC in the tone-on state with the sign checked by
+       a transient, and again after the pads and pairs moved it to
+       160.4 degrees at tt (design notes 50 and 56).
+     - detector_pair configuration; detector offset of make crossings
+   * - R5-5
+     - The comparator's mirror and gain device (12.5 um) and M1 and M2
+       of lna_core (120 fingers) lay outside the kit's PCell ranges of at
+       most 10 um and 100 fingers, where the model card is extrapolated
+       without a warning.
+     - minor
+     - The long devices as two of 6.25 um in series, M1 as two devices
+       of 60 fingers; the comparator's gain load and neutralisation
+       re-centre its offsets (design note 51).
+     - comparator, detector_pair and lna_core configurations (LVS and
+       rows); the macro's LVS
+   * - R5-6
+     - The rail filter's row is at 1.575 GHz only, and the injector's
+       row is a ratio, which an injector that injects too weakly passes.
+     - minor
+     - The filter's 0.52 dB at 20 MHz (the load divider alone, RC corner
+       209 MHz) is stated in datasheet section 9.2; the injector gets a
+       window row on its tone at g1 in test mode, which Cinj at half its
+       area fails.
+     - tone_injector configuration, row test_tone
+   * - R5-7
+     - The bias replica's bench kept the series loss of an old Ls, and
+       the README named the core's own bench for the macro's gain.
+     - minor
+     - The loss is computed from Ls in the bench (1.2 nH now), and the
+       README's row names the core gain in its own bench (design note
+       52).
+     - bias_replica configuration; README

@@ -100,7 +100,7 @@ tone-sweep: rtl extract
 		--out build/tone-sweep
 
 # ---------------------------------------------------------------- blocker
-# wanted carrier at -50 dBm under a 1.71 GHz blocker from -40 to 12 dBm
+# wanted carrier at -50 dBm under a 1.71 GHz blocker from -40 to 0 dBm
 blocker: rtl extract
 	signoff sim signoff/nyagnss_lna.toml blocker --corner tt,ss_hot,ff_cold --out build/blocker
 

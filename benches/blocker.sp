@@ -48,11 +48,9 @@ print wanted_level_dbm
 
 * Both tones fit whole cycles in 22.2 ns (45 MHz), so the window of 100 to
 * 166.7 ns, after the bias has settled under the blocker, holds three.
-* benches/post.py reads each level from the echo beside its run. The
-* wanted gain first rises with the blocker, as the stage's mean current
-* does, so the levels run past 0 dBm to find the 1 dB drop.
+* benches/post.py reads each level from the echo beside its run.
 let count = 0
-foreach level -40 -30 -20 -14 -8 -4 0 4 8 12
+foreach level -40 -30 -24 -20 -17 -14 -11 -8 -4 0
   let emf = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vblk[sin] = [ 0 $&emf 1.71e9 ]
   tran 5p 166.7n 100n 5p

@@ -33,12 +33,18 @@ logic, the timer and the switches.
 
 A built-in go/no-go test lets the production tester check the gain through
 a clocked pin pair, with no RF probe on the output. The tester's -20 dBm
-tone is injected into the amplifier input through a switched 604 fF
+tone is injected into the amplifier input through a switched 685 fF
 capacitor, and the amplified tone is compared with the tone itself, taken
 through a fixed capacitive attenuator, in a pair of matched square-law
 detectors. A comparator and a small sequencer turn a tone-on and a tone-off
 decision into PASS and DONE. The threshold is a ratio of capacitors and
 matched devices, so nothing is trimmed.
+
+rf_in and test_rf are pads of the chip, and each has the kit's 2 kV ESD
+diode pair (diodevdd_2kv to vdd, diodevss_2kv to vss) beside its pin in
+the macro, the diode to vdd returned to the package-side supply ahead of
+the rail filter. The input match is centred with the pair and a 72 fF
+chip pad in place (section 10.4).
 
 Figure 1 is the block diagram. Blocks marked (D) are drawn, and every kit
 device of the macro sits in one of them. They are assembled into one drawn
@@ -48,16 +54,16 @@ inductors outside the macro.
 
 ::
 
-    50 ohm   Lg 18 nH (board, Q 30)                     vdd pin (1 nH, 0.5 ohm package)
-    rf ------[Lg]------ rf_in --+                             |
+    50 ohm   Lg 15 nH (board, Q 30)                     vdd pin (1 nH, 0.5 ohm package)
+    rf ------[Lg]------ rf_in --+-- rf_esd (D)                |
                                 |                       rail_filter (D): 12.7 ohm, 60 pF
     test_rf --+-- tone_injector (D) ---+ g1                   | vdd_lna
     (50 ohm)  |   (series and shunt    |                Ld 7 nH (Q 10)
-              |    switch, Cinj 604 fF)|                      |
+    rf_esd (D)|    switch, Cinj 685 fF)|                      |
               |   bias_replica (D) ----+ (rhigh feed, fast-start switches)
               |   lna_core (D): Cdc 2 pF, M1 gate g1, M2 gate vcasc,
               |                 M2s gate vsteer, Rload ------- rf_out --> 1 pF
-              |   Ls 0.7 nH (Q 10) to vss                     |
+              |   Ls 1.2 nH (Q 10) to vss                     |
               +-- ref_attenuator (D) --> detector_pair (D) <--+
                                           ref        out
                                             \        /
@@ -73,9 +79,11 @@ The macro has the ports below. Logic levels are vss and vdd.
 ==========  =========  ==========================================================
 port        direction  function
 ==========  =========  ==========================================================
-rf_in       input      RF input, after the off-chip gate inductor
+rf_in       input      RF input, after the off-chip gate inductor; chip pad, ESD pair in
+                       the macro
 rf_out      output     RF output to the mixer gate (1 pF), DC at the load rail
-test_rf     input      test tone, terminated on chip in 50 ohm
+test_rf     input      test tone, terminated on chip in 50 ohm; chip pad, ESD pair in
+                       the macro
 ibias       input      50 uA reference current, sunk by the macro; open in power-down
 clk         input      20 MHz clock
 test_en     input      high enables the test blocks and forces enable and high gain;
@@ -102,7 +110,9 @@ supply                             1.08 to 1.32 V, through 1 nH and 0.5 ohm
 temperature                        -40 to 85 C
 reference current                  50 uA into ibias (in the benches of the modes, a
                                    PMOS mirror from vdd with its real compliance)
-RF source                          50 ohm, through an 18 nH board inductor of Q 30
+RF source                          50 ohm, through a 15 nH board inductor of Q 30
+chip pads                          72 fF to vss at rf_in and at test_rf each (the kit's
+                                   80 um octagon bondpad, TopMetal2 down to Metal3)
 load                               1 pF mixer gate
 clock                              20 MHz, 1 ns edges
 logic inputs                       vss and vdd levels from 50 ohm, 1 ns edges
@@ -935,9 +945,10 @@ src       inout      Metal5     south  103.000    0.500  14.000 x 1.000
 ========  =========  =========  =====  =======  =======  ===============
 
 The sequencer's four nets (tone_on, shunt_on, bias_on, cmp) leave the
-east edge in the order of the sequencer's own pins, 4 um apart. The RF
-pins, test_rf, rf_in, src and vdd_lna need pads with the chip's ESD
-protection, which the macro does not hold (section 11).
+east edge in the order of the sequencer's own pins, 4 um apart. rf_in and
+test_rf carry their ESD pairs inside the macro (section 10.4). src,
+rf_out and vdd_lna reach Ls and Ld through pads of the chip, whose
+protection is the chip's and is not part of the macro.
 
 10.2 Sequencer block
 ~~~~~~~~~~~~~~~~~~~~
@@ -986,9 +997,73 @@ block's outputs, and cmp enters a two-flop synchroniser, so these wires
 are not timing-critical. The abstract LEF of the block marks every
 routing layer over it as blocked, so no top-level wire crosses it.
 
-The pins that need the chip's own pads and protection are clk, test_en,
-test_start, pass and done at the sequencer, enable, gain_low, test_en
-and the reference input ibias at the macro's west edge, and vdd and vss.
+10.4 RF pins, pads and protection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rf_in and test_rf are pads of the chip. Each has rf_esd beside its pin in
+the macro: the kit's diodevdd_2kv from the pin to vdd and diodevss_2kv
+from vss to the pin, the 2 kV pair, which is the smallest that the kit
+offers. The diode to vdd returns to the vdd pin's TopMetal2 rail ahead of
+the rail filter, so a discharge does not pass through the filter's
+resistor, and both rails leave the pair on 6 um of TopMetal2. The ESD
+level is the kit's name for the devices; no discharge was simulated, and
+the chip's supply clamp between vdd and vss, which completes the path, is
+the chip's. One pair loads its pin with 77.5 to 84.0 fF at 0 V over tt,
+ss_hot and ff_cold (rf_esd configuration, row pair_load), a third of it
+the pair's wiring.
+
+Every bench of the macro models the chip's bondpad as 72 fF from each RF
+pin to vss: the kit's default bondpad (an 80 um octagon from TopMetal2
+down to Metal3) has 5,300 um2 of Metal3 at 12.0 aF/um2 and 265 um of
+edge at 31.4 aF/um over the substrate in the kit's Magic extraction
+rules, which is more than 60 fF. The input match is centred with both
+pad and pair, for Lg 15 nH and Ls 1.2 nH. The tables below give S11 in
+the band and the noise figure at tt on the extracted macro against the
+pad capacitance and against the board's Lg within its tolerance at the
+same Q (`make pad-sweep`, sp and noise benches, run of 2026-12-25).
+
+==========  ===============  ==================  ============
+pad         S11, worst (dB)  noise figure (dB)   gain (dB)
+==========  ===============  ==================  ============
+30 fF       -16.97           1.063               18.10
+60 fF       -19.14           1.057               18.08
+72 fF       -19.06           1.058               18.06
+100 fF      -16.25           1.065               17.97
+==========  ===============  ==================  ============
+
+==========  ===============  ==================  ============
+Lg          S11, worst (dB)  noise figure (dB)   gain (dB)
+==========  ===============  ==================  ============
+14.25 nH    -15.92           1.050               18.04
+15.0 nH     -19.06           1.058               18.06
+15.75 nH    -17.66           1.076               18.02
+==========  ===============  ==================  ============
+
+The flip gain depends on the tester's tone level only through the
+detectors' small departures from a square law, because the reference and
+the injected tone both scale with it. The table below gives the flip gain
+at tt without mismatch against the available tone level at test_rf, with
+no mismatch between the tester's source and the pin (`make tone-sweep`,
+threshold bench, run of 2026-12-25).
+
+============================  ==============
+tone at test_rf (available)   flip gain (dB)
+============================  ==============
+-26 dBm                       11.35
+-23 dBm                       10.95
+-20 dBm                       10.79
+-17 dBm                       10.73
+-14 dBm                       10.72
+============================  ==============
+
+Below the specified -20 dBm the flip rises, by 0.56 dB at -26 dBm, as the
+detectors' offset weighs more against a smaller difference; above it the
+flip stays within 0.07 dB.
+
+The pins that need pads and protection of the chip's own are clk,
+test_en, test_start, pass and done at the sequencer, enable, gain_low,
+test_en and the reference input ibias at the macro's west edge, vdd and
+vss, and src, rf_out and vdd_lna, which lead to the off-chip inductors.
 
 11. Open and waived items
 -------------------------

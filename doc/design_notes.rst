@@ -768,3 +768,76 @@ The bias replica's bench kept the series loss of the 0.6 nH Ls
 computes the loss from Ls, and the core current is 5.482, 5.389 and
 5.722 mA at tt, ss_hot and ff_cold, against 5.521, 5.425 and 5.766 mA
 with the old loss (`signoff run signoff/bias_replica.toml`).
+
+53. The input match lost to the pad and the ESD pair
+----------------------------------------------------
+
+With the kit's 2 kV diode pair drawn at rf_in and the chip pad in the
+benches (72 fF), the extracted macro gave S11 -6.44 dB in the band at
+tt, gain 18.8 dB and supply margin 27.9 dB (sp bench, Lg 18 nH, Ls
+0.7 nH). The pair loads the pin with 81 fF at 0 V (rf_esd bench, a third
+of it wiring), so rf_in carries 153 fF where the loop's impedance is
+about 50 - j220 ohm. That detunes the loop and pulls its real part well
+under 50 ohm, which Lg alone cannot restore (-11.7 dB at best, at
+14 nH). Lg and Ls were swept together on the tt netlist (14 to 17 nH,
+0.7 to 1.3 nH) and the best three checked at the four locked corners.
+Lg 15 nH, a catalogue value, with Ls 1.2 nH gives S11 of -18.6 dB or
+better at every locked corner, for 2.2 dB less gain than before (18.1 dB
+at tt) and a noise figure of 1.06 dB at tt and 1.24 dB at ss_hot. The
+supply margin stays about 8 dB lower (28.5 dB at tt), because vdd now
+reaches the input through the diode to vdd (22 fF reverse biased) and
+the pair's wiring. The benches' pad subcircuit is named chip_pad,
+because the kit's model files already define an empty bondpad.
+
+54. Flip gain moved by the protection
+-------------------------------------
+
+With the new match the flip gain at tt read 10.60 to 11.60 dB over the 16
+mismatch samples (mean 11.13 dB, against 10.84 dB before the pads and
+pairs), which would put the crossed corner ss_hot_bcs over its 12 dB
+guard. Cinj was re-centred in three measured steps (threshold bench at
+tt, and at ss_hot_bcs and ff_cold_wcs in design/crossings.toml):
+
+=========  =================  ==============  ==============
+Cinj side  tt mean and range  ss_hot_bcs      ff_cold_wcs
+=========  =================  ==============  ==============
+20.0 um    11.13 dB (10.60    not run         not run
+           to 11.60 dB)
+20.4 um    11.01 dB (10.56    not run         not run
+           to 11.47 dB)
+21.0 um    10.80 dB (10.35    11.96 dB        10.24 dB
+           to 11.15 dB)
+21.3 um    10.73 dB (10.20    11.88 dB        10.16 dB
+           to 11.17 dB)
+=========  =================  ==============  ==============
+
+At 21.3 um (about 685 fF) the two crossed extremes lie 0.12 and 0.16 dB
+inside the guard. The comparator's split devices of design note 51 came
+in after these runs, and with them the crossed extremes are 11.87 and
+10.16 dB, and the tt samples 10.04 to 11.51 dB with a standard deviation
+of 0.37 dB against 0.27 dB before: the new devices draw new mismatch
+samples, and 16 samples estimate a standard deviation to about 18 %.
+
+55. A larger Cinj moved the injector's switches off the macro's straps
+----------------------------------------------------------------------
+
+Growing Cinj from 20.0 to 20.4 um moved the injector's switches by
+0.4 um, because they were placed from the capacitor's left edge, which
+moved to make room. The macro's straps land at fixed points, so fast and
+shunt_on missed their gates, and signoff's extraction of the macro
+found the nets fast and shunt_on open. The capacitor's left edge is now
+fixed, and a larger Cinj grows to the right and up, away from the
+switches.
+
+56. Detector phase moved by the pads and pairs
+----------------------------------------------
+
+The angle of design note 50 (175.4 degrees at tt) was taken on the macro
+without pads or ESD pairs. With them the output leads the reference by
+160.4 degrees at tt, 156.2 to 161.9 degrees over the four locked corners
+and 155.9 and 163.2 degrees at ff_cold_wcs and ss_hot_bcs (AC of the
+extracted macro in the tone-on state), because the pin's shunt
+capacitance turns the phase of the gate node that Cinj drives. The
+detector bench now drives the reference at -160.4 degrees. The block's
+offset reads -0.027 to 0.110 mV over its three corners and 0.032 to
+0.122 mV at the five crossed corners, inside 0.14 mV.

@@ -15,26 +15,29 @@ one square-law detector, with the tone itself, through a capacitive attenuator
 and a matched second detector. A comparator and a small sequencer turn the
 result into PASS and DONE, so the production tester needs no RF probe on the
 output; test_en forces the amplifier on and in high gain for the test.
+rf_in and test_rf, the two pins that are pads of the chip, each carry the
+kit's 2 kV ESD diode pair in the macro, and the input match is centred with
+the pair and a 72 fF chip pad in place.
 
 ## 1. Block diagram
 
 Blocks marked (D) are drawn by layout/draw_core.py, and layout/draw_macro.py
 assembles them into one drawn cell, lna_macro; every kit device of the
 macro sits in one of them. Ls and Ld are lumped Q-10 models outside the
-macro, Lg (18 nH, Q 30) is on the board, and the sequencer is a routed
+macro, Lg (15 nH, Q 30) is on the board, and the sequencer is a routed
 block placed beside the macro.
 
 ```
- 50 ohm    Lg 18 nH (board, Q 30)                     vdd pin (1 nH, 0.5 ohm package)
- rf ------[Lg]------ rf_in --+                             |
+ 50 ohm    Lg 15 nH (board, Q 30)                     vdd pin (1 nH, 0.5 ohm package)
+ rf ------[Lg]------ rf_in --+-- rf_esd (D)                |
                              |                       rail_filter (D): 12.7 ohm rppd,
  test_rf --+-- tone_injector (D) ---+ g1                  8 x 7.5 pF cap_cmim
  (50 ohm)  |   (series and shunt    |                      | vdd_lna
-           |    switches, Cinj)     |                Ld 7 nH (Q 10)
+ rf_esd (D)|    switches, Cinj)     |                Ld 7 nH (Q 10)
            |   bias_replica (D) ----+ (rhigh feed, fast-start switches)
            |   lna_core (D): Cdc, M1 gate g1, M2 gate vcasc,
            |                 M2s gate vsteer, Rload ------- rf_out --> 1 pF mixer gate
-           |   Ls (Q 10) to vss                            |
+           |   Ls 1.2 nH (Q 10) to vss                     |
            +-- ref_attenuator (D) --> detector_pair (D) <--+
                                        ref        out
                                          \        /

@@ -112,6 +112,7 @@ def macro_run(sequencer):
     body = "\n".join(f".include {path}" for path in includes) + f"""
 .lib {MODELS}/models/cornerRES.lib res_typ
 .lib {MODELS}/models/cornerCAP.lib cap_typ
+.include {MODELS}/models/sg13g2_esd.lib
 .param vdd=1.2
 """ + runs.board(1.2, rf="dc 0 ac 0", tone="dc 0 ac 0") + runs.MACRO + f"""
 .control

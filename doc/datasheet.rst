@@ -131,14 +131,16 @@ The table below gives each figure of the specification with its worst
 value over the four corners, and the project's own row on the model's
 compression. All of them come from one sign-off run,
 `signoff run signoff/nyagnss_lna.toml` in the CI run of 2026-12-25 (`.ci/run`
-on a clean clone of commit 0fe2d15), in which the drawn macro, lna_macro,
+on a clean clone of commit 644f323), in which the drawn macro, lna_macro,
 was simulated from its merged extracted netlist (the whole macro with the
-wiring between its eight blocks, each device's fingers merged back), the
+wiring between its nine blocks, each device's fingers merged back, and
+each ESD pair from its own netlist, section 9.1), the
 model bench's test blocks alone from their own merged extractions, and
 the Q-10 inductors and the sequencer's standard cells from their SPICE
 netlists; signoff marks such rows "met on the schematic", because those
 cells have no layout. In these benches enable is high and
-gain_low low, each through 50 ohm. The noise figure comes from ngspice's
+gain_low low, each through 50 ohm, and the chip pad at rf_in and at
+test_rf is 72 fF to vss (section 10.4). The noise figure comes from ngspice's
 .noise analysis with a noiseless 50 ohm source, taken against 4kTR at
 290 K, and includes the losses of Lg, Ls and Ld.
 
@@ -154,55 +156,55 @@ gain_low low, each through 50 ohm. The noise figure comes from ngspice's
      - bench
    * - voltage gain at 1.575 GHz, Vs/2 to the loaded output
      - >= 14 dB
-     - 19.79 dB
+     - 17.55 dB
      - ff_cold
      - extracted macro
      - sp, AC
    * - noise figure at 1.575 GHz, from .noise
      - <= 4.0 dB
-     - 1.21 dB
+     - 1.24 dB
      - ss_hot
      - extracted macro
      - noise, .noise
    * - noise figure at tt (stretch)
      - <= 3.0 dB
-     - 1.02 dB
+     - 1.06 dB
      - tt
      - extracted macro
      - noise, .noise
    * - largest S11, 1.565 to 1.585 GHz
      - <= -7 dB
-     - -22.7 dB
-     - ff_cold
+     - -18.4 dB
+     - ss_hot
      - extracted macro
      - sp, AC
    * - signal gain less supply-pin gain
      - >= 20 dB
-     - 36.6 dB
+     - 28.0 dB
      - ff_cold
      - extracted macro
      - sp, AC
    * - smallest Rollett K, 0.1 to 10 GHz
      - > 1
-     - 10.69
-     - ss_hot
+     - 12.31
+     - ff_cold
      - extracted macro
      - sp, S-parameters
    * - largest abs(Delta), 0.1 to 10 GHz
      - < 1
-     - 0.930
-     - ss_hot
+     - 0.931
+     - ss_cold
      - extracted macro
      - sp, S-parameters
    * - supply current, normal mode
      - <= 9 mA
-     - 5.45 mA
+     - 5.27 mA
      - tt
      - extracted macro
      - current, transient
    * - whole macro gain, rippled supply, sequencer idle
      - >= 14 dB
-     - 19.61 dB
+     - 17.39 dB
      - ff_cold
      - extracted macro
      - tran, transient with d_cosim
@@ -226,53 +228,51 @@ gain_low low, each through 50 ohm. The noise figure comes from ngspice's
      - testmode
    * - gain of the cut amplifier
      - 7.8 to 8.0 dB
-     - 7.91 to 7.92 dB
+     - 7.90 to 7.94 dB
      - every corner
      - extracted macro
      - testmode, AC
    * - flip gain, 16 mismatch samples
      - 9 to 13 dB
-     - 10.39 to 11.28 dB
+     - 10.04 to 11.51 dB
      - tt
      - extracted macro
      - threshold
    * - standard deviation of the flip gain
      - <= 0.5 dB
-     - 0.28 dB
+     - 0.37 dB
      - tt
      - extracted macro
      - threshold
    * - model gain against transistor gain at 1.575 GHz
      - <= 1 dB
-     - 0.076 dB
+     - 0.059 dB
      - ss_hot
      - model and extracted macro
      - model
    * - model input P1dB against the transistors' (project row)
      - <= 1 dB
-     - 0.146 dB
-     - ss_cold
+     - 0.180 dB
+     - ss_hot
      - model and extracted macro
      - model
    * - input IIP3 at -40 dBm per tone (stretch)
      - >= -12 dBm
-     - -0.65 dBm
+     - -0.47 dBm
      - tt
      - extracted macro
      - iip3, two-tone transient
 
-Against the CI run of 2026-12-25 that simulated the eight blocks as
-separate extracted cells, with no wiring between them (commit f864594),
-the assembled macro moved the worst gain from 19.80 to 19.79 dB, the worst
-S11 from -20.9 to -22.7 dB and the smallest K from 10.76 to 10.69, and
-with Cinj re-centred for it (section 6.3) the flip gain's spread is
-0.28 dB against 0.30 dB; every margin of the plan's budgets is kept.
-The wiring between the blocks adds 48 fF to rf_out (94
-against 46 fF in the blocks' own extractions), 8 fF to g1 (143 against
-134 fF), 47 fF to test_rf, 5 fF to ref, and 39 and 29 fF to det_p and
-det_n, whose runs to the comparator differ in length (merged extraction
-of lna_macro in this run). abs(S12) at 1.575 GHz is -41.7 dB at tt (sp run
-of this sign-off run).
+Against the CI run of commit 0fe2d15, on the macro without its pads and
+ESD pairs, the protection with the re-centred match (Lg 15 nH, Ls 1.2 nH,
+design note 53) moved the worst gain from 19.79 to 17.55 dB, the worst S11
+from -22.7 to -18.4 dB, the worst noise figure from 1.21 to 1.24 dB, the
+supply margin from 36.6 to 28.0 dB and the smallest K from 10.69 to 12.31,
+and with Cinj re-centred for it (section 6.3) the flip gain's spread is
+0.37 dB against 0.28 dB. The pair and pad put 153 fF on rf_in at tt (the
+pair's 81 fF and the pad's 72 fF). abs(S12) is -42.1 dB at 1.585 GHz, the
+S-parameter sweep's nearest point to the carrier, at tt (sp run of this
+sign-off run).
 
 Figure 2 shows the gain and S11 over the band at the four corners
 (doc/plots/gain_s11.png), and Figure 3 the noise figure from 1.45 to
@@ -285,21 +285,24 @@ run.
 
 The two-tone intercept of the sign-off row is taken at tt with two tones
 at 1.570 and 1.580 GHz of -40 dBm each and one set 5 dB above. `make iip3`
-of 2026-12-25 repeats it on the macro extracted in the CI run at three
-levels per tone and three corners; the table below gives the input
-intercept and the slope of the third-order products in dB per dB.
+of 2026-12-25 repeats it on the protected macro at five levels per tone
+and three corners; the table below gives the input intercept and the slope
+of the third-order products in dB per dB.
 
 ==================  ================  ================  ================
 level per tone      tt                ss_hot            ff_cold
 ==================  ================  ================  ================
--40 dBm             -0.65 dBm, 3.02   -3.63 dBm, 3.04   +0.45 dBm, 3.05
--30 dBm             -0.82 dBm, 3.11   -4.14 dBm, 3.47   +0.18 dBm, 3.10
--25 dBm             -1.12 dBm, 3.68   -5.40 dBm, 3.42   -0.08 dBm, 3.49
+-45 dBm             -0.40 dBm, 3.03   -2.29 dBm, 3.01   +0.05 dBm, 2.99
+-40 dBm             -0.47 dBm, 3.02   -2.30 dBm, 3.02   +0.08 dBm, 3.03
+-35 dBm             -0.51 dBm, 3.00   -2.37 dBm, 3.06   +0.00 dBm, 3.02
+-30 dBm             -0.52 dBm, 2.97   -2.54 dBm, 3.27   -0.05 dBm, 2.97
+-25 dBm             -0.46 dBm, 3.01   -3.26 dBm, 3.35   -0.00 dBm, 2.81
 ==================  ================  ================  ================
 
-At -40 dBm the products rise 3:1 at every corner; from -30 dBm up they
-rise faster and the intercept falls, most at ss_hot. Every figure lies
-above the -12 dBm of the specification.
+From -45 to -25 dBm per tone the products rise 3:1 within 0.2 at tt and
+ff_cold; at ss_hot they rise faster from -30 dBm up and the intercept
+falls by 1 dB. Every figure lies above the -12 dBm of the specification.
+Compression and the 1.71 GHz blocker are in sections 7.1 and 7.4.
 
 5. Modes
 --------
@@ -339,12 +342,12 @@ that the open pin sees a real compliance.
      - bench
    * - supply and ibias pin current, enable low
      - <= 1 uA
-     - 0.517 uA
+     - 0.515 uA
      - ff_hot
      - power_down, operating point
    * - supply and ibias pin current 1 us after enable falls
      - <= 1 uA
-     - 0.528 uA
+     - 0.527 uA
      - ff_hot
      - power_down, transient
    * - gain within 0.5 dB of its final value, after enable rises
@@ -354,38 +357,38 @@ that the open pin sees a real compliance.
      - turn_on, transient with a tone
    * - gain step, high gain less low gain
      - 8.5 to 11.5 dB
-     - 10.07 to 10.56 dB
-     - ss_cold, ff_hot
+     - 10.20 to 10.55 dB
+     - ss_hot, ff_hot
      - gain_step, AC
    * - gain with test_en high, enable low and gain_low high, against high
        gain (project row)
      - <= 0.1 dB
-     - 0.00039 dB
-     - tt
+     - 0.00028 dB
+     - ff_cold
      - gain_step, AC
    * - largest S11 in low gain, 1.565 to 1.585 GHz
      - <= -7 dB
-     - -9.96 dB
+     - -11.9 dB
      - ff_hot
      - sp, AC
    * - smallest Rollett K in low gain, 0.1 to 10 GHz
      - > 1
-     - 13.63
-     - ss_cold
+     - 14.40
+     - ss_hot
      - sp, S-parameters
    * - largest abs(Delta) in low gain, 0.1 to 10 GHz
      - < 1
-     - 0.926
+     - 0.927
      - ss_cold
      - sp, S-parameters
    * - noise figure in low gain, from .noise
      - <= 6 dB
-     - 4.04 dB
+     - 5.20 dB
      - ff_hot
      - noise, .noise
    * - model gain against transistors in low gain
      - <= 1 dB
-     - 0.073 dB
+     - 0.059 dB
      - ss_hot
      - model_low_gain, AC
 
@@ -406,11 +409,11 @@ corner of the modes configuration, from the same run.
 ===========  ============  ===================  ============
 corner       standby (uA)  1 us after off (uA)  turn-on (us)
 ===========  ============  ===================  ============
-tt           0.0080        0.0250               0.225
-ss_hot       0.0262        0.0501               0.275
-ss_cold      0.0001        0.0014               0.371
-ff_cold      0.0068        0.0172               0.177
-ff_hot       0.517         0.528                0.135
+tt           0.0079        0.0250               0.225
+ss_hot       0.0261        0.0499               0.275
+ss_cold      0.0002        0.0015               0.371
+ff_cold      0.0068        0.0173               0.177
+ff_hot       0.515         0.527                0.135
 ===========  ============  ===================  ============
 
 The turn-on time is read from a transient that starts in standby with a
@@ -439,8 +442,8 @@ limit of the turn-on row.
 gain_low high turns the steering device M2s on: its gate goes from vss to
 vcasc, and it takes about five sevenths of the signal current from the
 cascode node to vdd_lna. M1 and the bias stay as they are, so the
-current does not change. The input match does move, from -22.7 dB or
-better in high gain to -10.0 dB or better in low gain, because the cascode
+current does not change. The input match does move, from -18.4 dB or
+better in high gain to -11.9 dB or better in low gain, because the cascode
 node's load changes with the steering device on, and M1's gate-drain
 capacitance couples that node back to g1; Lg is centred for high gain,
 the mode of the specification. The table below gives the low-gain
@@ -452,11 +455,11 @@ benches, all from the same run.
 corner       high gain   low gain    step (dB)   S11 (dB)  K         NF (dB)
              (dB)        (dB)
 ===========  ==========  ==========  ==========  ========  ========  ==========
-tt           20.26       9.91        10.35       -12.0     14.38     3.36
-ss_hot       20.66       10.57       10.10       -12.5     13.81     3.67
-ss_cold      21.21       11.15       10.07       -14.7     13.63     2.58
-ff_cold      19.79       9.35        10.44       -11.8     15.90     2.93
-ff_hot       19.53       8.96        10.56       -10.0     16.42     4.04
+tt           18.06       7.65        10.41       -13.2     15.16     4.45
+ss_hot       18.50       8.31        10.20       -13.7     14.40     4.80
+ss_cold      19.02       8.81        10.21       -14.7     14.52     3.52
+ff_cold      17.56       7.06        10.49       -12.9     17.10     3.96
+ff_hot       17.33       6.78        10.55       -11.9     17.02     5.20
 ===========  ==========  ==========  ==========  ========  ========  ==========
 
 The noise figure rises in low gain because the noise of the load and of
@@ -523,39 +526,40 @@ amplifier on (section 5.1).
 The gain at which pass turns from 0 to 1 (the flip gain) is set by Cinj
 against the gate node and by the attenuator's ratio. The table below gives
 it without mismatch at every locked corner and at the crossed corners
-(`make crossings`, doc/crossings.rst, run of 2026-12-25 on the macro
-extracted in the CI run of section 4). Cinj was re-centred for the
-assembled macro (design note 47), so that the extremes lie 0.23 and
-0.17 dB inside 10 to 12 dB.
+(`make crossings`, doc/crossings.rst, run of 2026-12-25 on the design of
+the CI run of section 4, extracted outside CI). Cinj was re-centred for
+the assembled macro (design note 47) and again for its pads and ESD pairs
+(design note 54), so that the extremes lie 0.16 and 0.13 dB inside 10 to
+12 dB.
 
 ===========  ==============
 corner       flip gain (dB)
 ===========  ==============
 tt           10.79
-ss_hot       11.54
-ss_cold      10.79
-ff_cold      10.43
-ff_hot_low   11.49
-ss_hot_bcs   11.83
-ff_cold_wcs  10.23
-sf           10.74
-fs           10.86
+ss_hot       11.46
+ss_cold      10.71
+ff_cold      10.44
+ff_hot_low   11.53
+ss_hot_bcs   11.87
+ff_cold_wcs  10.16
+sf           10.76
+fs           10.90
 ===========  ==============
 
-With mismatch, 16 fixed-seed samples at tt gave flips from 10.39 to
-11.28 dB with a standard deviation of 0.28 dB (sign-off rows
+With mismatch, 16 fixed-seed samples at tt gave flips from 10.04 to
+11.51 dB with a standard deviation of 0.37 dB (sign-off rows
 test_threshold and test_threshold_spread of section 4, Figure 6, extracted
 macro). The threshold bench holds the tone-on state and reads the
 decision at the sequencer's sampling time; near the flip the full
 sequence and this bench differ by up to 0.5 dB, because the comparator's
 gain stage is still switching at the deciding sample. The tester's guard
 band takes the corner spread, 3 sigma of mismatch and that 0.5 dB together:
-a part reads pass = 1 only if its gain is above 8.9 dB (10.23 dB less
-3 sigma and 0.5 dB), and every part with a gain above 13.2 dB (11.83 dB
+a part reads pass = 1 only if its gain is above 8.5 dB (10.16 dB less
+3 sigma and 0.5 dB), and every part with a gain above 13.5 dB (11.87 dB
 plus 3 sigma and 0.5 dB) reads pass = 1. A part that meets the
 specification (at least 14 dB) therefore always passes, and a part under
-8.9 dB, such as the part cut to 8 dB of the sign-off row test_flags_cut,
-always fails.
+8.5 dB always fails. The part cut to 8 dB of the sign-off row
+test_flags_cut fails at every corner.
 
 .. image:: plots/flip_samples.png
 
@@ -566,16 +570,16 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise of the test path is an estimate from .noise. With
 the detectors and the comparator biased and the tones off, the noise at
 the comparator's first stage, referred back to the detector difference by
-that stage's gain (14.1) and integrated from 1 kHz to 10 GHz, is
+that stage's gain (14.4) and integrated from 1 kHz to 10 GHz, is
 138 uV rms (`make test-noise` of 2026-12-25, tt, detector pair and
 comparator extracted). Near the flip the detector difference moves about
-2.1 mV per dB of gain (the model's detector transfer at tt, section 7.2),
-so this noise moves the flip gain by about 0.07 dB rms, small against the
-0.28 dB sigma of mismatch. The amplifier's own output noise, folded down
-by the tone in the square-law detector, adds about 2 nV per root hertz at
-the detector difference by hand (2 k_det A_out times the 2.4 nV per root
-hertz at rf_out of the noise run of section 4), some 5 uV over the
-comparator's bandwidth, which is negligible. Neither figure is a periodic noise analysis.
+1.8 mV per dB of gain (the model's detector transfer at tt, section 7.2),
+so this noise moves the flip gain by about 0.08 dB rms, small against the
+0.37 dB sigma of mismatch. The amplifier's own output noise, folded down
+by the tone in the square-law detector, adds about 1.5 nV per root hertz
+at the detector difference by hand (2 k_det A_out at the flip times the
+1.9 nV per root hertz at rf_out of the noise run of section 4), some
+4 uV over the comparator's bandwidth, which is negligible. Neither figure is a periodic noise analysis.
 
 6.5 Faults that the test does not catch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -600,8 +604,9 @@ low gain and power-down                        not measured: test_en forces the 
 --------
 
 model/nyagnss_lna.va is a Verilog-A model of the macro seen from its pins,
-compiled with OpenVAF (`make model`). It holds the coupling capacitor and a
-series RLC gate branch (c_dc, r_in, l_in, c_in), a transconductance
+compiled with OpenVAF (`make model`). It holds the ESD pair's load on
+rf_in (c_esd), the coupling capacitor and a series RLC gate branch (c_dc,
+r_in, l_in, c_in), a transconductance
 gm v_sat tanh(v / v_sat) of the voltage across c_in, which has the
 third-order term -gm v^3 / (3 v_sat^2), the loaded tank on a filtered rail
 (r_load, l_load, c_load, r_rail, c_rail), the detectors' load on rf_out
@@ -621,7 +626,10 @@ the macro's pins.
 The parameters are fitted at each corner by the model bench
 (benches/model.py with model/lna_fit.py) from simulations of the blocks at
 that corner: gain and match from AC of the macro (input and output
-impedance over 1.45 to 1.70 GHz, the gain fitted over the band), the noise
+impedance over 1.45 to 1.70 GHz, the gain fitted over the band; c_esd from
+a copy of the pair beside the macro, whose current and the pad's are
+taken off the source current before the gate branch is fitted, and c_pin
+with the pad taken off), the noise
 density from .noise, the compression from five short transients of the
 macro (-30, -16, -13, -10 and -7 dBm), with v_sat set so that the model's
 input 1 dB point falls on the transistors', and the detector law from a
@@ -636,42 +644,46 @@ of section 4 (extracted macro).
 ========================================  ========  ========  ========  ========
 parameter                                 tt        ss_hot    ss_cold   ff_cold
 ========================================  ========  ========  ========  ========
-transistor gain (dB)                      20.26     20.66     21.21     19.79
-model gain (dB)                           20.19     20.59     21.14     19.73
-gain error (dB)                           0.0709    0.07599   0.07203   0.06451
-noise figure, both (dB)                   1.019     1.201     0.7601    0.8055
-model flip gain, fitted law (dB)          10.58     10.94     10.43     10.42
-transistor input P1dB (dBm)               -12.51    -15.3     -15.61    -11.22
-model input P1dB (dBm)                    -12.46    -15.2     -15.46    -11.26
-c_dc (fF)                                 2035      2237      2235      1832
-r_in (ohm)                                41.56     40.41     42.88     43.34
+transistor gain (dB)                      18.06     18.5      19.02     17.56
+model gain (dB)                           18.01     18.45     18.97     17.51
+gain error (dB)                           0.05488   0.05861   0.05521   0.0501
+noise figure, both (dB)                   1.055     1.24      0.7855    0.8395
+model flip gain, fitted law (dB)          10.54     10.86     10.35     10.42
+transistor input P1dB (dBm)               -10.39    -13.24    -14.02    -9.062
+model input P1dB (dBm)                    -10.32    -13.06    -13.98    -9.124
+c_esd (fF)                                81        83.99     78.35     77.52
+c_dc (fF)                                 2069      2274      2272      1863
+r_in (ohm)                                59.51     57.95     61.44     61.95
 l_in (nH)                                 0         0         0         0
-c_in (fF)                                 768.7     759.6     783.2     789.7
-gm (mS)                                   59.8      56.09     63.48     65.04
-v_sat (mV)                                283.4     210.5     191.9     314.1
-r_load (ohm)                              66.97     73.02     72.72     61.07
-l_load (nH)                               7.494     7.523     7.518     7.468
-c_load (fF)                               365.2     359.1     341.1     367.2
-g_det (mS)                                0.5053    0.2784    0.4197    0.7974
-c_det (fF)                                32.54     3.906     42.52     83.34
-en (nV/rtHz)                              0.4504    0.5421    0.3029    0.3253
-r_term (ohm)                              49.07     53.39     53.24     44.97
-c_pin (fF)                                257.9     263.2     260.7     254.2
-c_inj (fF)                                538.8     527.8     555       514.3
-k_det (1/V)                               16.7      12.12     23.26     22.77
-k_ref                                     0.8573    0.8633    0.8432    0.8319
-det_offset (mV)                           1.467     0.7517    1.438     2.029
-tau_det (ns)                              42.99     44.29     42.98     42.91
-i_leak (nA)                               7.263     25.17     0.1493    6.511
-transistor compression at -16 dBm (dB)    -0.273    -0.7549   -0.8459   -0.1939
-transistor compression at -13 dBm (dB)    -0.7874   -1.806    -2.031    -0.5421
-transistor compression at -10 dBm (dB)    -2.08     -3.662    -4.014    -1.312
-transistor compression at -7 dBm (dB)     -4.221    -6.059    -6.438    -2.946
+c_in (fF)                                 715.1     711.7     720.8     726.3
+gm (mS)                                   51.77     49.13     54.13     55.38
+v_sat (mV)                                323.8     236.8     209.5     365.4
+r_load (ohm)                              67.09     73.29     73.11     61.1
+l_load (nH)                               7.519     7.519     7.459     7.507
+c_load (fF)                               312.6     315.5     314.4     311.7
+g_det (mS)                                0.3325    0.1523    0.3295    0.5974
+c_det (fF)                                59.58     30.74     64.8      106.9
+en (nV/rtHz)                              0.4459    0.5204    0.3262    0.3461
+r_term (ohm)                              49.06     53.37     53.22     44.96
+c_pin (fF)                                348.5     356.9     348.7     341.2
+c_inj (fF)                                584.3     574.6     601.9     559.8
+k_det (1/V)                               17.15     12.4      24.09     23.31
+k_ref                                     0.8453    0.8529    0.8229    0.8214
+det_offset (mV)                           1.221     0.5824    0.8052    1.748
+tau_det (ns)                              43.05     44.79     42.51     42.68
+i_leak (nA)                               7.186     25.12     0.1553    6.508
+transistor compression at -16 dBm (dB)    -0.1911   -0.445    -0.5175   -0.1633
+transistor compression at -13 dBm (dB)    -0.4271   -1.049    -1.247    -0.3334
+transistor compression at -10 dBm (dB)    -1.086    -2.339    -2.699    -0.7198
+transistor compression at -7 dBm (dB)     -2.595    -4.291    -4.75     -1.616
 ========================================  ========  ========  ========  ========
 
 The model's flip gain is taken where its tone-on detector difference
 crosses zero. From the fitted law it lies within 0.6 dB of the
 transistors' flip without mismatch at the four corners (section 6.3).
+The model is run in the benches' board with the chip pads, so c_esd is
+the pair alone and c_pin holds the test pin's pair and termination
+without the pad.
 i_leak is the supply pin current with enable low, from the model
 bench's own operating point at that corner.
 
@@ -686,29 +698,33 @@ come from the same fit.
 ========================================  ========  ========  ========  ========  ========
 parameter                                 tt        ss_hot    ss_cold   ff_cold   ff_hot
 ========================================  ========  ========  ========  ========  ========
-transistor gain, low gain (dB)            9.91      10.57     11.15     9.349     8.962
-model gain, low gain (dB)                 9.842     10.49     11.07     9.288     8.903
-gain error, low gain (dB)                 0.06758   0.0731    0.07172   0.06118   0.05961
-noise figure, low gain, both (dB)         3.358     3.662     2.572     2.932     4.037
-r_in, low gain (ohm)                      42.79     41.83     44.69     44.68     43.45
+transistor gain, low gain (dB)            7.65      8.308     8.81      7.065     6.782
+model gain, low gain (dB)                 7.595     8.249     8.755     7.015     6.731
+gain error, low gain (dB)                 0.05476   0.05872   0.05528   0.04958   0.05128
+noise figure, low gain, both (dB)         4.445     4.792     3.521     3.958     5.196
+r_in, low gain (ohm)                      59.89     58.66     62.18     62.3      60.64
 l_in, low gain (nH)                       0         0         0         0         0
-c_in, low gain (fF)                       666       654.7     675.8     684.9     656.3
-gm, low gain (mS)                         16.39     15.72     17.75     17.68     16.24
-en, low gain (nV/rtHz)                    1.356     1.499     1.077     1.16      1.56
+c_in, low gain (fF)                       617.3     609.4     619.3     629.1     609.1
+gm, low gain (mS)                         13.78     13.3      14.65     14.68     13.7
+en, low gain (nV/rtHz)                    1.577     1.721     1.287     1.379     1.803
 ========================================  ========  ========  ========  ========  ========
 
 7.1 Compression
 ~~~~~~~~~~~~~~~
 
 `make compression` sweeps a single tone from -40 to 0 dBm on the model
-fitted at tt. Figure 7 shows the model's gain with the transistors' levels
-of the fit. The model's input 1 dB compression point is -12.46 dBm
-(single tone, 2 dB steps, `make compression` of 2026-12-25, on a fit of
-the macro extracted in the CI run of section 4) against the transistors'
--12.51 dBm at tt (table above), and the transistors' gain has fallen
-0.27, 0.79, 2.08 and 4.22 dB at -16, -13, -10 and -7 dBm. The model's
-curve lies above the transistors' beyond -10 dBm, because its single
-tanh law is set by the 1 dB point.
+fitted at tt, in the same board with its chip pads. Figure 7 shows the
+model's gain with the transistors' levels of the fit. The model's input
+1 dB compression point is -10.35 dBm (single tone, 2 dB steps, `make
+compression` of 2026-12-25, on a fit of the protected macro's
+extraction) against the transistors' -10.39 dBm at tt, and the
+transistors' gain has fallen 0.19, 0.43, 1.09 and 2.60 dB at -16, -13,
+-10 and -7 dBm. The transistors' point lies 2.1 dB higher than on the
+macro without its ESD pairs (-12.51 dBm), because Ls of 1.2 nH
+degenerates M1 more. The amplifier compresses before the pair conducts:
+at -10.4 dBm the pin swings 0.33 V peak (1.70 times the source EMF at
+tt, AC of the extracted macro), well short of a diode's forward
+voltage, and the gate 0.25 V.
 
 .. image:: plots/compression.png
 
@@ -717,12 +733,12 @@ tanh law is set by the 1 dB point.
 
 `make detector-transfer` runs the model with the tone injected and the
 output level set through gm, at the tt, ss_hot and ff_cold fits (Figure 8).
-The difference crosses zero at 10.39, 10.74 and 10.21 dB of normal-mode
+The difference crosses zero at 10.34, 10.66 and 10.21 dB of normal-mode
 gain at tt, ss_hot and ff_cold (`make detector-transfer` of 2026-12-25, on
-fits of the macro extracted in the CI run of section 4), against 10.58,
-10.94 and 10.42 dB from the fitted law. The model's law is square at every
-level, while the transistor detectors compress, so at the healthy output
-the model gives a larger difference than the transistors. The decision only needs the sign
+fits of the protected macro), against 10.54, 10.86 and 10.42 dB from the
+fitted law. The model's law is square at every level, while the
+transistor detectors compress, so at the healthy output the model gives a
+larger difference than the transistors. The decision only needs the sign
 near the flip, where the law was fitted.
 
 .. image:: plots/detector_transfer.png
@@ -731,12 +747,33 @@ near the flip, where the law was fitted.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make iip3` also runs two tones of -30 dBm on the model fitted at tt. It
-gives -3.4 dBm, as the tanh law predicts from the fitted v_sat
-(-3.5 dBm), against -0.6 dBm on transistors at -40 dBm per tone and
--0.8 dBm at -30 dBm. The model's single third-order term is set by the
-1 dB point, where the transistors' products already rise faster than
-3:1, so it overstates their third-order term at low levels by about
-2.6 dB of intercept.
+gives -1.33 dBm, as the tanh law predicts from the fitted v_sat
+(-1.43 dBm), against -0.47 dBm on transistors at -40 dBm per tone and
+-0.52 dBm at -30 dBm. The model's single third-order term is set by the
+1 dB point, so it overstates the transistors' third-order term at low
+levels by about 0.9 dB of intercept.
+
+7.4 Blocker
+~~~~~~~~~~~
+
+`make blocker` applies a -50 dBm carrier at 1.575 GHz with a 1.71 GHz
+blocker from -40 to 0 dBm, both from the 50 ohm source, and takes the
+carrier's gain over three periods of their 45 MHz beat after 100 ns
+(blocker bench, transistors on the protected macro's extraction, run of
+2026-12-25). The table below gives the blocker level at which the
+carrier's gain has fallen 1 dB.
+
+=======  ===================  ==========================  =======================
+corner   gain, small blocker  1 dB desensitisation level  gain drop at 0 dBm
+=======  ===================  ==========================  =======================
+tt       18.05 dB             -12.3 dBm                   14.5 dB
+ss_hot   18.49 dB             -15.3 dBm                   16.3 dB
+ff_cold  17.54 dB             -10.7 dBm                   13.1 dB
+=======  ===================  ==========================  =======================
+
+The level lies 1.9 dB under the carrier's own input P1dB at tt, so the
+blocker desensitises the amplifier through the same compression of the
+stage.
 
 8. Sequencer
 ------------
@@ -787,7 +824,7 @@ power-down two cycles after test_en (pass = 0). The RTL did not change
 for the modes, which are analog; the reset test runs on it as before.
 The flow places the sequencer in a 100 by 100 um core of a 140 by 140 um
 die, with the macro's four nets on its west edge and the chip's pins on
-its east edge (section 10.2); its run took 62 s in the CI run of
+its east edge (section 10.2); its run took 69 s in the CI run of
 section 4.
 
 9. Layout
@@ -796,13 +833,14 @@ section 4.
 9.1 The macro
 ~~~~~~~~~~~~~
 
-The macro is delivered as one drawn cell, lna_macro, of 478 by 406 um
-(0.194 mm2). layout/draw_macro.py places the eight blocks of section 9.2,
+The macro is delivered as one drawn cell, lna_macro, of 511 by 406 um
+(0.207 mm2). layout/draw_macro.py places the nine blocks of section 9.2,
 rings each with a substrate tie, and joins them with straight metal;
 `make` writes build/gds/lna_macro.gds and its abstract
 build/lef/lna_macro.lef (layout/write_lef.py), and neither is committed.
 Figure 9 is drawn from the built GDS. The input sits at the west edge:
-rf_in leaves the coupling capacitor's top plate on TopMetal1, and g1 is
+rf_in reaches its ESD pair, 33 um wide at the west edge, on TopMetal1 and
+runs on to the coupling capacitor's top plate, and g1 is
 reached only on the capacitor's bottom plate, from the bias replica
 below it and the injector above it. rf_out leaves the core's output bus
 on TopMetal1, enters the output detector's coupling capacitor, and runs
@@ -814,31 +852,41 @@ Metal4 track 60 um from g1. The wires between the blocks run in a channel
 above the detector on Metal4 tracks, with rf_out and vdd_lna over them on
 TopMetal2, and in a channel at the west edge on Metal3. The rings are
 bridged on Metal1 to one ground, with the vss pin at the south edge
-beside src. The supply and stage-current straps keep under the kit's
-current density (design note 44).
+beside src. The two ESD pairs reach vdd on 6 um of TopMetal2 (the input's
+pair straight up the west edge to the vdd pin's rail, the test pin's pair
+on TopMetal1 under the channel and TopMetal2 to the vdd spine) and vss on
+a TopMetal2 bus 5 um tall along the south edge through the vss pin. The
+supply and stage-current straps keep under the kit's current density
+(design note 44).
 
 .. image:: plots/lna_macro.png
 
 Figure 9. lna_macro from build/gds/lna_macro.gds (`make plots`).
 
 lna_macro has a configuration of its own, signoff/lna_macro.toml, with
-DRC, LVS, the abstract's check and one row at tt, ss_hot and ff_cold. The
-table below gives its results from the CI run of section 4.
+DRC, LVS, the abstract's check and one row at tt, ss_hot and ff_cold. Magic
+draws no device for the kit's ESD diodes, so signoff matches the macro's
+drawing with the kit's KLayout LVS deck, and takes the project's own
+netlist for the row: Magic's per-finger extraction of the macro without its
+two pairs (layout/macro_bare.toml), joined with each pair's own netlist, the
+kit's two devices with Magic's wiring capacitance of the pair
+(layout/esd_netlist.py). The table below gives its results from the CI run
+of section 4.
 
 ==============================================  ======================================================================
 check                                           result
 ==============================================  ======================================================================
 DRC, kit deck                                   no violation
-LVS, Magic and netgen                           121 devices and 15 ports match
-abstract (lef check)                            size 478 by 405.95 um, 15 pins, no metal outside a PIN or OBS
-wiring capacitance of Magic's extraction        4030 fF
+LVS, kit's KLayout deck                         129 devices and 15 ports match
+abstract (lef check)                            size 511 by 405.95 um, 15 pins, no metal outside a PIN or OBS
+wiring capacitance of the project's netlist     4402 fF
 own rule script (LU.b, wide-metal spacing)      no violation (make rules, same CI run)
-gain at 1.575 GHz, whole macro extracted        17.30 to 17.73 dB (ff_cold to ss_hot), limit >= 14 dB, Magic's netlist
+gain at 1.575 GHz, whole macro extracted        15.54 to 16.17 dB (ff_cold to ss_hot), limit >= 14 dB, per-finger netlist
 planted fault comparator_ground_open            caught by LVS
 ==============================================  ======================================================================
 
-The row simulates Magic's netlist of the macro as signoff extracts it,
-with each finger a device of its own. It reads about 2.5 dB under the
+The row simulates that netlist, Magic's extraction as signoff makes it,
+with each finger a device of its own. It reads about 2.2 dB under the
 gain of section 4, which the benches of the models configuration take
 from the same extraction with each device's fingers merged back
 (layout/merge_fingers.py, which flattens the macro's schematic to find
@@ -852,45 +900,59 @@ through the substrate.
 9.2 Blocks
 ~~~~~~~~~~
 
-Eight blocks are drawn by layout/draw_core.py from the kit's PCells and
-straight metal, and checked by signoff with the kit's DRC deck, Magic and
-netgen. The table below gives their size and checks from the block
-configurations of the CI run of section 4; no GDS is committed.
+Nine blocks are drawn by layout/draw_core.py from the kit's PCells,
+the kit's fixed ESD cells and straight metal, and checked by signoff with
+the kit's DRC deck, and with Magic and netgen, or for rf_esd with the
+kit's KLayout LVS deck. The table below gives their size and checks from
+the block configurations of the CI run of section 4; no GDS is committed.
 
 ==============  ==================  ==========================  ============
 block           size                LVS                         DRC
 ==============  ==================  ==========================  ============
-lna_core        120.8 x 41.1 um     5 devices, 8 ports match    no violation
+rf_esd          24.9 x 37.1 um      2 devices, 3 ports match    no violation
+lna_core        120.8 x 41.0 um     6 devices, 8 ports match    no violation
 bias_replica    57.8 x 48.2 um      7 devices, 5 ports match    no violation
 rail_filter     292.8 x 162.9 um    9 devices, 3 ports match    no violation
-tone_injector   83.6 x 22.6 um      6 devices, 6 ports match    no violation
+tone_injector   84.9 x 23.9 um      6 devices, 6 ports match    no violation
 ref_attenuator  39.6 x 85.8 um      2 devices, 3 ports match    no violation
-detector_pair   224.0 x 132.5 um    33 devices, 7 ports match   no violation
-comparator      155.8 x 188.6 um    26 devices, 6 ports match   no violation
+detector_pair   224.0 x 132.4 um    33 devices, 7 ports match   no violation
+comparator      155.2 x 188.6 um    29 devices, 6 ports match   no violation
 mode_control    208.0 x 71.9 um     33 devices, 12 ports match  no violation
 ==============  ==================  ==========================  ============
 
-The rail filter's 60 pF is eight cap_cmim units of 70.66 um square, each
-under the kit's 5625 um2 limit for one device (MIM.g). lna_core holds M1,
-M2 and M2s, the coupling capacitor and the load resistor. bias_replica
+rf_esd places the kit's fixed diodevdd_2kv and diodevss_2kv cells side by
+side with their pad combs facing, joined on one Metal2 spine, and crosses
+their ends with Metal3 straps to vdd and vss. The rail filter's 60 pF is
+eight cap_cmim units of 70.66 um square, each under the kit's 5625 um2
+limit for one device (MIM.g). It attenuates the supply 0.52 dB at 20 MHz,
+which is the divider of its resistor against the core's load alone, since
+its RC corner lies at 209 MHz; its row is taken at 1.575 GHz. lna_core
+holds M1 (two devices of 60 fingers, drawn as one row of 120), M2 and M2s,
+the coupling capacitor and the load resistor. bias_replica
 holds the two fast-start switches in one well tied to ibias, and the tone
 injector the hold switch of Cinj's inner node. In the tone injector
 test_rf runs away from g1, which sits on Cinj's top plate. mode_control is
 one stack of device rows, as in the comparator, with the timer's, vcasc's
-and vsteer's capacitors beside them. Each block also has a configuration
-of its own with one row at tt, ss_hot and ff_cold, and all eight gave
-SIGNOFF PASS in the same CI run; the table below gives those rows.
+and vsteer's capacitors beside them. The comparator's mirror and gain
+device are each two devices of 6.25 um in series, inside the kit's PCell
+range of 10 um. Each block also has a configuration of its own with one
+row at tt, ss_hot and ff_cold (two for the tone injector), and all nine
+gave SIGNOFF PASS in the same CI run; the table below gives those rows.
 
 ==============  ==============================================  ================  ==============
 block           row                                             worst             limit
 ==============  ==============================================  ================  ==============
-lna_core        core gain in its own bench                      18.54 dB          >= 14 dB
-bias_replica    core current                                    5.42 to 5.77 mA   4.5 to 6.5 mA
+rf_esd          load of one pair at 0 V, 1.575 GHz              77.5 to 84.0 fF   70 to 92 fF
+lna_core        core gain in its own bench                      16.91 dB          >= 14 dB
+bias_replica    core current                                    5.22 to 5.51 mA   4.5 to 6.5 mA
 rail_filter     attenuation from vdd to vdd_lna at 1.575 GHz    16.12 dB          >= 12 dB
-tone_injector   tone at g1, test mode over normal mode          43.71 dB          >= 40 dB
+tone_injector   tone at g1, test mode over normal mode          46.23 dB          >= 40 dB
+tone_injector   tone at g1 in test mode, -20 dBm at test_rf     17.39 to 20.21    15.5 to 22.8 mV
+                                                                mV
 ref_attenuator  ratio k_ref                                     0.786 to 0.857    0.77 to 0.87
-detector_pair   difference at equal tones, 170 degrees apart    -0.090 mV         -0.14 to 0.14 mV
-comparator      decision offset                                 -0.066 mV         -0.3 to 0.3 mV
+detector_pair   difference at equal tones, output 160.4         0.110 mV          -0.14 to 0.14 mV
+                degrees ahead
+comparator      decision offset                                 -0.064 mV         -0.3 to 0.3 mV
 mode_control    fast-start pulse after enable rises             174 to 271 ns     120 to 400 ns
 ==============  ==============================================  ================  ==============
 
@@ -908,6 +970,7 @@ signoff's LVS runs on its own extraction, not on the merged netlists.
 .. image:: plots/ref_attenuator.png
 .. image:: plots/detector_pair.png
 .. image:: plots/mode_control.png
+.. image:: plots/rf_esd.png
 
 10. Integration
 ---------------
@@ -933,15 +996,15 @@ gain_low  input      Metal4     west     0.500  206.000  1.000 x 0.600
 enable    input      Metal4     west     0.500  204.000  1.000 x 0.600
 test_en   input      Metal4     west     0.500  202.000  1.000 x 0.600
 rf_in     input      TopMetal1  west     6.500   79.000  13.000 x 10.000
-cmp       output     Metal4     east   477.500  248.000  1.000 x 0.600
-bias_on   input      Metal4     east   477.500  244.000  1.000 x 0.600
-shunt_on  input      Metal4     east   477.500  240.000  1.000 x 0.600
-tone_on   input      Metal4     east   477.500  236.000  1.000 x 0.600
-vdd_lna   inout      TopMetal2  east   476.500  145.600  3.000 x 3.000
-rf_out    output     TopMetal2  east   476.500  140.500  3.000 x 3.000
-test_rf   input      Metal5     east   476.500   19.000  3.000 x 4.000
-vss       inout      TopMetal2  south   83.500    1.250  17.000 x 2.500
-src       inout      Metal5     south  103.000    0.500  14.000 x 1.000
+cmp       output     Metal4     east   510.500  248.000  1.000 x 0.600
+bias_on   input      Metal4     east   510.500  244.000  1.000 x 0.600
+shunt_on  input      Metal4     east   510.500  240.000  1.000 x 0.600
+tone_on   input      Metal4     east   510.500  236.000  1.000 x 0.600
+vdd_lna   inout      TopMetal2  east   509.500  145.600  3.000 x 3.000
+rf_out    output     TopMetal2  east   509.500  140.500  3.000 x 3.000
+test_rf   input      Metal5     east   509.500   19.000  3.000 x 4.000
+vss       inout      TopMetal2  south  116.500    1.250  17.000 x 2.500
+src       inout      Metal5     south  136.000    0.500  14.000 x 1.000
 ========  =========  =========  =====  =======  =======  ===============
 
 The sequencer's four nets (tone_on, shunt_on, bias_on, cmp) leave the
@@ -1069,7 +1132,7 @@ vss, and src, rf_out and vdd_lna, which lead to the off-chip inductors.
 -------------------------
 
 Every row of the specification and every row of the modes was met in the
-CI run of section 4, whose last line was SIGNOFF PASS for all twelve
+CI run of section 4, whose last line was SIGNOFF PASS for all thirteen
 configurations (the macro's benches, the modes, the drawn macro and one
 per drawn block), and signoff/pending is empty. The items below were not
 run or are estimates, and are stated as such.
@@ -1084,9 +1147,13 @@ run or are estimates, and are stated as such.
   sequencer's layout is judged by the flow's routing and timing reports.
   The macro and the sequencer were not drawn or checked together at a
   chip's top level.
-* rf_in and test_rf have no ESD protection in the macro, and the benches
-  have no bondpad capacitance at any pin; an integrator's pads and
-  protection at those pins detune the input match.
+* The ESD pairs are the kit's devices at the level the kit names them
+  (2 kV); no discharge was simulated, and the supply clamp that completes
+  the discharge path is the chip's. src, rf_out and vdd_lna, which lead to
+  the off-chip inductors through pads, have no protection in the macro.
+* The chip pads are modelled as 72 fF to vss at rf_in and test_rf; the
+  inductors' pads at src, rf_out and vdd_lna and the bond wires are not
+  modelled.
 * Antenna and density rules were not run on the drawn blocks or the
   macro.
 * The macro's extraction is capacitance only, so the resistance of its

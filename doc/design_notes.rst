@@ -767,7 +767,10 @@ The bias replica's bench kept the series loss of the 0.6 nH Ls
 (0.594 ohm at Q 10) after Ls became 0.7 nH (0.693 ohm). The bench now
 computes the loss from Ls, and the core current is 5.482, 5.389 and
 5.722 mA at tt, ss_hot and ff_cold, against 5.521, 5.425 and 5.766 mA
-with the old loss (`signoff run signoff/bias_replica.toml`).
+with the old loss (`signoff run signoff/bias_replica.toml`). When Ls
+became 1.2 nH for the protected input (note 53), the bench followed it
+(1.19 ohm), and the core current reads 5.22 to 5.51 mA over the three
+corners.
 
 53. The input match lost to the pad and the ESD pair
 ----------------------------------------------------

@@ -61,7 +61,9 @@ def model_lines(params, vdd, tone_on=0.0, bias_on=0.0, **changes):
 vsup  vpin   0      dc {vdd}
 xpkg  vpin   vdd    package
 xlg   a      rf_in  board_lg
+xpdin rf_in  0      chip_pad
 rtone tsrc   test_rf 50
+xpdt  test_rf 0     chip_pad
 xmix  rf_out 0      mixer_load
 vton  tone_on 0     dc {tone_on}
 vbon  bias_on 0     dc {bias_on}

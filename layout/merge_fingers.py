@@ -52,10 +52,11 @@ def number(text):
 
 
 def logical_lines(text):
-    """Lines of a netlist with continuations joined and comments dropped."""
+    """Lines of a netlist with continuations joined and comments, inline
+    ones after a $ too, dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = re.split(r"\s\$", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

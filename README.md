@@ -180,9 +180,12 @@ CI (`.ci/run` on a clean clone of this repository, 8 cores, with an empty
 HOME) took 24.4 minutes of wall time and 128.5 CPU minutes in all in the
 run of commit 644f323 (user and system time of the run, from
 /usr/bin/time), against the limits of 30 minutes and 150 CPU minutes.
-The run before the ESD pairs took 19.2 minutes and 105.5 CPU minutes on
-the same machine; the diodes and the pads slow every transient of the
-macro. The threshold and testmode benches take most of it, then the
+The run of commit 52c25f7, with the same figures in every values.csv of
+the macro's configurations, took 28.0 minutes and 148.5 CPU minutes on
+the same machine, its threshold samples 22 % slower, so the margin to
+the CPU limit is thin. The run before the ESD pairs took 19.2 minutes
+and 105.5 CPU minutes; the diodes and the pads slow every transient of
+the macro. The threshold and testmode benches take most of it, then the
 whole-macro transients and the model fits at four corners; the drawn
 macro's configuration takes under a minute, its planted fault included.
 On 2 cores the run would take about an hour; that is an estimate from the

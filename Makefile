@@ -76,7 +76,7 @@ datasheet-plots:
 	$(PYTHON) design/datasheet_plots.py
 
 # ---------------------------------------------------------------- two-tone intercept
-# intercept and IM3 slope on transistors at three levels per tone, each
+# intercept and IM3 slope on transistors at five levels per tone, each
 # level with one 5 dB above it, then on the model fitted at tt
 iip3: rtl extract build/sweeps/fit-tt.done
 	signoff sim signoff/nyagnss_lna.toml iip3 --corner tt,ss_hot,ff_cold --at pin_dbm=-45,-40,-35,-30,-25 \

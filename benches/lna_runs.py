@@ -53,10 +53,14 @@ MACRO = "xdut  rf_in rf_out test_rf ibias clk test_en test_start enable gain_low
 TONE = "dc 0 sin(0 63.2m 1.575e9 0)"
 
 
+def emf_of(level_dbm):
+    """Peak EMF behind 50 ohm of an available level in dBm."""
+    return math.sqrt(8 * 50 * 10 ** (float(level_dbm) / 10) * 1e-3)
+
+
 def tone_at(level_dbm):
     """The tester's tone at another available level, in dBm."""
-    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (float(level_dbm) / 10))
-    return f"dc 0 sin(0 {emf * 1e3:.4g}m 1.575e9 0)"
+    return f"dc 0 sin(0 {emf_of(level_dbm) * 1e3:.4g}m 1.575e9 0)"
 
 
 def board(vdd, rf="dc 0", tone="dc 0", pins=True, modes=True):

@@ -77,8 +77,7 @@ PRINTED = {
 
 
 # ---------------------------------------------------------------- deck pieces
-def emf_of(level_dbm):
-    return math.sqrt(8 * 50 * 10 ** (level_dbm / 10) * 1e-3)
+emf_of = runs.emf_of
 
 
 def ac_board(vdd):

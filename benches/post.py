@@ -121,6 +121,11 @@ def decibels(amplitude):
     return 20 * math.log10(amplitude)
 
 
+def available_amplitude(level_dbm):
+    """Peak amplitude of an available level in dBm across a matched load."""
+    return math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
+
+
 def two_tone(time, signal, window=TWO_TONE_WINDOW, tones=TONES):
     """Amplitudes of both tones and both third-order products.
 
@@ -204,7 +209,7 @@ def iip3(folder):
     if abs(tone_db(high) - tone_db(low) - step) > LEVEL_TOLERANCE_DB:
         raise ValueError(f"tones rose {tone_db(high) - tone_db(low):.2f} dB for a {step:g} dB step")
 
-    available = math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (pin_low / 10))
+    available = available_amplitude(pin_low)
     return {
         "pin_dbm": pin_low,
         "iip3_dbm": intercept_dbm(pin_low, low),
@@ -258,7 +263,7 @@ def desense_level(levels, gains_db, drop_db=DESENSE_DB):
 
 def blocker(folder):
     wanted_dbm, levels = printed_levels(folder)
-    available = math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (wanted_dbm / 10))
+    available = available_amplitude(wanted_dbm)
     start, stop = BLOCKER_WINDOW
     for frequency in (F0, BLOCKER):
         cycles = frequency * (stop - start)
